@@ -1,0 +1,19 @@
+* ============================================================================
+* dobber_quad.spice  Mixer core, trim DACs and IF buffer
+* ============================================================================
+
+.subckt dobber_quad rf_p rf_n lo_p lo_n ibias if_p if_n g5 g4 g3 g2 g1 g0
++ r5 r4 r3 r2 r1 r0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vdd vss
+
+Xcore  rf_p rf_n lo_p lo_n ibias vg_p vg_n vr_p vr_n cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0
++      out_p out_n vgq vbp vdd vss mixer_core
+
+* gate bias difference, 1.25 mV a step about tap 32
+Xdac_g g5 g4 g3 g2 g1 g0 vbp vgq vg_p vg_n vdd vss trim_dac
+
+* trim branch gate difference, 4.57 mV a step
+Xdac_r r5 r4 r3 r2 r1 r0 vbp vgq vr_p vr_n vdd vss trim_dac lseg=5.1
+
+Xbuf   out_p out_n ibias if_p if_n vdd vss if_buffer
+
+.ends dobber_quad

@@ -1,0 +1,190 @@
+.. ============================================================================
+.. design_notes.rst  Design failures met, with cause and fix
+.. ============================================================================
+
+==========================
+dobber-quad design notes
+==========================
+
+Each note gives a failure met while designing the first circuit, its cause
+and the fix. Figures come from the schematic. Hand runs were made with
+ngspice 45 on the combined sky130A models at tt (1.8 V, 27 C) unless a corner
+is named, and sign-off runs with ``signoff sim`` on 2026-12-20.
+
+1 Transconductor and bias
+=========================
+
+1.1 Tail mirror headroom
+------------------------
+
+A ratio-24 mirror of the 50 uA reference needs 0.30 V (tt) to 0.37 V
+(ff_hot) of Vds to carry 98% of its current. Under a 0.45 V drain target
+that leaves the pair no room. The tail is now 60 fingers of 2 um, biased
+from a replica that is exactly one of those fingers at 1/60 of the current.
+The replica runs below its knee, so the tail's Vds follows it through vb and
+the tail current is set by the replica source. A first replica of 1.17 um
+read 15 to 24% low against 14 um fingers (narrow-width effect), which put the
+tail node at 0.45 V and the pair in triode with 3.3 mS of gm. Equal finger
+widths fixed it. Over corners the tail still moves from 1.06 to 1.22 mA
+(``bench/transconductor_tb.sp``, hand runs at the five corners).
+
+1.2 The vbp reference starves at ss_cold
+----------------------------------------
+
+The w = 8 um, l = 1 um pfet diode needs 1.46 V of Vsg for 50 uA at ss_cold.
+vbp falls to 0.16 V, the feeding nfet leaves saturation and everything
+mirrored from vbp drops by about 20% (tail 1.06 mA, bleed 0.25 mA, DAC
+strings). At tt the unit carries 47 uA, so the bleed sources were set to 6.5
+units instead of 6. The fix is a wider diode with every ratio scaled with it,
+left for corner closure.
+
+1.3 Pair condition at ss_hot
+----------------------------
+
+At ss_hot the drain target made by the replica resistor falls to 0.32 V with
+low resistors, the pair has 0.128 V of Vds against 0.174 V of Vdsat and its
+gm falls to 4.1 mS (``bench/transconductor_tb.sp``, hand run). The drain
+target must be raised or taken from the tail replica node. This is open for
+corner closure.
+
+1.4 Operating mode of ngspice
+-----------------------------
+
+Run in a folder without the kit's start-up settings (``ngbehavior=hsa``),
+ngspice scales the devices differently: the tail carried 1.25 mA instead of
+1.17 mA. Every bench is run where those settings apply, and figures from the
+two modes are never compared.
+
+2 Switching quad
+================
+
+2.1 Triode at the LO peak
+-------------------------
+
+With 0.2 pF of LO coupling (0.37 V per gate), 24 um switches and vg at
+1.21 V, the on switch had 0.064 V of Vds at the LO peak at ff_hot with the
+output common mode at 0.86 V, and the switching efficiency fell to 0.76
+(``bench/switching_quad_tb.sp``, hand run at ff_hot). The gate swing was cut
+to 0.26 V with 43 fF coupling capacitors, the switches widened to 32 um and vg
+lowered by 60 mV. Under the LO the drain node peak-detects, so a DC replica
+overestimates the crossing drain by 50 to 100 mV. The peak Vds at ff_hot is
+now 0.19 V and the efficiency 0.82 to 0.85, short of the 0.88 budget, so this
+stays open for corner closure.
+
+3 Load and trim DACs
+====================
+
+3.1 Resistance trim range
+-------------------------
+
+The trim nfet must stay deep in triode (Vds at most 0.3 of its overdrive).
+That limits how much of the branch voltage the nfet can hold, and with it
+the share of R_out that its gate can move. With R_t = 9.96 kohm the r code
+moves R_out by -0.22% to +0.44% (``bench/load_tb.sp``, hand run), not the
+planned 2.4% span. An 8 kohm R_t would give the span but puts the nfet at
+0.6 to 0.95 of saturation at low codes. RL was widened to 5.73 um, which cuts
+its mismatch to about 0.19% (one sigma), so the range to cover is about
++/-0.5% of R_out at three sigma. Whether the present span is enough is
+decided with the trim search.
+
+3.2 DAC supply headroom
+-----------------------
+
+vgq came out at 1.13 V rather than 1.05 V. The load DAC's string top is then
+1.425 V at tt, and its current source will leave saturation at 1.62 V, which
+shrinks the step. The gate DAC's top (1.21 V) is close at ss_cold. Open for
+corner closure.
+
+3.3 Tree wells
+--------------
+
+The tree pfets' wells were first tied to the string top to lower their on
+resistance. The bit edges then coupled through the wells into vgq, with
+spikes to 2.3 V. The wells are back on vdd.
+
+3.4 vgq during code changes
+---------------------------
+
+Both strings charge their bypass capacitors from vgq, so vgq dips by 33 mV
+on a code change and recovers in about 100 ns. The settling figure is taken
+on out_t - out_f, which is what the mixer sees and which cancels the dip.
+
+3.5 Bank switches
+-----------------
+
+The bank capacitors' bottom plates were first left unswitched in the bench,
+so the codes had no effect. The bench now checks the bank's capacitance at
+35 MHz (cp = 15 adds 128 fF).
+
+4 IF buffer and port
+====================
+
+4.1 Buffer gain ceiling
+-----------------------
+
+At L = 0.5 um the native follower's gds/gm is 0.09 to 0.10 and its gmb/gm
+about 0.06, so its gain tops out near 0.85 (0.854 at tt, 0.831 at ff_hot in
+``bench/if_buffer_tb.sp``). Longer channels raise the threshold and the body
+effect, and gave 0.80 to 0.83. The plan's budget of 0.95 for the buffer
+cannot be reached, which costs about 0.9 dB of conversion gain.
+
+4.2 Port without a timescale
+----------------------------
+
+Without a timescale the d_cosim shim's time step became 1 s, the Icarus
+image never advanced and every output stayed at 0 with no error. The cosim
+wrapper now carries one.
+
+4.3 Lower-case path to the image
+--------------------------------
+
+ngspice lowers the case of the image path, and a missing image prints only
+"Unable to open input file" while the run goes on with every output at 0.
+The system bench names the image under the project root, and its word check
+fails the run when the word does not arrive.
+
+4.4 Input bridge threshold
+--------------------------
+
+With separate low and high thresholds, the input bridge passed an unknown
+state on each edge. Icarus took 0 to x and x to 1 as two rising edges of
+sclk, so each bit shifted twice. Both thresholds are now 0.9 V.
+
+5 Simulation time
+=================
+
+5.1 Transient time of the whole mixer
+-------------------------------------
+
+One 250 ns transient took 186 to 205 s with a 10 ps step limit and the
+default solver, against two minutes. A run with both DAC trees stubbed took
+13 s, so 93% of the time goes to the 290 static tree transistors, and the
+mismatch models of the trim bench add half as much again. Three changes
+brought a transient to 47 to 72 s in the sign-off runs at tt:
+
+- The KLU solver gave the same records 25% faster.
+- A 20 ps step limit in place of 10 ps moved the 10 MHz gain by 0.01 dB and
+  the IM3 products by 1%.
+- The LO pulse source put four breakpoints in every LO period, and the
+  short steps after each one took a third of the time points. Its IMD2 bins
+  also moved by a factor of two between 20 and 10 ps steps (9.9 and 4.7 uV
+  at 5 MHz), so they were not converged. The LO is now its first three odd
+  harmonics with the amplitudes of a 60 ps trapezoid (10 to 90% edge within
+  1 ps of it). Its 5 MHz bin reads 7.98, 7.82 and 7.82 uV at 20, 10 and
+  5 ps steps, and the transient takes 84 s where the pulse took 129 s
+  (hand runs of the trim bench's first IMD2 transient, sample 1).
+
+Device bypass was tried and rejected, because it put 120 uV spurs on the
+IF bins. The 35 MHz bin of that IMD2 run still moves by 15% between step
+limits, at 3 uV, which is about 30 dB below the level of a +40 dBm IIP2.
+
+6 Measurements
+==============
+
+6.1 Bandwidth across the knee
+-----------------------------
+
+A first bandwidth measurement interpolated dB over log frequency between the
+tones. Across the knee of a 30 MHz pole this read 21 MHz. A single pole
+fitted to the first tone 3 dB down, or to the last tone where none is, reads
+it exactly (tcltest case bandwidth-inside).

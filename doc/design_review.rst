@@ -1,0 +1,161 @@
+.. ============================================================================
+.. design_review.rst  Review findings, fixes and their coverage
+.. ============================================================================
+
+===========================
+dobber-quad design review
+===========================
+
+1 Scope
+=======
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan. They worked concrete cases by hand at the worst
+corners and reported faults with a failing case each (R1 to R11). A second
+reading of the plan and the specification gave three more cases (S1 to S3).
+The table below keeps each case, its severity, the fix or the reason for
+none, and the test or run that covers it. Runs named here are sign-off runs
+of ``signoff/dobber_quad.toml`` (``signoff sim`` of one bench, or the whole
+``signoff run``) and hand runs of the block benches in ``bench/``, all on the
+schematic.
+
+2 Findings
+==========
+
+The findings and their coverage are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A resistance-trim nfet in series with RL has its source near the
+       output. With body effect it keeps about 0.1 V of overdrive, acts
+       partly as a common-gate stage and leaves triode on the signal swing.
+     - high
+     - The trim nfet sits in a branch from the output to vss, below a
+       res_high_po R_t, so its source is at vss. At tt its Vds stays between
+       0.10 and 0.22 of its overdrive over the r code.
+     - ``bench/load_tb.sp`` hand run at tt (operating region at r = 0, 32
+       and 63). The output impedance over r is printed by the trim bench
+       (``zp_rlow``, ``zp_rhigh``). The five-corner load bench is not yet run.
+   * - R2
+     - The gain budget dropped the 2/pi of the switching quad, which leaves
+       about 5.5 dB at ss_hot against 8 dB.
+     - high
+     - pfet bleed sources carry half of each side's current, so RL can be
+       1.6 kohm at 0.4 mA. Measured 11.6 dB at tt.
+     - Row gain (conversion.gain_db) at every corner.
+   * - R3
+     - The fixed DAC side (a bare tap) and the tree side (six pfets) have
+       unequal impedances into nodes that couple to the outputs, which gives
+       a load imbalance that changes with frequency.
+     - high
+     - The fixed side runs through six always-on pfets of the tree's size,
+       and all four DAC outputs carry equal 0.6 pF bypass capacitors (more
+       than ten times the coupling capacitance).
+     - Trim bench: output impedances of both halves at mid code (``zp_mid``
+       and ``zn_mid`` agree within 0.3% in the first runs).
+   * - R4
+     - The output common mode is lowest at 1.62 V, 125 C and high
+       resistors, where the quad Vds at the LO crossing falls to 0.14 to
+       0.23 V.
+     - medium
+     - ff_hot is a locked corner at 1.62 V with high passives, and RL's
+       drop is budgeted from it.
+     - Every row at ff_hot and ff_cold. Row quad_cross_vds
+       (conversion.quad_vds_cross_v at least 0.3 V) at every corner.
+   * - R5
+     - The pair alone gives -1.3 to -5.6 dBm of IIP3, about 2 dB less at
+       -40 C.
+     - medium
+     - Pair at gm/Id about 11.4. Measured -5.3 dBm for the whole mixer at
+       tt.
+     - Row iip3 (conversion.iip3_dbm) at every corner. The pair's own IIP3
+       at ss_cold is not yet run.
+   * - R6
+     - A 5 fF capacitance step is below the smallest MIM unit the kit's
+       generator draws, and schematic mismatch draws almost no capacitance
+       imbalance.
+     - medium
+     - One 2 x 2 um unit (9.25 fF) a step, four bits a side. The skew case
+       that shows the third trim dimension is not built yet.
+     - Listed in signoff/pending (skew case, model, port_bench).
+   * - R7
+     - The CPU budget left out the system bench, gate_trim, the model runs
+       and the fault reruns.
+     - medium
+     - The port shifts with the LO and RF off, faults aim at the
+       conversion bench, and ``.ci/run`` prints the time of each part and
+       of every transient. The first transients took three minutes, which
+       led to the KLU solver, a 20 ps step limit and an LO made of its
+       first three odd harmonics (design notes, Section 5).
+     - ``tcl/run_times.tcl`` in ``.ci/run``.
+   * - R8
+     - The IM3 bins share their frequencies with second-order products
+       (f2 - f1 with 2f1 - f2, the 10 MHz harmonic with 2f2 - f1).
+     - low
+     - Two conversion runs, the second with the 2.410 GHz tone inverted.
+       The 5 MHz IM3 is their mean and the 20 MHz IM3 half their
+       difference.
+     - tcltest cases iip3-pair, iip3-from-records and iip3-not-inverted.
+   * - R9
+     - A code found at 27 C drifts at 125 C.
+     - low
+     - R1's fix removes the main term. The hot figure is a stretch row.
+     - Stretch row iip2_hot, not built yet (listed).
+   * - R10
+     - Block runs that step only g leave the load-term slopes with an
+       unknown scale.
+     - medium
+     - The trim bench runs one IMD2 transient each with g, r and c stepped
+       and prints the change of the 5 and 35 MHz bins.
+     - Trim bench figures ``step_gcode``, ``step_rcode``, ``step_cpcode``.
+       The fit and its tcltest case come with the model.
+   * - R11
+     - The 5 MHz bin also holds 3f2 - 2f3, as large as the IMD2 at +40 dBm.
+     - medium
+     - IMD2 measurements are pairs of transients with the 2.485 GHz tone
+       turned by 90 degrees. The mean of the 5 MHz bins is f2 - f1 and half
+       their difference the fifth-order phasor.
+     - Trim bench figures ``fifth_5mhz_uv`` and ``fifth_5mhz_deg`` for each
+       sample. tcltest cases fifth-split and fifth-split-records.
+   * - S1
+     - Gain, bandwidth and IIP3 are required on the extracted core, but no
+       bench simulates an extracted netlist, so wiring that costs 2 dB at
+       ss_hot would pass on the schematic figure.
+     - high
+     - Not built yet. Once layout/mixer_core.tcl exists, mixer_core gets
+       its layout key in the models configuration and conversion and
+       bandwidth simulate the extracted core at all five corners, with the
+       DACs and buffer as schematics. The schematic stays for the mismatch
+       runs.
+     - Listed in signoff/pending (core_layout) with this rule.
+   * - S2
+     - The whole-circuit row passes when the trim word is wired in reverse,
+       cp and cn are swapped, or the word never loads, because gain hardly
+       depends on the code.
+     - high
+     - The system bench loads an asymmetric word (g 50, r 20, cp 5, cn 3).
+       Its post reads vg_p - vg_n and vr_p - vr_n in steps of their own
+       strings, the bank bits at the core and whether each bank switch
+       holds its capacitor, and gives no gain unless all match.
+     - Row word_at_core (system.word_faults at most 0) at every corner.
+       tcltest cases word-g-reversed, word-r-off-by-one,
+       word-banks-swapped, word-never-loaded and word-switch-stuck.
+   * - S3
+     - Headroom was checked only at the LO crossing. At the LO peak the on
+       switch's source rises with its gate, and at ff_hot the switch enters
+       triode.
+     - high
+     - Held for the first cut: 0.064 V of Vds at the LO peak at ff_hot
+       (``bench/switching_quad_tb.sp``, hand run). LO swing at the gate,
+       switch width and vg were chosen together, giving 0.19 V at ff_hot
+       and 0.44 V at tt.
+     - Row quad_peak_vds (conversion.quad_vds_peak_v at least 0.15 V, the
+       switch's Vdsat at full current with 50 mV of margin) at every corner.

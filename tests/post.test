@@ -1,0 +1,107 @@
+# ============================================================================
+# post.test  Quad headroom and the system word check
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join [file dirname [info script]] .. tcl system.tcl]
+
+# ----------------------------------------------------------------------------
+# Quad headroom
+# ----------------------------------------------------------------------------
+
+# Each Vds swings at twice the LO about its mean and peaks at each LO
+# crossing (30 ps plus whole half periods), so its crossing value is
+# mean + swing and its least value mean - swing.
+proc headroom_record {means swings} {
+    set columns [dict create]
+    foreach name {vds_s1 vds_s2 vds_s3 vds_s4} mean $means swing $swings {
+        set phase [expr {-360.0 * 4.8e9 * 30e-12}]
+        dict set columns $name [list [list $mean 0 0] [list $swing 4.8e9 $phase]]
+    }
+    return [synthetic::record 10e-12 250e-9 $columns]
+}
+
+test headroom-values {peak and crossing Vds of a known swing} -body {
+    set result [post::quad_headroom [headroom_record {0.5 0.5 0.5 0.5} {0.1 0.1 0.1 0.1}]]
+    list [synthetic::near [dict get $result peak] 0.4 1e-3] [synthetic::near [dict get $result cross] 0.6 1e-3]
+} -result {1 1}
+
+test headroom-worst-first {the worst switch is found when it is the first} -body {
+    set result [post::quad_headroom [headroom_record {0.3 0.5 0.5 0.5} {0.1 0.1 0.1 0.2}]]
+    list [synthetic::near [dict get $result peak] 0.2 1e-3] [synthetic::near [dict get $result cross] 0.4 1e-3]
+} -result {1 1}
+
+test headroom-worst-last {the worst switch is found when it is the last} -body {
+    set result [post::quad_headroom [headroom_record {0.5 0.5 0.5 0.3} {0.2 0.1 0.1 0.1}]]
+    list [synthetic::near [dict get $result peak] 0.2 1e-3] [synthetic::near [dict get $result cross] 0.4 1e-3]
+} -result {1 1}
+
+test headroom-missing {a record without a switch is refused} -body {
+    set record [headroom_record {0.5 0.5 0.5 0.5} {0.1 0.1 0.1 0.1}]
+    dict unset record columns vds_s3
+    post::quad_headroom $record
+} -returnCodes error -match glob -result {*no vector vds_s3*}
+
+# ----------------------------------------------------------------------------
+# System word check
+# ----------------------------------------------------------------------------
+
+# A record of what the core holds: DAC differences in steps of 1 mV for g
+# and 4 mV for r, bit levels, and bank plates that follow a 10 MHz output of
+# 20 mV when their switch is off.
+proc core_record {g r cp cn {plates {}}} {
+    set columns [dict create vg_diff [list [list [expr {($g - 32) * 1e-3}] 0 0]] g_span {{0.064 0 0}} \
+        vr_diff [list [list [expr {($r - 32) * 4e-3}] 0 0]] r_span {{0.256 0 0}} \
+        out_p {{1.1 0 0} {0.02 10e6 0}} out_n {{1.1 0 0} {0.02 10e6 180}}]
+    foreach side {p n} bank {cp cn} value [list $cp $cn] {
+        for {set bit 3} {$bit >= 0} {incr bit -1} {
+            set on [expr {($value >> $bit) & 1}]
+            dict set columns v($bank$bit) [list [list [expr {1.8 * $on}] 0 0]]
+            if {[dict exists $plates $side$bit]} {
+                set on [dict get $plates $side$bit]
+            }
+            dict set columns v(xdut.xcore.xload.bot$side$bit) \
+                [expr {$on ? {{0 0 0}} : [list [list 0.02 10e6 [expr {$side eq "p" ? 0 : 180}]]]}]
+        }
+    }
+    return [synthetic::record 0.5e-9 500e-9 $columns]
+}
+
+set word {g 50 r 20 cp 5 cn 3}
+
+test word-matches {the word that reached the core gives no fault} -body {
+    system::faults [core_record 50 20 5 3] $word 0.9
+} -result {}
+
+test word-g-reversed {g wired in reverse order is found} -body {
+    set faults [system::faults [core_record 19 20 5 3] $word 0.9]
+    list [llength $faults] [string match "vg_diff is -13.00 steps*" [lindex $faults 0]]
+} -result {1 1}
+
+test word-r-off-by-one {r one step off is found} -body {
+    set faults [system::faults [core_record 50 21 5 3] $word 0.9]
+    string match "vr_diff is -11.00 steps, the word asks for -12" [lindex $faults 0]
+} -result 1
+
+test word-banks-swapped {cp and cn swapped are found} -body {
+    llength [system::faults [core_record 50 20 3 5] $word 0.9]
+} -result 8
+
+test word-never-loaded {a port that never loads leaves the mid code} -body {
+    llength [system::faults [core_record 32 32 0 0] $word 0.9]
+} -result 10
+
+test word-switch-stuck {a bank switch that does not obey its bit is found} -body {
+    set faults [system::faults [core_record 50 20 5 3 {p2 0}] $word 0.9]
+    list [llength $faults] [string match "bank unit 2 of out_p follows the output by 1.00*" [lindex $faults 0]]
+} -result {1 1}
+
+test word-garbled {a record without the bank plates is refused} -body {
+    set record [core_record 50 20 5 3]
+    dict unset record columns v(xdut.xcore.xload.botn0)
+    system::faults $record $word 0.9
+} -returnCodes error -match glob -result {*no vector v(xdut.xcore.xload.botn0)*}
+
+cleanupTests
