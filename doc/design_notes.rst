@@ -43,9 +43,12 @@ left for corner closure.
 
 At ss_hot the drain target made by the replica resistor falls to 0.32 V with
 low resistors, the pair has 0.128 V of Vds against 0.174 V of Vdsat and its
-gm falls to 4.1 mS (``bench/transconductor_tb.sp``, hand run). The drain
-target must be raised or taken from the tail replica node. This is open for
-corner closure.
+gm falls to 4.1 mS (``bench/transconductor_tb.sp``, hand run). The whole
+mixer then gives 6.80 dB of conversion gain and the system bench 7.04 dB,
+against 8 dB, while the other four corners give 9.97 to 13.2 dB
+(``signoff sim`` of conversion and system at the four outer corners). The
+drain target must be raised or taken from the tail replica node, together
+with the DAC strings that stand on vgq. This is open for corner closure.
 
 1.4 Operating mode of ngspice
 -----------------------------

@@ -90,8 +90,8 @@ The findings and their coverage are listed in the following table.
      - The CPU budget left out the system bench, gate_trim, the model runs
        and the fault reruns.
      - medium
-     - The port shifts with the LO and RF off, faults aim at the
-       conversion bench, and ``.ci/run`` prints the time of each part and
+     - The port shifts with the LO and RF off, the circuit fault reruns
+       one system run at tt, and ``.ci/run`` prints the time of each part and
        of every transient. The first transients took three minutes, which
        led to the KLU solver, a 20 ps step limit and an LO made of its
        first three odd harmonics (design notes, Section 5).
