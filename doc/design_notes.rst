@@ -163,7 +163,9 @@ One 250 ns transient took 186 to 205 s with a 10 ps step limit and the
 default solver, against two minutes. A run with both DAC trees stubbed took
 13 s, so 93% of the time goes to the 290 static tree transistors, and the
 mismatch models of the trim bench add half as much again. Three changes
-brought a transient to 47 to 72 s in the sign-off runs at tt:
+brought a transient to 47 to 72 s in single-bench runs at tt, and to at most
+108.6 s of CPU per 250 ns under the full load of the whole sign-off run of
+2026-12-20 19:15 UTC on 8 cores:
 
 - The KLU solver gave the same records 25% faster.
 - A 20 ps step limit in place of 10 ps moved the 10 MHz gain by 0.01 dB and

@@ -15,9 +15,10 @@ corners and reported faults with a failing case each (R1 to R11). A second
 reading of the plan and the specification gave three more cases (S1 to S3).
 The table below keeps each case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs named here are sign-off runs
-of ``signoff/dobber_quad.toml`` (``signoff sim`` of one bench, or the whole
-``signoff run``) and hand runs of the block benches in ``bench/``, all on the
-schematic.
+of ``signoff/dobber_quad.toml`` and hand runs of the block benches in
+``bench/``, all on the schematic. Figures of the whole mixer come from the
+sign-off run of 2026-12-20 19:15 UTC on commit 58a4694, whose table is in
+the README.
 
 2 Findings
 ==========
@@ -49,7 +50,8 @@ The findings and their coverage are listed in the following table.
        about 5.5 dB at ss_hot against 8 dB.
      - high
      - pfet bleed sources carry half of each side's current, so RL can be
-       1.6 kohm at 0.4 mA. Measured 11.6 dB at tt.
+       1.6 kohm at 0.4 mA. 11.7 dB at tt, but 6.80 dB at ss_hot, where
+       the pair leaves saturation (design notes, 1.3). Open, and listed.
      - Row gain (conversion.gain_db) at every corner.
    * - R3
      - The fixed DAC side (a bare tap) and the tree side (six pfets) have
@@ -74,8 +76,8 @@ The findings and their coverage are listed in the following table.
      - The pair alone gives -1.3 to -5.6 dBm of IIP3, about 2 dB less at
        -40 C.
      - medium
-     - Pair at gm/Id about 11.4. Measured -5.3 dBm for the whole mixer at
-       tt.
+     - Pair at gm/Id about 11.4. The whole mixer gives -5.4 dBm at tt and
+       -7.0 dBm at worst (ff_cold).
      - Row iip3 (conversion.iip3_dbm) at every corner. The pair's own IIP3
        at ss_cold is not yet run.
    * - R6
@@ -155,7 +157,7 @@ The findings and their coverage are listed in the following table.
      - high
      - Held for the first cut: 0.064 V of Vds at the LO peak at ff_hot
        (``bench/switching_quad_tb.sp``, hand run). LO swing at the gate,
-       switch width and vg were chosen together, giving 0.19 V at ff_hot
-       and 0.44 V at tt.
+       switch width and vg were chosen together. The whole mixer now keeps
+       0.28 V at ff_hot and 0.44 V at tt.
      - Row quad_peak_vds (conversion.quad_vds_peak_v at least 0.15 V, the
        switch's Vdsat at full current with 50 mV of margin) at every corner.
