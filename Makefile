@@ -6,6 +6,10 @@ CONFIG  := signoff/dobber_quad.toml
 REPORT  := build/signoff/dobber_quad
 VVP     := build/trim_port.vvp
 
+# At most six simulations at once. With all eight cores busy, memory traffic
+# stretched a transient's CPU time past two minutes.
+JOBS    := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 .PHONY: all build signoff test tcltest results clean
 
 all: build signoff
@@ -25,7 +29,7 @@ $(VVP): rtl/trim_port.sv bench/trim_port_cosim.sv
 # ============================================================================
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 tcltest:
 	tclsh tests/all.tcl

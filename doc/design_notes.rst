@@ -183,6 +183,18 @@ Device bypass was tried and rejected, because it put 120 uV spurs on the
 IF bins. The 35 MHz bin of that IMD2 run still moves by 15% between step
 limits, at 3 uV, which is about 30 dB below the level of a +40 dBm IIP2.
 
+5.2 Transient time under a full machine
+---------------------------------------
+
+A second whole sign-off run on a clean clone, with eight simulations at
+once on the 8 cores, stretched the CPU time of one bandwidth transient to
+123.5 s per 250 ns, against 47 to 53 s for the same kind of transient run
+alone. The stretch comes from the simulations sharing the machine's memory
+traffic, not from the circuit. A 25 ps step limit would have cut a fifth of
+the time points but moved the 5 MHz IMD2 bin by 5% and 18 degrees against a
+converged run, and an abstol of 0.1 nA saved only 5% of the iterations. The
+sign-off run is now limited to six simulations at once.
+
 6 Measurements
 ==============
 
