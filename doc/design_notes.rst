@@ -193,7 +193,9 @@ alone. The stretch comes from the simulations sharing the machine's memory
 traffic, not from the circuit. A 25 ps step limit would have cut a fifth of
 the time points but moved the 5 MHz IMD2 bin by 5% and 18 degrees against a
 converged run, and an abstol of 0.1 nA saved only 5% of the iterations. The
-sign-off run is now limited to six simulations at once.
+sign-off run is now limited to six simulations at once. The run of
+2026-12-20 20:08 UTC on commit 36fbfc8 then gave at most 105.8 s per 250 ns
+and took 1507 s in all.
 
 6 Measurements
 ==============
