@@ -31,7 +31,7 @@ set wr_vecnames
 foreach code 0 32 63
   alterparam gcode = $code
   reset
-  tran 10p 250n 0 20p
+  tran 10p 250n 0 25p
   rusage trantime
   linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
   let vrf = v(rf_p) - v(rf_n)

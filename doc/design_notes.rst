@@ -169,7 +169,7 @@ brought a transient to 47 to 72 s in single-bench runs at tt, and to at most
 
 - The KLU solver gave the same records 25% faster.
 - A 20 ps step limit in place of 10 ps moved the 10 MHz gain by 0.01 dB and
-  the IM3 products by 1%.
+  the IM3 products by 1% (25 ps for the benches without IMD2, Section 5.2).
 - The LO pulse source put four breakpoints in every LO period, and the
   short steps after each one took a third of the time points. Its IMD2 bins
   also moved by a factor of two between 20 and 10 ps steps (9.9 and 4.7 uV
@@ -194,8 +194,13 @@ traffic, not from the circuit. A 25 ps step limit would have cut a fifth of
 the time points but moved the 5 MHz IMD2 bin by 5% and 18 degrees against a
 converged run, and an abstol of 0.1 nA saved only 5% of the iterations. The
 sign-off run is now limited to six simulations at once. The run of
-2026-12-20 20:08 UTC on commit 36fbfc8 then gave at most 105.8 s per 250 ns
-and took 1507 s in all.
+2026-12-20 20:08 UTC on commit 36fbfc8 then gave at most 105.8 s per 250 ns,
+but the next one, on the same circuit, reached 118.5 s in a system bench,
+so the spread between runs is as large as the margin. The conversion,
+bandwidth, gate_trim and system benches now take a 25 ps step limit, which
+moved the 10 MHz gain by 0.06 dB and the IM3 products by 1.2% against a
+10 ps run (hand runs of the conversion deck at tt). The trim bench keeps
+20 ps, because its IMD2 bins are 60 to 90 dB below the tones.
 
 6 Measurements
 ==============
