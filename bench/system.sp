@@ -92,7 +92,7 @@ save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.xcore.xload.botn3) v(xdut.xcore.xload.botn2) v(xdut.xcore.xload.botn1) v(xdut.xcore.xload.botn0)
 set wr_singlescale
 set wr_vecnames
-tran 10p 500n 0 25p
+tran 10p 500n 0 30p
 rusage trantime
 linearize
 let vrf = v(rf_p) - v(rf_n)

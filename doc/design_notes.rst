@@ -200,7 +200,11 @@ so the spread between runs is as large as the margin. The conversion,
 bandwidth, gate_trim and system benches now take a 25 ps step limit, which
 moved the 10 MHz gain by 0.06 dB and the IM3 products by 1.2% against a
 10 ps run (hand runs of the conversion deck at tt). The trim bench keeps
-20 ps, because its IMD2 bins are 60 to 90 dB below the tones.
+20 ps, because its IMD2 bins are 60 to 90 dB below the tones. The system
+bench costs half as much again for each Newton iteration as the others, and
+reached 111.7 s per 250 ns even at 25 ps, so it takes 30 ps. Its gain at tt
+moved by 0.003 dB, and its 500 ns run alone fell from 189 s to 156 s
+(``signoff sim`` of the system bench at tt).
 
 6 Measurements
 ==============
