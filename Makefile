@@ -6,9 +6,9 @@ CONFIG  := signoff/dobber_quad.toml
 REPORT  := build/signoff/dobber_quad
 VVP     := build/trim_port.vvp
 
-# At most six simulations at once. With all eight cores busy, memory traffic
-# stretched a transient's CPU time past two minutes.
-JOBS    := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+# At most five simulations at once. With more of the cores busy, memory
+# traffic stretched a transient's CPU time towards two minutes.
+JOBS    := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
 
 .PHONY: all build signoff test tcltest results clean
 

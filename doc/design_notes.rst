@@ -44,7 +44,7 @@ left for corner closure.
 At ss_hot the drain target made by the replica resistor falls to 0.32 V with
 low resistors, the pair has 0.128 V of Vds against 0.174 V of Vdsat and its
 gm falls to 4.1 mS (``bench/transconductor_tb.sp``, hand run). The whole
-mixer then gives 6.80 dB of conversion gain and the system bench 7.04 dB,
+mixer then gives 6.82 dB of conversion gain and the system bench 7.07 dB,
 against 8 dB, while the other four corners give 9.97 to 13.2 dB
 (``signoff sim`` of conversion and system at the four outer corners). The
 drain target must be raised or taken from the tail replica node, together
@@ -204,7 +204,10 @@ moved the 10 MHz gain by 0.06 dB and the IM3 products by 1.2% against a
 bench costs half as much again for each Newton iteration as the others, and
 reached 111.7 s per 250 ns even at 25 ps, so it takes 30 ps. Its gain at tt
 moved by 0.003 dB, and its 500 ns run alone fell from 189 s to 156 s
-(``signoff sim`` of the system bench at tt).
+(``signoff sim`` of the system bench at tt). The whole run of 2026-12-20
+21:13 UTC then took 1495 s, but its trim transients reached 112.7 s per
+250 ns where the run before had given 65 to 76 s, as they happened to run
+side by side. The sign-off now runs five simulations at once.
 
 6 Measurements
 ==============

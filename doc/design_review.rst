@@ -17,7 +17,7 @@ The table below keeps each case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs named here are sign-off runs
 of ``signoff/dobber_quad.toml`` and hand runs of the block benches in
 ``bench/``, all on the schematic. Figures of the whole mixer come from the
-sign-off run of 2026-12-20 20:08 UTC on commit 36fbfc8, whose results
+sign-off run of 2026-12-20 21:13 UTC on commit bc46a52, whose results
 table opens the project overview.
 
 2 Findings
@@ -50,7 +50,7 @@ The findings and their coverage are listed in the following table.
        about 5.5 dB at ss_hot against 8 dB.
      - high
      - pfet bleed sources carry half of each side's current, so RL can be
-       1.6 kohm at 0.4 mA. 11.7 dB at tt, but 6.80 dB at ss_hot, where
+       1.6 kohm at 0.4 mA. 11.7 dB at tt, but 6.82 dB at ss_hot, where
        the pair leaves saturation (design notes, 1.3). Open, and listed.
      - Row gain (conversion.gain_db) at every corner.
    * - R3
