@@ -204,8 +204,8 @@ moved the 10 MHz gain by 0.06 dB and the IM3 products by 1.2% against a
 bench costs half as much again for each Newton iteration as the others, and
 reached 111.7 s per 250 ns even at 25 ps, so it takes 30 ps. Its gain at tt
 moved by 0.003 dB, and its 500 ns run alone fell from 189 s to 156 s
-(``signoff sim`` of the system bench at tt). The whole run of 2026-12-20
-21:13 UTC then took 1495 s, but its trim transients reached 112.7 s per
+(``signoff sim`` of the system bench at tt). The whole run that ended at
+2026-12-20 21:37 UTC then took 1495 s, but its trim transients reached 112.7 s per
 250 ns where the run before had given 65 to 76 s, as they happened to run
 side by side. The sign-off now runs five simulations at once.
 

@@ -17,7 +17,7 @@ The table below keeps each case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs named here are sign-off runs
 of ``signoff/dobber_quad.toml`` and hand runs of the block benches in
 ``bench/``, all on the schematic. Figures of the whole mixer come from the
-sign-off run of 2026-12-20 21:13 UTC on commit bc46a52, whose results
+sign-off run that ended at 2026-12-20 21:37 UTC on commit bc46a52, whose results
 table opens the project overview.
 
 2 Findings
