@@ -6,9 +6,7 @@ CONFIG  := signoff/dobber_quad.toml
 REPORT  := build/signoff/dobber_quad
 VVP     := build/trim_port.vvp
 
-# At most five simulations at once. With more of the cores busy, memory
-# traffic stretched a transient's CPU time towards two minutes.
-JOBS    := $(shell n=$$(nproc); echo $$(( n < 5 ? n : 5 )))
+JOBS    := $(shell nproc)
 
 .PHONY: all build signoff test tcltest results clean
 

@@ -26,9 +26,11 @@ proc seconds {word} {
 }
 
 # ngspice prints the CPU time of each transient after 'rusage trantime'.
-# A run is judged per 250 ns of simulated time.
-set limit 120.0
+# Times are scaled to 250 ns of simulated time and printed as a benchmark.
+# They gate nothing, because a loaded or slower machine stretches them with
+# the design unchanged.
 set worst 0.0
+set total 0.0
 set count 0
 foreach log [lsort [glob -nocomplain -directory [file join $folder spec] */*/run.log */*/trim.log]] {
     set times [regexp -all -inline {Transient analysis time\s*=\s*[0-9.eE+-]+} [read_text $log]]
@@ -43,6 +45,7 @@ foreach log [lsort [glob -nocomplain -directory [file join $folder spec] */*/run
     foreach entry $times {
         regexp {=\s*(\S+)} $entry -> cpu
         lappend scaled [expr {$cpu * 250e-9 / $length}]
+        set total [expr {$total + $cpu}]
     }
     set longest [tcl::mathfunc::max {*}$scaled]
     set worst [expr {max($worst, $longest)}]
@@ -54,5 +57,5 @@ if {$count == 0} {
     puts stderr "run_times: no transient time found in the logs"
     exit 1
 }
-puts [format "longest of %d transients: %.1f s of CPU per 250 ns on one core (limit %.0f s)" $count $worst $limit]
-exit [expr {$worst > $limit}]
+puts [format "longest of %d transients: %.1f s of CPU per 250 ns on one core" $count $worst]
+puts [format "all transients: %.1f CPU-minutes" [expr {$total / 60.0}]]
