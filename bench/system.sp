@@ -85,7 +85,7 @@ Xloadn if_n vss baseband_input
 
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n)
-+ v(xdut.vgq) v(xdut.vg_p) v(xdut.vg_n) v(xdut.vr_p) v(xdut.vr_n)
++ v(xdut.vgq) v(xdut.vrq) v(xdut.vg_p) v(xdut.vg_n) v(xdut.vr_p) v(xdut.vr_n)
 + v(xdut.xdac_g.top) v(xdut.xdac_r.top)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(cn3) v(cn2) v(cn1) v(cn0)
 + v(xdut.xcore.xload.botp3) v(xdut.xcore.xload.botp2) v(xdut.xcore.xload.botp1) v(xdut.xcore.xload.botp0)
@@ -100,7 +100,7 @@ let vif = v(if_p) - v(if_n)
 let vg_diff = v(xdut.vg_p) - v(xdut.vg_n)
 let vr_diff = v(xdut.vr_p) - v(xdut.vr_n)
 let g_span = v(xdut.xdac_g.top) - v(xdut.vgq)
-let r_span = v(xdut.xdac_r.top) - v(xdut.vgq)
+let r_span = v(xdut.xdac_r.top) - v(xdut.vrq)
 let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
 wrdata system.txt vrf vif vg_diff vr_diff g_span r_span out_p out_n

@@ -6,13 +6,14 @@
 + r5 r4 r3 r2 r1 r0 cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vdd vss
 
 Xcore  rf_p rf_n lo_p lo_n ibias vg_p vg_n vr_p vr_n cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0
-+      out_p out_n vgq vbp vdd vss mixer_core
++      out_p out_n vgq vrq vbp vdd vss mixer_core
 
 * gate bias difference, 1.25 mV a step about tap 32
 Xdac_g g5 g4 g3 g2 g1 g0 vbp vgq vg_p vg_n vdd vss trim_dac
 
-* trim branch gate difference, 4.57 mV a step
-Xdac_r r5 r4 r3 r2 r1 r0 vbp vgq vr_p vr_n vdd vss trim_dac lseg=5.1
+* trim branch gate difference on its own reference, graded steps of about
+* 7.6 mV a step at the mid code, so R_out moves about equally each way
+Xdac_r r5 r4 r3 r2 r1 r0 vbp vrq vr_p vr_n vdd vss trim_dac lseg=6.3 grade=0.012
 
 Xbuf   out_p out_n ibias if_p if_n vdd vss if_buffer
 

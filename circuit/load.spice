@@ -2,18 +2,17 @@
 * load.spice  Trimmed resistive load and capacitor banks
 * ============================================================================
 
-.subckt load out_p out_n vr_p vr_n cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vdd vss
+.subckt load out_p out_n vr_p vr_n vrq cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vdd vss
 
 * ----------------------------------------------------------------------------
 * out_p half
 * ----------------------------------------------------------------------------
-XRLp      vdd    out_p  vss sky130_fd_pr__res_high_po w=5.73 l=26.9 $ 1.6 kohm, widest strip for 0.2% matching
+XRLp      vdd    out_p  vss sky130_fd_pr__res_high_po w=5.73 l=29.25 $ 1.74 kohm, widest strip for 0.2% matching
 XCLp      out_p  vss    sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.17 pF, 85 MHz pole with R_out and the quad and buffer
-Cwp       out_p  vss    30f $ wiring estimate, quad drains to load and buffer
 
 * trim branch
-XRtp      out_p  brp   vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, 0.1 mA with the trim Vds near 0.1 V
-XNtp      brp    vr_p  vss  vss sky130_fd_pr__nfet_01v8 w=7 l=1 as=2.03 ad=2.03 ps=14.6 pd=14.6 $ Vds at 0.22 of Vgs - Vth at r = 0
+XRtp      out_p  brp   vss sky130_fd_pr__res_high_po w=0.69 l=12.75 $ 6.3 kohm, a fifth of the output conductance for the r range
+XNtp      brp    vr_p  vss  vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 as=4.06 ad=2.03 ps=32 pd=16 $ Vds at most 0.3 of Vgs - Vth at r = 0
 
 * capacitor bank, 2 x 2 um units of 9.25 fF
 XCp0_0     out_p  botp0   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest unit the generator draws
@@ -37,15 +36,21 @@ XSp2      botp2  cp2   vss  vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 as=0.974 a
 XSp3      botp3  cp3   vss  vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 as=1.95 ad=1.95 ps=14 pd=14 $ scaled with the weight
 
 * ----------------------------------------------------------------------------
+* Trim gate reference
+* ----------------------------------------------------------------------------
+* The load DAC string stands on this diode, so the trim nfets' overdrive is
+* the diode's own plus the DAC offset at every corner.
+XNrq      vrq    vrq   vss  vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ Vgs - Vth near 0.5 V at the string current
+
+* ----------------------------------------------------------------------------
 * out_n half
 * ----------------------------------------------------------------------------
-XRLn      vdd    out_n  vss sky130_fd_pr__res_high_po w=5.73 l=26.9 $ as XRLp
+XRLn      vdd    out_n  vss sky130_fd_pr__res_high_po w=5.73 l=29.25 $ as XRLp
 XCLn      out_n  vss    sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ as XCLp
-Cwn       out_n  vss    30f $ wiring estimate, quad drains to load and buffer
 
 * trim branch
-XRtn      out_n  brn   vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as XRtp
-XNtn      brn    vr_n  vss  vss sky130_fd_pr__nfet_01v8 w=7 l=1 as=2.03 ad=2.03 ps=14.6 pd=14.6 $ as XNtp
+XRtn      out_n  brn   vss sky130_fd_pr__res_high_po w=0.69 l=12.75 $ as XRtp
+XNtn      brn    vr_n  vss  vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 as=4.06 ad=2.03 ps=32 pd=16 $ as XNtp
 
 * capacitor bank, 2 x 2 um units of 9.25 fF
 XCn0_0     out_n  botn0   sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -2,81 +2,83 @@
 * trim_dac.spice  6-bit resistor-string trim DAC
 * ============================================================================
 
-.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp ref out_t out_f vdd vss lseg=1.345
+.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp ref out_t out_f vdd vss lseg=1.345 grade=0
 
 * ----------------------------------------------------------------------------
 * String current
 * ----------------------------------------------------------------------------
-XPsrc    top    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.4 l=1 as=1.86 ad=1.86 ps=13.38 pd=13.38 $ 0.8 of the vbp diode current, 37.5 uA
+XPsrc    top    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 as=1.86 ad=1.86 ps=13.38 pd=13.38 $ 0.8 of the vbp diode current, 37.5 uA
 
 * ----------------------------------------------------------------------------
 * String
 * ----------------------------------------------------------------------------
-* A step is lseg x 24.8 ohm/um times the string current, 1.25 mV at the default.
-XR0      t1     ref    sky130_fd_pr__res_generic_po w=2 l={lseg} $ wide strip for segment matching
-XR1      t2     t1     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR2      t3     t2     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR3      t4     t3     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR4      t5     t4     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR5      t6     t5     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR6      t7     t6     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR7      t8     t7     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR8      t9     t8     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR9      t10    t9     sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR10     t11    t10    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR11     t12    t11    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR12     t13    t12    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR13     t14    t13    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR14     t15    t14    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR15     t16    t15    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR16     t17    t16    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR17     t18    t17    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR18     t19    t18    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR19     t20    t19    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR20     t21    t20    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR21     t22    t21    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR22     t23    t22    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR23     t24    t23    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR24     t25    t24    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR25     t26    t25    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR26     t27    t26    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR27     t28    t27    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR28     t29    t28    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR29     t30    t29    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR30     t31    t30    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR31     t32    t31    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR32     t33    t32    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR33     t34    t33    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR34     t35    t34    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR35     t36    t35    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR36     t37    t36    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR37     t38    t37    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR38     t39    t38    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR39     t40    t39    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR40     t41    t40    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR41     t42    t41    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR42     t43    t42    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR43     t44    t43    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR44     t45    t44    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR45     t46    t45    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR46     t47    t46    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR47     t48    t47    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR48     t49    t48    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR49     t50    t49    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR50     t51    t50    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR51     t52    t51    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR52     t53    t52    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR53     t54    t53    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR54     t55    t54    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR55     t56    t55    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR56     t57    t56    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR57     t58    t57    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR58     t59    t58    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR59     t60    t59    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR60     t61    t60    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR61     t62    t61    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR62     t63    t62    sky130_fd_pr__res_generic_po w=2 l={lseg}
-XR63     top    t63    sky130_fd_pr__res_generic_po w=2 l={lseg}
+* The mid step is lseg x 24.8 ohm/um times the string current, 1.25 mV at
+* the default. With grade above zero the segments lengthen towards the top,
+* so that 1/(tap voltage above a threshold) falls linearly with the code.
+XR0      t1     ref    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(0-31))*(1-grade*(0-32)))} $ wide strip for segment matching
+XR1      t2     t1     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(1-31))*(1-grade*(1-32)))}
+XR2      t3     t2     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(2-31))*(1-grade*(2-32)))}
+XR3      t4     t3     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(3-31))*(1-grade*(3-32)))}
+XR4      t5     t4     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(4-31))*(1-grade*(4-32)))}
+XR5      t6     t5     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(5-31))*(1-grade*(5-32)))}
+XR6      t7     t6     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(6-31))*(1-grade*(6-32)))}
+XR7      t8     t7     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(7-31))*(1-grade*(7-32)))}
+XR8      t9     t8     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(8-31))*(1-grade*(8-32)))}
+XR9      t10    t9     sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(9-31))*(1-grade*(9-32)))}
+XR10     t11    t10    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(10-31))*(1-grade*(10-32)))}
+XR11     t12    t11    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(11-31))*(1-grade*(11-32)))}
+XR12     t13    t12    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(12-31))*(1-grade*(12-32)))}
+XR13     t14    t13    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(13-31))*(1-grade*(13-32)))}
+XR14     t15    t14    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(14-31))*(1-grade*(14-32)))}
+XR15     t16    t15    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(15-31))*(1-grade*(15-32)))}
+XR16     t17    t16    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(16-31))*(1-grade*(16-32)))}
+XR17     t18    t17    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(17-31))*(1-grade*(17-32)))}
+XR18     t19    t18    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(18-31))*(1-grade*(18-32)))}
+XR19     t20    t19    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(19-31))*(1-grade*(19-32)))}
+XR20     t21    t20    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(20-31))*(1-grade*(20-32)))}
+XR21     t22    t21    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(21-31))*(1-grade*(21-32)))}
+XR22     t23    t22    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(22-31))*(1-grade*(22-32)))}
+XR23     t24    t23    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(23-31))*(1-grade*(23-32)))}
+XR24     t25    t24    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(24-31))*(1-grade*(24-32)))}
+XR25     t26    t25    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(25-31))*(1-grade*(25-32)))}
+XR26     t27    t26    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(26-31))*(1-grade*(26-32)))}
+XR27     t28    t27    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(27-31))*(1-grade*(27-32)))}
+XR28     t29    t28    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(28-31))*(1-grade*(28-32)))}
+XR29     t30    t29    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(29-31))*(1-grade*(29-32)))}
+XR30     t31    t30    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(30-31))*(1-grade*(30-32)))}
+XR31     t32    t31    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(31-31))*(1-grade*(31-32)))}
+XR32     t33    t32    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(32-31))*(1-grade*(32-32)))}
+XR33     t34    t33    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(33-31))*(1-grade*(33-32)))}
+XR34     t35    t34    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(34-31))*(1-grade*(34-32)))}
+XR35     t36    t35    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(35-31))*(1-grade*(35-32)))}
+XR36     t37    t36    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(36-31))*(1-grade*(36-32)))}
+XR37     t38    t37    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(37-31))*(1-grade*(37-32)))}
+XR38     t39    t38    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(38-31))*(1-grade*(38-32)))}
+XR39     t40    t39    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(39-31))*(1-grade*(39-32)))}
+XR40     t41    t40    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(40-31))*(1-grade*(40-32)))}
+XR41     t42    t41    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(41-31))*(1-grade*(41-32)))}
+XR42     t43    t42    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(42-31))*(1-grade*(42-32)))}
+XR43     t44    t43    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(43-31))*(1-grade*(43-32)))}
+XR44     t45    t44    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(44-31))*(1-grade*(44-32)))}
+XR45     t46    t45    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(45-31))*(1-grade*(45-32)))}
+XR46     t47    t46    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(46-31))*(1-grade*(46-32)))}
+XR47     t48    t47    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(47-31))*(1-grade*(47-32)))}
+XR48     t49    t48    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(48-31))*(1-grade*(48-32)))}
+XR49     t50    t49    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(49-31))*(1-grade*(49-32)))}
+XR50     t51    t50    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(50-31))*(1-grade*(50-32)))}
+XR51     t52    t51    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(51-31))*(1-grade*(51-32)))}
+XR52     t53    t52    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(52-31))*(1-grade*(52-32)))}
+XR53     t54    t53    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(53-31))*(1-grade*(53-32)))}
+XR54     t55    t54    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(54-31))*(1-grade*(54-32)))}
+XR55     t56    t55    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(55-31))*(1-grade*(55-32)))}
+XR56     t57    t56    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(56-31))*(1-grade*(56-32)))}
+XR57     t58    t57    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(57-31))*(1-grade*(57-32)))}
+XR58     t59    t58    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(58-31))*(1-grade*(58-32)))}
+XR59     t60    t59    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(59-31))*(1-grade*(59-32)))}
+XR60     t61    t60    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(60-31))*(1-grade*(60-32)))}
+XR61     t62    t61    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(61-31))*(1-grade*(61-32)))}
+XR62     t63    t62    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(62-31))*(1-grade*(62-32)))}
+XR63     top    t63    sky130_fd_pr__res_generic_po w=2 l={lseg/((1-grade*(63-31))*(1-grade*(63-32)))}
 
 * ----------------------------------------------------------------------------
 * Bit complements

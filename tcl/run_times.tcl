@@ -32,10 +32,10 @@ proc seconds {word} {
 set worst 0.0
 set total 0.0
 set count 0
-foreach log [lsort [glob -nocomplain -directory [file join $folder spec] */*/run.log */*/trim.log]] {
+foreach log [lsort [glob -nocomplain -directory [file join $folder spec] */*/run.log */*/trim.log */*/trimmed.log]] {
     set times [regexp -all -inline {Transient analysis time\s*=\s*[0-9.eE+-]+} [read_text $log]]
     if {[llength $times] == 0} { continue }
-    set deck [file join [file dirname $log] [expr {[file tail $log] eq "trim.log" ? "trim.sp" : "run.sp"}]]
+    set deck [file join [file dirname $log] [string map {.log .sp} [file tail $log]]]
     set stops [regexp -all -inline -line {^\s*tran\s+\S+\s+(\S+)} [read_text $deck]]
     if {[llength $stops] == 0} {
         error "run_times: $deck has no tran line"

@@ -1,8 +1,10 @@
 # ============================================================================
-# trim.tcl  Trim block runs and untrimmed IIP2 of one sample
+# trim.tcl  Trim block runs, model fit, search and trimmed IIP2
 # ============================================================================
 
 source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] search.tcl]
 
 namespace eval trim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -16,26 +18,62 @@ namespace eval trim {
     variable gain_dbm   -35.0
     variable gain_tones {2.405e9 2.435e9}
 
-    # one step of each trim for the block runs
-    variable steps {gcode 40 rcode 40 cpcode 4}
+    # codes of the block runs; r steps to the end of its range
+    variable mid         {gcode 32 rcode 32 cpcode 0 cncode 0}
+    variable admittances {mid {} rlow {rcode 0} rhigh {rcode 63} cp8 {cpcode 8} cn8 {cncode 8}}
+    variable steps       {g {gcode 40} r {rcode 0} c {cpcode 8}}
+
+    # the stretch row reads the 27 C code at this temperature
+    variable hot_temp 125
+
+    # wiring estimates of the core's schematic, pF
+    variable wiring {d_p 0.030 d_n 0.030 tail 0.015 out_p 0.030 out_n 0.030}
+
+    # known-skew case
+    variable skew_case [file join $root tests cases skew_case.txt]
 }
 
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
-# The body of dobber_quad at the top level, so that the load nodes can take
-# the AC probe currents. Every deck of a sample has exactly this text, since
-# the mismatch draw follows the device order.
-proc trim::top_body {} {
-    variable root
-    set channel [open [file join $root circuit dobber_quad.spice] r]
+proc trim::read_text {path} {
+    set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp -nocase {\n\.subckt\s+dobber_quad\s[^\n]*((?:\n\+[^\n]*)*)\n(.*?)\n\.ends} $text -> - body]} {
-        error "trim: circuit/dobber_quad.spice has no subcircuit dobber_quad"
+    return $text
+}
+
+proc trim::body {file name} {
+    variable root
+    set text [trim::read_text [file join $root circuit $file]]
+    if {![regexp -nocase "\\n\\.subckt\\s+$name\\s\[^\\n\]*((?:\\n\\+\[^\\n\]*)*)\\n(.*?)\\n\\.ends" $text -> - body]} {
+        error "trim: circuit/$file has no subcircuit $name"
     }
     return $body
+}
+
+# dobber_quad at the top level with mixer_core opened in place, so that the
+# load and tail nodes take the AC probes and ammeters read the current from
+# the pair into the quad. Every deck of a sample has exactly this text,
+# since the mismatch draw follows the device order.
+proc trim::top_body {} {
+    variable wiring
+    set core [trim::body mixer_core.spice mixer_core]
+    set count [regsub -line {^(Xgm\s+\S+\s+\S+\s+\S+\s+)d_p\s+d_n\s} $core {\1gm_p gm_n } core]
+    if {$count != 1} {
+        error "trim: the transconductor of mixer_core does not drive d_p and d_n"
+    }
+    set top [trim::body dobber_quad.spice dobber_quad]
+    set count [regsub -line {^Xcore\s[^\n]*(\n\+[^\n]*)*} $top "* mixer_core\n$core" top]
+    if {$count != 1} {
+        error "trim: dobber_quad has no mixer_core instance Xcore"
+    }
+    set lines [list $top "" "* pair to quad ammeters" "Vpairp gm_p d_p 0" "Vpairn gm_n d_n 0" "" "* wiring estimates"]
+    dict for {node picofarad} $wiring {
+        lappend lines "Cwire_$node $node vss ${picofarad}p"
+    }
+    return [join $lines "\n"]
 }
 
 proc trim::deck {analyses} {
@@ -46,11 +84,15 @@ proc trim::deck {analyses} {
             error "trim: $name is not set; run this through signoff"
         }
     }
+    set circuit [file join $root circuit]
     set bench [file join $root bench]
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @BENCH@ $bench @BODY@ [trim::top_body] @ANALYSES@ $analyses] {* dobber-quad trim block runs
+        @CIRCUIT@ $circuit @BENCH@ $bench @BODY@ [trim::top_body] @ANALYSES@ $analyses] {* dobber-quad trim block runs
 .include @HEADER@
 .include @NETLIST@
+.include @CIRCUIT@/transconductor.spice
+.include @CIRCUIT@/switching_quad.spice
+.include @CIRCUIT@/load.spice
 .include @BENCH@/lo_source.inc
 .include @BENCH@/baseband_input.inc
 .include @BENCH@/trim_code.inc
@@ -62,20 +104,22 @@ Vss   vss  0  0
 Ibias 0    ibias_src  50u
 Rbias ibias_src ibias 50
 
-* dobber_quad
+* dobber_quad, core schematic
 @BODY@
 
-* AC probe currents on the load, zero in transients
+* AC probe currents, zero in transients
 .param probe_p = 0
 .param probe_n = 0
+.param probe_t = 0
 Iprobep 0 out_p dc 0 ac {probe_p}
 Iproben 0 out_n dc 0 ac {probe_n}
+Iprobet 0 tail  dc 0 ac {probe_t}
 
 Xloadp if_p vss baseband_input
 Xloadn if_n vss baseband_input
 
 .control
-save v(rf_p) v(rf_n) v(if_p) v(if_n) v(out_p) v(out_n)
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(out_p) v(out_n) v(tail) i(vpairp) i(vpairn)
 set wr_singlescale
 set wr_vecnames
 @ANALYSES@
@@ -88,26 +132,42 @@ set wr_vecnames
 # Analyses
 # ----------------------------------------------------------------------------
 
-proc trim::transient {file settings} {
-    set lines {}
-    foreach {name value} $settings {
-        lappend lines "alterparam $name = $value"
+proc trim::settings {settings} {
+    return [lmap {name value} $settings {string cat "alterparam $name = $value"}]
+}
+
+# A temperature set after the reset holds for the next analysis only.
+proc trim::transient {file settings {temperature {}}} {
+    set lines [concat [trim::settings $settings] reset]
+    if {$temperature ne {}} {
+        lappend lines "option temp = $temperature"
     }
-    lappend lines reset "tran 10p 250n 0 20p" "rusage trantime" "linearize v(rf_p) v(rf_n) v(if_p) v(if_n)" \
-        "let vrf = v(rf_p) - v(rf_n)" "let vif = v(if_p) - v(if_n)" "wrdata $file vrf vif"
+    lappend lines "tran 10p 250n 0 20p" "rusage trantime" \
+        "linearize v(rf_p) v(rf_n) v(if_p) v(if_n) i(vpairp) i(vpairn)" \
+        "let vrf = v(rf_p) - v(rf_n)" "let vif = v(if_p) - v(if_n)" "let icm = i(vpairp) + i(vpairn)" \
+        "wrdata $file vrf vif icm"
     return [join $lines "\n"]
 }
 
-# Output impedance of each load half at 5 and 35 MHz
+# Load-node impedance of each half at 5 and 35 MHz, real and imaginary
 proc trim::impedance {file settings} {
-    set lines {}
-    foreach {name value} $settings {
-        lappend lines "alterparam $name = $value"
-    }
+    set lines [trim::settings $settings]
     foreach side {p n} other {n p} {
-        lappend lines "alterparam probe_$side = 1" "alterparam probe_$other = 0" reset \
-            "ac lin 7 5e6 35e6" "let z_$side = mag(v(out_$side))" "wrdata ${file}_$side.txt z_$side"
+        lappend lines "alterparam probe_$side = 1" "alterparam probe_$other = 0" "alterparam probe_t = 0" reset \
+            "ac lin 7 5e6 35e6" "let z_re = real(v(out_$side))" "let z_im = imag(v(out_$side))" \
+            "wrdata ${file}_$side.txt z_re z_im"
     }
+    return [join $lines "\n"]
+}
+
+# Tail node at 10 MHz, and the tail device's own output resistance
+proc trim::tail {file} {
+    variable mid
+    set lines [trim::settings $mid]
+    lappend lines "alterparam probe_p = 0" "alterparam probe_n = 0" "alterparam probe_t = 1" reset \
+        "ac lin 2 10e6 20e6" "let z_re = real(v(tail))" "let z_im = imag(v(tail))" \
+        "let g_tail = @m.xgm.xmtail.msky130_fd_pr__nfet_01v8\[gds\]" \
+        "wrdata $file z_re z_im g_tail" "alterparam probe_t = 0"
     return [join $lines "\n"]
 }
 
@@ -120,117 +180,309 @@ proc trim::tones {frequencies dbm {phases {0 0 0}}} {
     return [concat $settings [list tone_dbm $dbm]]
 }
 
-proc trim::analyses {} {
+proc trim::code_settings {code} {
+    return [list gcode [dict get $code g] rcode [dict get $code r] cpcode [dict get $code cp] cncode [dict get $code cn]]
+}
+
+# Six transients: gain, the mid-code phase pair and one step of each trim
+proc trim::block_analyses {} {
     variable imd2_dbm
     variable imd2_tones
     variable gain_dbm
     variable gain_tones
+    variable mid
+    variable admittances
     variable steps
-    set mid {gcode 32 rcode 32 cpcode 0 cncode 0}
 
     set parts {}
-    foreach {name settings} [list mid $mid rlow {rcode 0} rhigh {rcode 63} cp8 {rcode 32 cpcode 8} cn8 {cpcode 0 cncode 8}] {
-        lappend parts [trim::impedance z_$name $settings]
+    dict for {name settings} $admittances {
+        lappend parts [trim::impedance z_$name [dict merge $mid $settings]]
     }
+    lappend parts [trim::tail tail.txt]
     lappend parts [trim::transient gain.txt [concat $mid [trim::tones $gain_tones $gain_dbm]]]
     lappend parts [trim::transient imd2_0.txt [concat $mid [trim::tones $imd2_tones $imd2_dbm {0 0 0}]]]
     lappend parts [trim::transient imd2_90.txt [concat $mid [trim::tones $imd2_tones $imd2_dbm {0 0 90}]]]
-    foreach {name value} $steps {
-        lappend parts [trim::transient imd2_$name.txt [concat $mid [list $name $value] [trim::tones $imd2_tones $imd2_dbm]]]
+    dict for {name settings} $steps {
+        lappend parts [trim::transient imd2_$name.txt [concat [dict merge $mid $settings] [trim::tones $imd2_tones $imd2_dbm]]]
     }
     return [join $parts "\n\n"]
+}
+
+# Three transients at the found code: 27 C, then IMD2 and gain at 125 C
+proc trim::trimmed_analyses {code} {
+    variable imd2_dbm
+    variable imd2_tones
+    variable gain_dbm
+    variable gain_tones
+    variable hot_temp
+    set settings [trim::code_settings $code]
+    return [join [list \
+        [trim::transient trimmed.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]]] \
+        [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp] \
+        [trim::transient hot_gain.txt [concat $settings [trim::tones $gain_tones $gain_dbm]] $hot_temp]] "\n\n"]
+}
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+# Complex value of a two-column AC record at one frequency
+proc trim::ac_value {file frequency {columns {z_re z_im}}} {
+    set record [spectrum::read_record [file join [post::folder] $file]]
+    set index [lsearch -exact -real [dict get $record time] $frequency]
+    if {$index < 0} {
+        error "trim: $file has no point at $frequency Hz"
+    }
+    return [lmap column $columns {lindex [spectrum::column $record $column] $index}]
+}
+
+# Load-node admittances of the AC runs, in the fit's shape
+proc trim::admittances {} {
+    variable imd2_ifs
+    variable admittances
+    variable mid
+    set result [dict create]
+    dict for {name settings} $admittances {
+        set codes [dict merge $mid $settings]
+        dict set result $name codes [dict create g [dict get $codes gcode] r [dict get $codes rcode] \
+            cp [dict get $codes cpcode] cn [dict get $codes cncode]]
+        foreach side {p n} {
+            foreach frequency $imd2_ifs {
+                dict set result $name $side $frequency [fit::reciprocal [trim::ac_value z_${name}_$side.txt $frequency] "Z_$side of $name"]
+            }
+        }
+    }
+    return $result
+}
+
+# IMD2 bins of one record by IF
+proc trim::bins {record} {
+    variable imd2_ifs
+    set result [dict create]
+    foreach frequency $imd2_ifs {
+        dict set result $frequency [spectrum::tone $record vif $frequency]
+    }
+    return $result
+}
+
+proc trim::iip2 {gain input bins} {
+    variable imd2_dbm
+    set result [dict create]
+    dict for {frequency bin} $bins {
+        dict set result $frequency [figures::iip2_dbm $imd2_dbm [dict get $gain $frequency] $input [spectrum::magnitude $bin]]
+    }
+    return $result
+}
+
+proc trim::gains {record} {
+    variable gain_tones
+    variable imd2_ifs
+    set result [dict create]
+    foreach frequency $imd2_ifs tone $gain_tones {
+        dict set result $frequency [post::gain $record $frequency $tone]
+    }
+    return $result
+}
+
+proc trim::label {frequency} {
+    return [expr {round($frequency / 1e6)}]mhz
+}
+
+# Mean of a record's column over the read window
+proc trim::mean {record name {start 50e-9} {length 200e-9}} {
+    lassign [spectrum::window $record $start $length] first samples
+    set values [lrange [spectrum::column $record $name] $first [expr {$first + $samples - 1}]]
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Model IIP2 at one code, from fitted coefficients
+proc trim::predicted {coefficients code} {
+    set result [dict create]
+    set input [dict get $coefficients input_v]
+    dict for {frequency terms} [dict get $coefficients frequency] {
+        set imd2 [spectrum::add [dict get $terms v_0] [spectrum::scale [dict get $terms a_g] [expr {[dict get $code g] - 32}]]]
+        set imd2 [spectrum::add $imd2 [fit::multiply [dict get $terms i_cm] [fit::load_impedance $terms $code]]]
+        dict set result $frequency [figures::iip2_dbm [dict get $coefficients input_dbm] [dict get $terms gain] $input [spectrum::magnitude $imd2]]
+    }
+    return $result
+}
+
+proc trim::read_skew {} {
+    variable skew_case
+    set values [dict create]
+    foreach line [split [trim::read_text $skew_case] "\n"] {
+        set line [string trim $line]
+        if {$line eq {} || [string match #* $line]} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "trim: skew case line '$line' is not a name and a number"
+        }
+        dict set values {*}$line
+    }
+    foreach name {capacitance_f load_ohm load_change} {
+        if {![dict exists $values $name]} {
+            error "trim: skew case has no $name"
+        }
+    }
+    return $values
 }
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-proc trim::impedance_at {file frequency} {
-    set record [spectrum::read_record [file join [post::folder] $file]]
-    set index [lsearch -exact -real [dict get $record time] $frequency]
-    if {$index < 0} {
-        error "trim: $file has no point at $frequency Hz"
-    }
-    return [lindex [spectrum::column $record z_[string index $file end-4]] $index]
-}
-
-proc trim::figures {} {
+# Block-run figures and the fit's input; returns the sample dict
+proc trim::block_figures {} {
     variable imd2_dbm
     variable imd2_tones
-    variable gain_tones
+    variable imd2_ifs
+    variable admittances
     variable steps
+    variable mid
 
-    foreach name {mid rlow rhigh cp8 cn8} {
-        foreach side {p n} {
-            foreach frequency {5e6 35e6} {
-                post::print z${side}_${name}_[expr {round($frequency / 1e6)}]mhz_ohm \
-                    [trim::impedance_at z_${name}_$side.txt $frequency]
-            }
-        }
+    set admittance [trim::admittances]
+    foreach name {rlow rhigh} {
+        set change [expr {100.0 * ([lindex [fit::reciprocal [dict get $admittance $name p 5e6] "Y_p"] 0] \
+            / [lindex [fit::reciprocal [dict get $admittance mid p 5e6] "Y_p"] 0] - 1.0)}]
+        post::print r_range_[expr {$name eq "rlow" ? "code0" : "code63"}]_pct $change
     }
 
-    set gain_record [post::record gain.txt]
-    set gain [dict create]
-    foreach frequency {5e6 35e6} tone $gain_tones {
-        dict set gain $frequency [post::gain $gain_record $frequency $tone]
-        post::print gain_[expr {round($frequency / 1e6)}]mhz_db [figures::db [dict get $gain $frequency]]
+    lassign [trim::ac_value tail.txt 10e6 {z_re z_im g_tail}] tail_re tail_im g_tail
+    post::print tail_node_10mhz_ohm [spectrum::magnitude [list $tail_re $tail_im]]
+    if {$g_tail <= 0} {
+        error "trim: tail output conductance $g_tail is not positive"
+    }
+    post::print tail_rout_ohm [expr {1.0 / $g_tail}]
+
+    set gain [trim::gains [post::record gain.txt]]
+    dict for {frequency value} $gain {
+        post::print gain_[trim::label $frequency]_db [figures::db $value]
     }
 
     set first [post::record imd2_0.txt]
     set second [post::record imd2_90.txt]
     set input [spectrum::magnitude [spectrum::tone $first vrf [lindex $imd2_tones 0]]]
     set split [figures::fifth_order_split [spectrum::tone $first vif 5e6] [spectrum::tone $second vif 5e6]]
-    set imd2 [dict create 5e6 [spectrum::magnitude [dict get $split imd2]] \
-        35e6 [expr {([spectrum::magnitude [spectrum::tone $first vif 35e6]] + [spectrum::magnitude [spectrum::tone $second vif 35e6]]) / 2.0}]]
-
-    set iip2 [dict create]
-    foreach frequency {5e6 35e6} {
-        dict set iip2 $frequency [figures::iip2_dbm $imd2_dbm [dict get $gain $frequency] $input [dict get $imd2 $frequency]]
-        set label [expr {round($frequency / 1e6)}]mhz
-        post::print imd2_${label}_uv [expr {[dict get $imd2 $frequency] * 1e6}]
-        post::print iip2_untrimmed_${label}_dbm [dict get $iip2 $frequency]
+    set raw [trim::bins $first]
+    set imd2 [dict create 5e6 [dict get $split imd2] \
+        35e6 [spectrum::scale [spectrum::add [spectrum::tone $first vif 35e6] [spectrum::tone $second vif 35e6]] 0.5]]
+    set untrimmed [trim::iip2 $gain $input $imd2]
+    dict for {frequency value} $untrimmed {
+        set label [trim::label $frequency]
+        post::print imd2_${label}_uv [expr {[spectrum::magnitude [dict get $imd2 $frequency]] * 1e6}]
+        post::print iip2_untrimmed_${label}_dbm $value
+        post::print icm_imd2_${label}_ua [expr {[spectrum::magnitude [spectrum::tone $first icm $frequency]] * 1e6}]
     }
     set fifth [dict get $split fifth]
     post::print fifth_5mhz_uv [expr {[spectrum::magnitude $fifth] * 1e6}]
     post::print fifth_5mhz_deg [spectrum::phase_deg $fifth]
     post::print imd2_5mhz_deg [spectrum::phase_deg [dict get $split imd2]]
-    post::print iip2_untrimmed_dbm [lindex [figures::worst $iip2] 1]
+    post::print iip2_untrimmed_dbm [lindex [figures::worst $untrimmed] 1]
 
-    # one-step responses for the model fit, 5 MHz taken with the fifth order in
-    foreach {name value} $steps {
-        set record [post::record imd2_$name.txt]
-        foreach frequency {5e6 35e6} {
-            set change [spectrum::add [spectrum::tone $record vif $frequency] [spectrum::scale [spectrum::tone $first vif $frequency] -1]]
-            post::print step_${name}_[expr {round($frequency / 1e6)}]mhz_uv [expr {[spectrum::magnitude $change] * 1e6}]
+    set step_list {}
+    dict for {name settings} $steps {
+        set codes [dict merge $mid $settings]
+        set bins [trim::bins [post::record imd2_$name.txt]]
+        foreach frequency $imd2_ifs {
+            set change [spectrum::add [dict get $bins $frequency] [spectrum::scale [dict get $raw $frequency] -1]]
+            post::print step_${name}_[trim::label $frequency]_uv [expr {[spectrum::magnitude $change] * 1e6}]
         }
+        lappend step_list [dict create codes [dict create g [dict get $codes gcode] r [dict get $codes rcode] \
+            cp [dict get $codes cpcode] cn [dict get $codes cncode]] bins $bins]
     }
+
+    return [dict create frequencies $imd2_ifs input_dbm $imd2_dbm input_v $input gain $gain \
+        admittance $admittance imd2 [dict create mid $imd2 fifth $fifth raw_mid $raw] steps $step_list]
+}
+
+# Fit, search, and the known-skew searches on the model
+proc trim::search_figures {sample folder} {
+    set coefficients [fit::coefficients $sample]
+    dict for {frequency terms} [dict get $coefficients frequency] {
+        post::print fit_residual_[trim::label $frequency] [dict get $terms residual]
+        post::print icm_model_[trim::label $frequency]_ua [expr {[spectrum::magnitude [dict get $terms i_cm]] * 1e6}]
+    }
+    set path [file join $folder coefficients.txt]
+    fit::write_coefficients $path $coefficients
+    set code [search::run $path 0 [file join $folder model]]
+    foreach {name last} {g 63 r 63 cp 15 cn 15} {
+        post::print code_$name [dict get $code $name]
+        post::print code_${name}_from_end [expr {min([dict get $code $name], $last - [dict get $code $name])}]
+    }
+    post::print model_iip2_dbm [dict get $code iip2_dbm]
+    post::print model_beyond_gain_db [dict get $code beyond_gain_db]
+
+    # known skew on out_p, searched with and without the capacitance trim
+    set skew [trim::read_skew]
+    set conductance [expr {1.0 / ([dict get $skew load_ohm] * (1.0 + [dict get $skew load_change])) - 1.0 / [dict get $skew load_ohm]}]
+    set skewed [fit::inject_skew $coefficients [dict get $skew capacitance_f] $conductance]
+    set path [file join $folder coefficients_skew.txt]
+    fit::write_coefficients $path $skewed
+    set untrimmed [trim::predicted $skewed {g 32 r 32 cp 0 cn 0}]
+    post::print skew_untrimmed_35mhz_dbm [dict get $untrimmed 35e6]
+    set full [search::run $path 0 [file join $folder model]]
+    set held [search::run $path 1 [file join $folder model]]
+    post::print skew_iip2_dbm [dict get $full iip2_dbm]
+    post::print skew_no_c_iip2_35mhz_dbm [dict get $held iip2_35mhz_dbm]
+    post::print skew_gap_35mhz_db [expr {[dict get $full iip2_35mhz_dbm] - [dict get $held iip2_35mhz_dbm]}]
+    return $code
+}
+
+# Trimmed IIP2 from one transient with the mid-code fifth-order phasor
+# taken out of its 5 MHz bin, and the hot estimate
+proc trim::trimmed_figures {sample} {
+    variable imd2_tones
+    set gain [dict get $sample gain]
+    set record [post::record trimmed.txt]
+    set input [spectrum::magnitude [spectrum::tone $record vrf [lindex $imd2_tones 0]]]
+    set bins [trim::bins $record]
+    dict set bins 5e6 [spectrum::add [dict get $bins 5e6] [spectrum::scale [dict get $sample imd2 fifth] -1]]
+    set trimmed [trim::iip2 $gain $input $bins]
+    dict for {frequency value} $trimmed {
+        post::print iip2_[trim::label $frequency]_dbm $value
+    }
+    post::print iip2_dbm [lindex [figures::worst $trimmed] 1]
+    post::print if_offset_mv [expr {[trim::mean $record vif] * 1e3}]
+
+    # 125 C: its own gain tones, and the 5 MHz bin with the fifth order in
+    set hot [post::record hot.txt]
+    set hot_input [spectrum::magnitude [spectrum::tone $hot vrf [lindex $imd2_tones 0]]]
+    set hot_iip2 [trim::iip2 [trim::gains [post::record hot_gain.txt]] $hot_input [trim::bins $hot]]
+    dict for {frequency value} $hot_iip2 {
+        post::print iip2_hot_[trim::label $frequency]_dbm $value
+    }
+    post::print iip2_hot_dbm [lindex [figures::worst $hot_iip2] 1]
 }
 
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
+proc trim::simulate {name analyses} {
+    set folder [post::folder]
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [trim::deck $analyses]
+    close $channel
+
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "trim: ngspice failed ($message); see $log"
+    }
+    foreach line [split [trim::read_text $log] "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
+            error "trim: ngspice reported '$line'; see $log"
+        }
+    }
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     post::run {
         set folder [file normalize [post::folder]]
         cd $folder
-        set path [file join $folder trim.sp]
-        set channel [open $path w]
-        puts $channel [trim::deck [trim::analyses]]
-        close $channel
-
-        set log [file join $folder trim.log]
-        if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-            error "trim: ngspice failed ($message); see $log"
-        }
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text "\n"] {
-            if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted} $line]} {
-                error "trim: ngspice reported '$line'; see $log"
-            }
-        }
-        trim::figures
+        trim::simulate trim [trim::block_analyses]
+        set sample [trim::block_figures]
+        set code [trim::search_figures $sample $folder]
+        trim::simulate trimmed [trim::trimmed_analyses $code]
+        trim::trimmed_figures $sample
     }
 }

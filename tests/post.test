@@ -98,6 +98,33 @@ test word-switch-stuck {a bank switch that does not obey its bit is found} -body
     list [llength $faults] [string match "bank unit 2 of out_p follows the output by 1.00*" [lindex $faults 0]]
 } -result {1 1}
 
+# The r string of the product is graded: its taps sit where
+# system::tap_share puts them, here for a grade of 0.012 and a 0.37 V span.
+proc graded_record {r grade} {
+    set record [core_record 50 32 5 3]
+    set difference [expr {0.37 * ([system::tap_share $r $grade] - [system::tap_share 32 $grade])}]
+    dict set record columns vr_diff [lrepeat [llength [dict get $record time]] $difference]
+    dict set record columns r_span [lrepeat [llength [dict get $record time]] 0.37]
+    return $record
+}
+
+test word-graded-matches {a graded string at the asked tap gives no fault} -body {
+    system::faults [graded_record 20 0.012] $word 0.9 {g 0.0 r 0.012}
+} -result {}
+
+test word-graded-off-by-one {a graded string one tap off is found, either way} -body {
+    list [string match "vr_diff is -11.00 steps*" [lindex [system::faults [graded_record 21 0.012] $word 0.9 {g 0.0 r 0.012}] 0]] \
+        [string match "vr_diff is -13.00 steps*" [lindex [system::faults [graded_record 19 0.012] $word 0.9 {g 0.0 r 0.012}] 0]]
+} -result {1 1}
+
+test word-graded-read-linear {a graded string read as a linear one is off} -body {
+    llength [system::faults [graded_record 20 0.012] $word 0.9]
+} -result 1
+
+test tap-share-ends {a graded string spans its whole length from tap 0 to 64} -body {
+    list [system::tap_share 0 0.012] [format %.6f [system::tap_share 64 0.012]] [system::tap_share 16 0.0]
+} -result {0.0 1.000000 0.25}
+
 test word-garbled {a record without the bank plates is refused} -body {
     set record [core_record 50 20 5 3]
     dict unset record columns v(xdut.xcore.xload.botn0)

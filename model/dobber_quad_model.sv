@@ -1,0 +1,247 @@
+// ============================================================================
+// dobber_quad_model.sv  Real-number IMD2 model of dobber-quad
+// ============================================================================
+
+package dobber_quad_model;
+
+    // ------------------------------------------------------------------------
+    // Codes and IF bins
+    // ------------------------------------------------------------------------
+
+    localparam int G_MID  = 32;
+    localparam int G_LAST = 63;
+    localparam int R_MID  = 32;
+    localparam int R_LAST = 63;
+    localparam int C_LAST = 15;
+
+    localparam int IF_5MHZ  = 0;
+    localparam int IF_35MHZ = 1;
+    localparam int IF_COUNT = 2;
+
+    // Coefficient names start with f5_ or f35_
+    function automatic string bin_name(input int bin);
+        return bin == IF_5MHZ ? "f5" : "f35";
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Coefficients
+    // ------------------------------------------------------------------------
+
+    real input_dbm;
+    real input_v;
+    real fifth_re;
+    real fifth_im;
+
+    real gain    [IF_COUNT];
+    real y_p0_re [IF_COUNT];
+    real y_p0_im [IF_COUNT];
+    real y_r1_re [IF_COUNT];
+    real y_r1_im [IF_COUNT];
+    real y_r2_re [IF_COUNT];
+    real y_r2_im [IF_COUNT];
+    real y_up_re [IF_COUNT];
+    real y_up_im [IF_COUNT];
+    real y_n0_re [IF_COUNT];
+    real y_n0_im [IF_COUNT];
+    real y_un_re [IF_COUNT];
+    real y_un_im [IF_COUNT];
+    real i_cm_re [IF_COUNT];
+    real i_cm_im [IF_COUNT];
+    real v_0_re  [IF_COUNT];
+    real v_0_im  [IF_COUNT];
+    real a_g_re  [IF_COUNT];
+    real a_g_im  [IF_COUNT];
+
+    // ------------------------------------------------------------------------
+    // Coefficient file
+    // ------------------------------------------------------------------------
+
+    string file_names  [$];
+    real   file_values [$];
+
+    // One "name value" pair a line, blank lines allowed
+    task automatic read_file(input string path);
+        int    channel;
+        int    number;
+        int    fields;
+        string line;
+        string name;
+        string extra;
+        real   value;
+
+        file_names.delete();
+        file_values.delete();
+        channel = $fopen(path, "r");
+        if (channel == 0)
+            $fatal(1, "dobber_quad_model: coefficient file %s is missing or unreadable", path);
+
+        number = 0;
+        while ($fgets(line, channel) > 0) begin
+            number++;
+            fields = $sscanf(line, "%s %f %s", name, value, extra);
+            if (fields <= 0)
+                continue;
+            if (fields != 2) begin
+                if (line.len() > 0 && line[line.len() - 1] == "\n")
+                    line = line.substr(0, line.len() - 2);
+                $fatal(1, "dobber_quad_model: %s line %0d is not a name and a number: %s", path, number, line);
+            end
+            if (!(value - value == 0.0))
+                $fatal(1, "dobber_quad_model: %s line %0d gives %s no finite value", path, number, name);
+            foreach (file_names[index])
+                if (file_names[index] == name)
+                    $fatal(1, "dobber_quad_model: %s gives %s twice", path, name);
+            file_names.push_back(name);
+            file_values.push_back(value);
+        end
+        $fclose(channel);
+    endtask
+
+    function automatic real file_value(input string path, input string name);
+        foreach (file_names[index])
+            if (file_names[index] == name)
+                return file_values[index];
+        $fatal(1, "dobber_quad_model: %s has no coefficient %s", path, name);
+        return 0.0;
+    endfunction
+
+    task automatic load_coefficients(input string path);
+        string prefix;
+
+        read_file(path);
+        input_dbm = file_value(path, "input_dbm");
+        input_v   = file_value(path, "input_v");
+        fifth_re  = file_value(path, "f5_fifth_re");
+        fifth_im  = file_value(path, "f5_fifth_im");
+        if (input_v <= 0.0)
+            $fatal(1, "dobber_quad_model: %s gives an input amplitude of %g V", path, input_v);
+
+        for (int bin = 0; bin < IF_COUNT; bin++) begin
+            prefix = bin_name(bin);
+            gain[bin]    = file_value(path, {prefix, "_gain"});
+            y_p0_re[bin] = file_value(path, {prefix, "_y_p0_re"});
+            y_p0_im[bin] = file_value(path, {prefix, "_y_p0_im"});
+            y_r1_re[bin] = file_value(path, {prefix, "_y_r1_re"});
+            y_r1_im[bin] = file_value(path, {prefix, "_y_r1_im"});
+            y_r2_re[bin] = file_value(path, {prefix, "_y_r2_re"});
+            y_r2_im[bin] = file_value(path, {prefix, "_y_r2_im"});
+            y_up_re[bin] = file_value(path, {prefix, "_y_up_re"});
+            y_up_im[bin] = file_value(path, {prefix, "_y_up_im"});
+            y_n0_re[bin] = file_value(path, {prefix, "_y_n0_re"});
+            y_n0_im[bin] = file_value(path, {prefix, "_y_n0_im"});
+            y_un_re[bin] = file_value(path, {prefix, "_y_un_re"});
+            y_un_im[bin] = file_value(path, {prefix, "_y_un_im"});
+            i_cm_re[bin] = file_value(path, {prefix, "_i_cm_re"});
+            i_cm_im[bin] = file_value(path, {prefix, "_i_cm_im"});
+            v_0_re[bin]  = file_value(path, {prefix, "_v_0_re"});
+            v_0_im[bin]  = file_value(path, {prefix, "_v_0_im"});
+            a_g_re[bin]  = file_value(path, {prefix, "_a_g_re"});
+            a_g_im[bin]  = file_value(path, {prefix, "_a_g_im"});
+            if (gain[bin] <= 0.0)
+                $fatal(1, "dobber_quad_model: %s gives a %s gain of %g", path, prefix, gain[bin]);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Complex arithmetic
+    // ------------------------------------------------------------------------
+
+    task automatic complex_multiply(input real a_re, input real a_im, input real b_re, input real b_im,
+                                    output real re, output real im);
+        re = a_re * b_re - a_im * b_im;
+        im = a_re * b_im + a_im * b_re;
+    endtask
+
+    task automatic complex_reciprocal(input real a_re, input real a_im, output real re, output real im);
+        real squared;
+        squared = a_re * a_re + a_im * a_im;
+        if (squared == 0.0)
+            $fatal(1, "dobber_quad_model: an admittance of zero has no impedance");
+        re = a_re / squared;
+        im = -a_im / squared;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Load admittance of each half
+    // ------------------------------------------------------------------------
+
+    // Y_p = Y_p0 + y_r1 (r - 32) + y_r2 (r - 32)^2 + cp y_up
+    task automatic admittance_p(input int bin, input int r, input int cp, output real re, output real im);
+        real step;
+        step = r - R_MID;
+        re = y_p0_re[bin] + y_r1_re[bin] * step + y_r2_re[bin] * step * step + y_up_re[bin] * cp;
+        im = y_p0_im[bin] + y_r1_im[bin] * step + y_r2_im[bin] * step * step + y_up_im[bin] * cp;
+    endtask
+
+    // Y_n = Y_n0 + cn y_un
+    task automatic admittance_n(input int bin, input int cn, output real re, output real im);
+        re = y_n0_re[bin] + y_un_re[bin] * cn;
+        im = y_n0_im[bin] + y_un_im[bin] * cn;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Load term
+    // ------------------------------------------------------------------------
+
+    // V_load = i_cm (Z_p - Z_n)
+    task automatic load_term(input int bin, input int r, input int cp, input int cn,
+                             output real re, output real im);
+        real yp_re, yp_im, yn_re, yn_im;
+        real zp_re, zp_im, zn_re, zn_im;
+        admittance_p(bin, r, cp, yp_re, yp_im);
+        admittance_n(bin, cn, yn_re, yn_im);
+        complex_reciprocal(yp_re, yp_im, zp_re, zp_im);
+        complex_reciprocal(yn_re, yn_im, zn_re, zn_im);
+        complex_multiply(i_cm_re[bin], i_cm_im[bin], zp_re - zn_re, zp_im - zn_im, re, im);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Offset term
+    // ------------------------------------------------------------------------
+
+    // V_offset = v_0 + a_g (g - 32)
+    task automatic offset_term(input int bin, input int g, output real re, output real im);
+        re = v_0_re[bin] + a_g_re[bin] * (g - G_MID);
+        im = v_0_im[bin] + a_g_im[bin] * (g - G_MID);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // IMD2 and the 5 MHz bin
+    // ------------------------------------------------------------------------
+
+    // V_imd2 = V_offset + V_load
+    task automatic imd2(input int bin, input int g, input int r, input int cp, input int cn,
+                        output real re, output real im);
+        real offset_re, offset_im, load_re, load_im;
+        offset_term(bin, g, offset_re, offset_im);
+        load_term(bin, r, cp, cn, load_re, load_im);
+        re = offset_re + load_re;
+        im = offset_im + load_im;
+    endtask
+
+    // The fifth-order product 3f2 - 2f3 shares the 5 MHz bin and does not
+    // move with the code, so the search never trims against it.
+    task automatic bin_5mhz(input int g, input int r, input int cp, input int cn,
+                            output real re, output real im);
+        imd2(IF_5MHZ, g, r, cp, cn, re, im);
+        re = re + fifth_re;
+        im = im + fifth_im;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // IIP2
+    // ------------------------------------------------------------------------
+
+    // IIP2 = P_in + 20 log10(G V_in / |V_imd2|)
+    function automatic real iip2_dbm(input int bin, input real re, input real im);
+        return input_dbm + 20.0 * $log10(gain[bin] * input_v / $sqrt(re * re + im * im));
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Gain, IF pole and IIP3 at each corner
+    // ------------------------------------------------------------------------
+
+    // Held for the terms fitted to the corner block runs. Until they are
+    // here, IIP2 takes the measured small-signal gain G(f) of the sample.
+
+endpackage

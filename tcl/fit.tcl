@@ -1,0 +1,388 @@
+# ============================================================================
+# fit.tcl  IMD2 model fit to the block runs of one sample
+# ============================================================================
+
+source [file join [file dirname [info script]] spectrum.tcl]
+
+namespace eval fit {
+    variable g_mid 32
+    variable r_mid 32
+    variable code_last {g 63 r 63 cp 15 cn 15}
+    variable pi [expr {acos(-1)}]
+}
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+proc fit::number {what value} {
+    if {![string is double -strict $value] || [regexp -nocase {[in]} $value]} {
+        error "fit: $what '$value' is not a number"
+    }
+    return $value
+}
+
+proc fit::field {dictionary what args} {
+    if {![dict exists $dictionary {*}$args]} {
+        error "fit: $what has no [join $args { }]"
+    }
+    return [dict get $dictionary {*}$args]
+}
+
+proc fit::phasor {what value} {
+    if {[llength $value] != 2} {
+        error "fit: $what '$value' is not a complex pair"
+    }
+    foreach part $value { fit::number $what $part }
+    return $value
+}
+
+# The value at one IF, keyed by any spelling of the same frequency
+proc fit::at {dictionary what frequency} {
+    if {[catch {dict size $dictionary}]} {
+        error "fit: $what '$dictionary' is not a list of frequencies and values"
+    }
+    dict for {key value} $dictionary {
+        if {[string is double -strict $key] && $key == $frequency} {
+            return $value
+        }
+    }
+    error "fit: $what has no value at $frequency Hz"
+}
+
+proc fit::phasor_at {dictionary what frequency} {
+    return [fit::phasor "$what at $frequency Hz" [fit::at $dictionary $what $frequency]]
+}
+
+proc fit::codes {what dictionary} {
+    variable code_last
+    set codes {}
+    dict for {name last} $code_last {
+        set value [fit::field $dictionary $what $name]
+        if {![string is integer -strict $value] || $value < 0 || $value > $last} {
+            error "fit: $what $name '$value' is not a code from 0 to $last"
+        }
+        lappend codes $name [expr {int($value)}]
+    }
+    return $codes
+}
+
+# ----------------------------------------------------------------------------
+# Complex arithmetic
+# ----------------------------------------------------------------------------
+
+proc fit::subtract {a b} {
+    return [spectrum::add $a [spectrum::scale $b -1.0]]
+}
+
+proc fit::multiply {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    return [list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]]
+}
+
+proc fit::conjugate {a} {
+    return [list [lindex $a 0] [expr {-[lindex $a 1]}]]
+}
+
+proc fit::reciprocal {a what} {
+    lassign $a re im
+    set squared [expr {$re * $re + $im * $im}]
+    if {$squared == 0} {
+        error "fit: $what is zero, so it has no inverse"
+    }
+    return [list [expr {$re / $squared}] [expr {-$im / $squared}]]
+}
+
+# ----------------------------------------------------------------------------
+# Linear solution
+# ----------------------------------------------------------------------------
+
+# Solves a real square matrix against complex right-hand sides by Gaussian
+# elimination with partial pivoting. Returns {} when the matrix is singular.
+proc fit::solve {matrix phasors} {
+    set size [llength $matrix]
+    set rows {}
+    set largest 0.0
+    foreach row $matrix phasor $phasors {
+        foreach value $row { set largest [expr {max($largest, abs($value))}] }
+        lappend rows [concat $row $phasor]
+    }
+
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set index [expr {$column + 1}]} {$index < $size} {incr index} {
+            if {abs([lindex $rows $index $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $index
+            }
+        }
+        if {abs([lindex $rows $pivot $column]) <= 1e-9 * $largest} {
+            return {}
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+
+        set head [lindex $rows $column]
+        for {set index 0} {$index < $size} {incr index} {
+            if {$index == $column} continue
+            set row [lindex $rows $index]
+            set factor [expr {[lindex $row $column] / [lindex $head $column]}]
+            lset rows $index [lmap value $row top $head {expr {$value - $factor * $top}}]
+        }
+    }
+    set solution {}
+    for {set index 0} {$index < $size} {incr index} {
+        set row [lindex $rows $index]
+        lappend solution [spectrum::scale [lrange $row end-1 end] [expr {1.0 / [lindex $row $index]}]]
+    }
+    return $solution
+}
+
+# ----------------------------------------------------------------------------
+# Model terms
+# ----------------------------------------------------------------------------
+
+# Z_p - Z_n at a code, from the admittance terms at one IF
+proc fit::load_impedance {terms codes} {
+    variable r_mid
+    set step [expr {[dict get $codes r] - $r_mid}]
+    set y_p [dict get $terms y_p0]
+    foreach {name factor} [list y_r1 $step y_r2 [expr {$step * $step}] y_up [dict get $codes cp]] {
+        set y_p [spectrum::add $y_p [spectrum::scale [dict get $terms $name] $factor]]
+    }
+    set y_n [spectrum::add [dict get $terms y_n0] [spectrum::scale [dict get $terms y_un] [dict get $codes cn]]]
+    set where "at g [dict get $codes g] r [dict get $codes r] cp [dict get $codes cp] cn [dict get $codes cn]"
+    return [fit::subtract [fit::reciprocal $y_p "Y_p $where"] [fit::reciprocal $y_n "Y_n $where"]]
+}
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+
+# A sample is a dict of its block runs. Phasors are {re im}, and every
+# by-IF dict is keyed by the frequencies in Hz.
+#   frequencies  the IFs, {5e6 35e6}
+#   input_dbm    tone power; input_v, peak tone amplitude at the pins in V
+#   gain         small-signal conversion gain by IF
+#   admittance   runs mid, rlow, rhigh, cp8 and cn8, each with its codes
+#                {g r cp cn} and the load-node admittances p and n by IF
+#   imd2         mid (IMD2 alone at the mid code, by IF), fifth (the 5 MHz
+#                fifth-order phasor) and raw_mid (phase-0 mid bins by IF)
+#   steps        a list of {codes {g r cp cn} bins {by IF}}, phase 0
+# The mid transients run at the codes of the mid admittance run.
+#
+# The result holds input_dbm, input_v, fifth and, under frequency, a dict
+# for each IF of gain, the phasors y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g
+# and the relative residual of the step fit.
+proc fit::coefficients {sample} {
+    variable g_mid
+    variable r_mid
+
+    set frequencies [fit::field $sample sample frequencies]
+    if {[llength $frequencies] == 0} {
+        error "fit: sample lists no frequency"
+    }
+    foreach frequency $frequencies {
+        if {[fit::number frequency $frequency] <= 0} {
+            error "fit: frequency $frequency Hz is not positive"
+        }
+    }
+    set input_dbm [fit::number "input power" [fit::field $sample sample input_dbm]]
+    set input_v [fit::number "input amplitude" [fit::field $sample sample input_v]]
+    if {$input_v <= 0} {
+        error "fit: input amplitude $input_v V is not positive"
+    }
+
+    # Run codes
+    set runs [fit::field $sample sample admittance]
+    set codes [dict create]
+    foreach run {mid rlow rhigh cp8 cn8} {
+        dict set codes $run [fit::codes "admittance run $run codes" [fit::field $runs admittance $run codes]]
+    }
+    set mid [dict get $codes mid]
+
+    set imd2 [fit::field $sample sample imd2]
+    set fifth [fit::phasor "fifth-order phasor" [fit::field $imd2 imd2 fifth]]
+
+    set steps {}
+    set moved {}
+    set number 0
+    foreach step [fit::field $sample sample steps] {
+        incr number
+        set step_codes [fit::codes "step $number codes" [fit::field $step "step $number" codes]]
+        set names [lmap name {g r cp cn} {
+            if {[dict get $step_codes $name] == [dict get $mid $name]} continue
+            set name
+        }]
+        if {![llength $names]} {
+            error "fit: step $number moves no code from the mid code"
+        }
+        lappend moved {*}$names
+        lappend steps [list $number $step_codes [fit::field $step "step $number" bins] \
+            [expr {[llength [lsearch -all -not -exact $names g]] > 0}]]
+    }
+    if {"g" ni $moved} {
+        error "fit: no step moves g, so the offset slope a_g is not fixed"
+    }
+    if {"r" ni $moved} {
+        error "fit: no step moves r, so the load term has no r step"
+    }
+    if {"cp" ni $moved && "cn" ni $moved} {
+        error "fit: no step moves cp or cn, so the load term has no c step"
+    }
+
+    set result [dict create input_dbm $input_dbm input_v $input_v fifth $fifth frequency {}]
+    foreach frequency $frequencies {
+        set gain [fit::number "gain at $frequency Hz" [fit::at [fit::field $sample sample gain] gain $frequency]]
+        if {$gain <= 0} {
+            error "fit: gain $gain at $frequency Hz is not positive"
+        }
+        set terms [dict create gain $gain]
+
+        # Admittance terms
+        set matrix {}
+        set phasors {}
+        foreach run {mid rlow rhigh cp8} {
+            set step [expr {[dict get $codes $run r] - $r_mid}]
+            lappend matrix [list 1.0 $step [expr {$step * $step}] [dict get $codes $run cp]]
+            lappend phasors [fit::phasor_at [fit::field $runs admittance $run p] "admittance run $run p" $frequency]
+        }
+        set solution [fit::solve $matrix $phasors]
+        if {$solution eq {}} {
+            error "fit: runs mid, rlow, rhigh and cp8 do not fix Y_p, since their r and cp codes are [lmap row $matrix {list [expr {[lindex $row 1] + $r_mid}] [lindex $row 3]}]"
+        }
+        foreach name {y_p0 y_r1 y_r2 y_up} value $solution {
+            dict set terms $name $value
+        }
+
+        set matrix {}
+        set phasors {}
+        foreach run {mid cn8} {
+            lappend matrix [list 1.0 [dict get $codes $run cn]]
+            lappend phasors [fit::phasor_at [fit::field $runs admittance $run n] "admittance run $run n" $frequency]
+        }
+        set solution [fit::solve $matrix $phasors]
+        if {$solution eq {}} {
+            error "fit: runs mid and cn8 have the same cn code, so they do not fix Y_n"
+        }
+        foreach name {y_n0 y_un} value $solution {
+            dict set terms $name $value
+        }
+
+        # Offset slope and common-mode current by least squares over the
+        # steps, each taken against the phase-0 mid transient so that the
+        # fifth order cancels. When every step moves one code, a_g comes
+        # from the g step alone and i_cm from the r and c steps.
+        set raw_mid [fit::phasor_at [fit::field $imd2 imd2 raw_mid] "raw mid bins" $frequency]
+        set z_mid [fit::load_impedance $terms $mid]
+        set rows {}
+        foreach step $steps {
+            lassign $step number step_codes bins moves_load
+            set change [fit::subtract [fit::phasor_at $bins "step $number bins" $frequency] $raw_mid]
+            set moved_g [expr {[dict get $step_codes g] - [dict get $mid g]}]
+            set moved_z [fit::subtract [fit::load_impedance $terms $step_codes] $z_mid]
+            lappend rows [list $change $moved_g $moved_z $moves_load]
+        }
+
+        # Normal equations of change = a_g dg + i_cm dZ
+        set gg 0.0
+        set zz 0.0
+        set gz {0.0 0.0}
+        set gd {0.0 0.0}
+        set zd {0.0 0.0}
+        foreach row $rows {
+            lassign $row change moved_g moved_z
+            set gg [expr {$gg + $moved_g * $moved_g}]
+            set zz [expr {$zz + [spectrum::magnitude $moved_z] ** 2}]
+            set gz [spectrum::add $gz [spectrum::scale $moved_z $moved_g]]
+            set gd [spectrum::add $gd [spectrum::scale $change $moved_g]]
+            set zd [spectrum::add $zd [fit::multiply [fit::conjugate $moved_z] $change]]
+        }
+        set determinant [expr {$gg * $zz - [spectrum::magnitude $gz] ** 2}]
+        if {$determinant <= 1e-12 * $gg * $zz} {
+            error "fit: the steps do not separate the offset and load terms at $frequency Hz"
+        }
+        set a_g [spectrum::scale [fit::subtract [spectrum::scale $gd $zz] [fit::multiply $gz $zd]] [expr {1.0 / $determinant}]]
+        set i_cm [spectrum::scale [fit::subtract [spectrum::scale $zd $gg] [fit::multiply [fit::conjugate $gz] $gd]] [expr {1.0 / $determinant}]]
+        dict set terms i_cm $i_cm
+        dict set terms a_g $a_g
+
+        # Residual of the load steps against their measured load change
+        set misfit 0.0
+        set measured 0.0
+        foreach row $rows {
+            lassign $row change moved_g moved_z moves_load
+            if {!$moves_load} continue
+            set load [fit::subtract $change [spectrum::scale $a_g $moved_g]]
+            set measured [expr {$measured + [spectrum::magnitude $load] ** 2}]
+            set misfit [expr {$misfit + [spectrum::magnitude [fit::subtract $load [fit::multiply $i_cm $moved_z]]] ** 2}]
+        }
+        if {$measured == 0} {
+            error "fit: the r, cp and cn steps change no bin at $frequency Hz"
+        }
+        dict set terms residual [expr {sqrt($misfit / $measured)}]
+
+        # Offset term at g = 32, the mid IMD2 less its load term
+        set v_mid [fit::phasor_at [fit::field $imd2 imd2 mid] "mid IMD2" $frequency]
+        set v_0 [fit::subtract $v_mid [spectrum::scale $a_g [expr {[dict get $mid g] - $g_mid}]]]
+        dict set terms v_0 [fit::subtract $v_0 [fit::multiply $i_cm $z_mid]]
+
+        dict set result frequency $frequency $terms
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Known skew
+# ----------------------------------------------------------------------------
+
+# Adds a capacitance and a conductance to out_p at every IF
+proc fit::inject_skew {coefficients capacitance conductance} {
+    variable pi
+    fit::number "skew capacitance" $capacitance
+    fit::number "skew conductance" $conductance
+    dict for {frequency terms} [fit::field $coefficients coefficients frequency] {
+        set y_p0 [fit::phasor "y_p0 at $frequency Hz" [fit::field $terms "terms at $frequency Hz" y_p0]]
+        set skew [list $conductance [expr {2.0 * $pi * $frequency * $capacitance}]]
+        dict set coefficients frequency $frequency y_p0 [spectrum::add $y_p0 $skew]
+    }
+    return $coefficients
+}
+
+# ----------------------------------------------------------------------------
+# Coefficient file
+# ----------------------------------------------------------------------------
+
+# One "name value" line each, as the model's coefficient reader takes them.
+# Names start with f and the IF in whole MHz (f5_i_cm_re).
+proc fit::write_coefficients {path coefficients} {
+    set lines {}
+    foreach name {input_dbm input_v} {
+        lappend lines [list $name [fit::number $name [fit::field $coefficients coefficients $name]]]
+    }
+    lassign [fit::phasor "fifth-order phasor" [fit::field $coefficients coefficients fifth]] re im
+    lappend lines [list f5_fifth_re $re] [list f5_fifth_im $im]
+
+    dict for {frequency terms} [fit::field $coefficients coefficients frequency] {
+        set megahertz [expr {[fit::number frequency $frequency] / 1e6}]
+        if {$megahertz != round($megahertz)} {
+            error "fit: $frequency Hz is not a whole number of MHz, so it has no coefficient name"
+        }
+        set prefix f[expr {round($megahertz)}]
+        lappend lines [list ${prefix}_gain [fit::number "gain at $frequency Hz" [fit::field $terms "terms at $frequency Hz" gain]]]
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g} {
+            lassign [fit::phasor "$name at $frequency Hz" [fit::field $terms "terms at $frequency Hz" $name]] re im
+            lappend lines [list ${prefix}_${name}_re $re] [list ${prefix}_${name}_im $im]
+        }
+    }
+
+    set channel [open $path w]
+    foreach line $lines {
+        lassign $line name value
+        puts $channel [format "%-16s %.17g" $name $value]
+    }
+    close $channel
+}
+
+package provide dobber::fit 1.0
