@@ -86,7 +86,8 @@ Xloadn if_n vss baseband_input
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.vgq) v(xdut.vrq) v(xdut.vg_p) v(xdut.vg_n) v(xdut.vr_p) v(xdut.vr_n)
-+ v(xdut.xdac_g.top) v(xdut.xdac_r.top)
++ v(xdut.xdac_g.t49) v(xdut.xdac_g.t50) v(xdut.xdac_g.t51) v(xdut.xdac_g.t32)
++ v(xdut.xdac_r.t19) v(xdut.xdac_r.t20) v(xdut.xdac_r.t21) v(xdut.xdac_r.t32)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(cn3) v(cn2) v(cn1) v(cn0)
 + v(xdut.xcore.xload.botp3) v(xdut.xcore.xload.botp2) v(xdut.xcore.xload.botp1) v(xdut.xcore.xload.botp0)
 + v(xdut.xcore.xload.botn3) v(xdut.xcore.xload.botn2) v(xdut.xcore.xload.botn1) v(xdut.xcore.xload.botn0)
@@ -99,11 +100,17 @@ let vrf = v(rf_p) - v(rf_n)
 let vif = v(if_p) - v(if_n)
 let vg_diff = v(xdut.vg_p) - v(xdut.vg_n)
 let vr_diff = v(xdut.vr_p) - v(xdut.vr_n)
-let g_span = v(xdut.xdac_g.top) - v(xdut.vgq)
-let r_span = v(xdut.xdac_r.top) - v(xdut.vrq)
+let g_tap49 = v(xdut.xdac_g.t49)
+let g_tap50 = v(xdut.xdac_g.t50)
+let g_tap51 = v(xdut.xdac_g.t51)
+let g_tap32 = v(xdut.xdac_g.t32)
+let r_tap19 = v(xdut.xdac_r.t19)
+let r_tap20 = v(xdut.xdac_r.t20)
+let r_tap21 = v(xdut.xdac_r.t21)
+let r_tap32 = v(xdut.xdac_r.t32)
 let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
-wrdata system.txt vrf vif vg_diff vr_diff g_span r_span out_p out_n
+wrdata system.txt vrf vif vg_diff vr_diff g_tap49 g_tap50 g_tap51 g_tap32 r_tap19 r_tap20 r_tap21 r_tap32 out_p out_n
 + v(cp3) v(cp2) v(cp1) v(cp0) v(cn3) v(cn2) v(cn1) v(cn0)
 + v(xdut.xcore.xload.botp3) v(xdut.xcore.xload.botp2) v(xdut.xcore.xload.botp1) v(xdut.xcore.xload.botp0)
 + v(xdut.xcore.xload.botn3) v(xdut.xcore.xload.botn2) v(xdut.xcore.xload.botn1) v(xdut.xcore.xload.botn0)

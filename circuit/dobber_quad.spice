@@ -12,8 +12,10 @@ Xcore  rf_p rf_n lo_p lo_n ibias vg_p vg_n vr_p vr_n cp3 cp2 cp1 cp0 cn3 cn2 cn1
 Xdac_g g5 g4 g3 g2 g1 g0 vbp vgq vg_p vg_n vdd vss trim_dac
 
 * trim branch gate difference on its own reference, graded steps of about
-* 7.6 mV a step at the mid code, so R_out moves about equally each way
-Xdac_r r5 r4 r3 r2 r1 r0 vbp vrq vr_p vr_n vdd vss trim_dac lseg=6.3 grade=0.012
+* 7.6 mV at the mid code, so R_out moves about equally each way. Its taps
+* sit near 1 V, where the tree pfets are weakly on at ss_cold, so its tree
+* is twice as wide to settle within the system bench's wait.
+Xdac_r r5 r4 r3 r2 r1 r0 vbp vrq vr_p vr_n vdd vss trim_dac lseg=6.3 grade=0.014 wtree=8
 
 Xbuf   out_p out_n ibias if_p if_n vdd vss if_buffer
 

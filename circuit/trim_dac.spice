@@ -2,7 +2,7 @@
 * trim_dac.spice  6-bit resistor-string trim DAC
 * ============================================================================
 
-.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp ref out_t out_f vdd vss lseg=1.345 grade=0
+.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp ref out_t out_f vdd vss lseg=1.345 grade=0 wtree=4
 
 * ----------------------------------------------------------------------------
 * String current
@@ -100,154 +100,154 @@ XIp0     b0n    b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0
 * Tree
 * ----------------------------------------------------------------------------
 * b0 level
-XP1_0    n1_0   b0   ref    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ six in series settle the bypass in 100 ns
-XP1_1    n1_0   b0n  t1     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_2    n1_1   b0   t2     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_3    n1_1   b0n  t3     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_4    n1_2   b0   t4     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_5    n1_2   b0n  t5     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_6    n1_3   b0   t6     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_7    n1_3   b0n  t7     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_8    n1_4   b0   t8     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_9    n1_4   b0n  t9     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_10   n1_5   b0   t10    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_11   n1_5   b0n  t11    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_12   n1_6   b0   t12    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_13   n1_6   b0n  t13    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_14   n1_7   b0   t14    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_15   n1_7   b0n  t15    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_16   n1_8   b0   t16    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_17   n1_8   b0n  t17    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_18   n1_9   b0   t18    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_19   n1_9   b0n  t19    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_20   n1_10  b0   t20    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_21   n1_10  b0n  t21    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_22   n1_11  b0   t22    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_23   n1_11  b0n  t23    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_24   n1_12  b0   t24    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_25   n1_12  b0n  t25    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_26   n1_13  b0   t26    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_27   n1_13  b0n  t27    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_28   n1_14  b0   t28    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_29   n1_14  b0n  t29    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_30   n1_15  b0   t30    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_31   n1_15  b0n  t31    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_32   n1_16  b0   t32    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_33   n1_16  b0n  t33    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_34   n1_17  b0   t34    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_35   n1_17  b0n  t35    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_36   n1_18  b0   t36    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_37   n1_18  b0n  t37    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_38   n1_19  b0   t38    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_39   n1_19  b0n  t39    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_40   n1_20  b0   t40    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_41   n1_20  b0n  t41    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_42   n1_21  b0   t42    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_43   n1_21  b0n  t43    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_44   n1_22  b0   t44    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_45   n1_22  b0n  t45    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_46   n1_23  b0   t46    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_47   n1_23  b0n  t47    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_48   n1_24  b0   t48    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_49   n1_24  b0n  t49    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_50   n1_25  b0   t50    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_51   n1_25  b0n  t51    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_52   n1_26  b0   t52    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_53   n1_26  b0n  t53    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_54   n1_27  b0   t54    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_55   n1_27  b0n  t55    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_56   n1_28  b0   t56    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_57   n1_28  b0n  t57    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_58   n1_29  b0   t58    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_59   n1_29  b0n  t59    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_60   n1_30  b0   t60    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_61   n1_30  b0n  t61    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_62   n1_31  b0   t62    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP1_63   n1_31  b0n  t63    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP1_0    n1_0   b0   ref    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ six in series settle the bypass in 100 ns
+XP1_1    n1_0   b0n  t1     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_2    n1_1   b0   t2     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_3    n1_1   b0n  t3     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_4    n1_2   b0   t4     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_5    n1_2   b0n  t5     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_6    n1_3   b0   t6     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_7    n1_3   b0n  t7     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_8    n1_4   b0   t8     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_9    n1_4   b0n  t9     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_10   n1_5   b0   t10    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_11   n1_5   b0n  t11    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_12   n1_6   b0   t12    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_13   n1_6   b0n  t13    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_14   n1_7   b0   t14    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_15   n1_7   b0n  t15    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_16   n1_8   b0   t16    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_17   n1_8   b0n  t17    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_18   n1_9   b0   t18    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_19   n1_9   b0n  t19    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_20   n1_10  b0   t20    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_21   n1_10  b0n  t21    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_22   n1_11  b0   t22    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_23   n1_11  b0n  t23    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_24   n1_12  b0   t24    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_25   n1_12  b0n  t25    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_26   n1_13  b0   t26    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_27   n1_13  b0n  t27    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_28   n1_14  b0   t28    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_29   n1_14  b0n  t29    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_30   n1_15  b0   t30    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_31   n1_15  b0n  t31    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_32   n1_16  b0   t32    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_33   n1_16  b0n  t33    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_34   n1_17  b0   t34    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_35   n1_17  b0n  t35    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_36   n1_18  b0   t36    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_37   n1_18  b0n  t37    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_38   n1_19  b0   t38    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_39   n1_19  b0n  t39    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_40   n1_20  b0   t40    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_41   n1_20  b0n  t41    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_42   n1_21  b0   t42    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_43   n1_21  b0n  t43    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_44   n1_22  b0   t44    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_45   n1_22  b0n  t45    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_46   n1_23  b0   t46    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_47   n1_23  b0n  t47    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_48   n1_24  b0   t48    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_49   n1_24  b0n  t49    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_50   n1_25  b0   t50    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_51   n1_25  b0n  t51    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_52   n1_26  b0   t52    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_53   n1_26  b0n  t53    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_54   n1_27  b0   t54    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_55   n1_27  b0n  t55    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_56   n1_28  b0   t56    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_57   n1_28  b0n  t57    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_58   n1_29  b0   t58    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_59   n1_29  b0n  t59    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_60   n1_30  b0   t60    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_61   n1_30  b0n  t61    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_62   n1_31  b0   t62    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_63   n1_31  b0n  t63    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b1 level
-XP2_0    n2_0   b1   n1_0   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_1    n2_0   b1n  n1_1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_2    n2_1   b1   n1_2   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_3    n2_1   b1n  n1_3   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_4    n2_2   b1   n1_4   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_5    n2_2   b1n  n1_5   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_6    n2_3   b1   n1_6   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_7    n2_3   b1n  n1_7   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_8    n2_4   b1   n1_8   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_9    n2_4   b1n  n1_9   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_10   n2_5   b1   n1_10  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_11   n2_5   b1n  n1_11  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_12   n2_6   b1   n1_12  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_13   n2_6   b1n  n1_13  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_14   n2_7   b1   n1_14  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_15   n2_7   b1n  n1_15  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_16   n2_8   b1   n1_16  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_17   n2_8   b1n  n1_17  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_18   n2_9   b1   n1_18  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_19   n2_9   b1n  n1_19  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_20   n2_10  b1   n1_20  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_21   n2_10  b1n  n1_21  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_22   n2_11  b1   n1_22  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_23   n2_11  b1n  n1_23  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_24   n2_12  b1   n1_24  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_25   n2_12  b1n  n1_25  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_26   n2_13  b1   n1_26  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_27   n2_13  b1n  n1_27  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_28   n2_14  b1   n1_28  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_29   n2_14  b1n  n1_29  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_30   n2_15  b1   n1_30  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP2_31   n2_15  b1n  n1_31  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP2_0    n2_0   b1   n1_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_1    n2_0   b1n  n1_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_2    n2_1   b1   n1_2   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_3    n2_1   b1n  n1_3   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_4    n2_2   b1   n1_4   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_5    n2_2   b1n  n1_5   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_6    n2_3   b1   n1_6   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_7    n2_3   b1n  n1_7   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_8    n2_4   b1   n1_8   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_9    n2_4   b1n  n1_9   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_10   n2_5   b1   n1_10  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_11   n2_5   b1n  n1_11  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_12   n2_6   b1   n1_12  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_13   n2_6   b1n  n1_13  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_14   n2_7   b1   n1_14  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_15   n2_7   b1n  n1_15  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_16   n2_8   b1   n1_16  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_17   n2_8   b1n  n1_17  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_18   n2_9   b1   n1_18  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_19   n2_9   b1n  n1_19  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_20   n2_10  b1   n1_20  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_21   n2_10  b1n  n1_21  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_22   n2_11  b1   n1_22  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_23   n2_11  b1n  n1_23  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_24   n2_12  b1   n1_24  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_25   n2_12  b1n  n1_25  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_26   n2_13  b1   n1_26  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_27   n2_13  b1n  n1_27  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_28   n2_14  b1   n1_28  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_29   n2_14  b1n  n1_29  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_30   n2_15  b1   n1_30  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_31   n2_15  b1n  n1_31  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b2 level
-XP3_0    n3_0   b2   n2_0   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_1    n3_0   b2n  n2_1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_2    n3_1   b2   n2_2   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_3    n3_1   b2n  n2_3   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_4    n3_2   b2   n2_4   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_5    n3_2   b2n  n2_5   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_6    n3_3   b2   n2_6   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_7    n3_3   b2n  n2_7   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_8    n3_4   b2   n2_8   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_9    n3_4   b2n  n2_9   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_10   n3_5   b2   n2_10  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_11   n3_5   b2n  n2_11  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_12   n3_6   b2   n2_12  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_13   n3_6   b2n  n2_13  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_14   n3_7   b2   n2_14  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP3_15   n3_7   b2n  n2_15  vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP3_0    n3_0   b2   n2_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_1    n3_0   b2n  n2_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_2    n3_1   b2   n2_2   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_3    n3_1   b2n  n2_3   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_4    n3_2   b2   n2_4   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_5    n3_2   b2n  n2_5   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_6    n3_3   b2   n2_6   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_7    n3_3   b2n  n2_7   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_8    n3_4   b2   n2_8   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_9    n3_4   b2n  n2_9   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_10   n3_5   b2   n2_10  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_11   n3_5   b2n  n2_11  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_12   n3_6   b2   n2_12  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_13   n3_6   b2n  n2_13  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_14   n3_7   b2   n2_14  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_15   n3_7   b2n  n2_15  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b3 level
-XP4_0    n4_0   b3   n3_0   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP4_1    n4_0   b3n  n3_1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP4_2    n4_1   b3   n3_2   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP4_3    n4_1   b3n  n3_3   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP4_4    n4_2   b3   n3_4   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP4_5    n4_2   b3n  n3_5   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP4_6    n4_3   b3   n3_6   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP4_7    n4_3   b3n  n3_7   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP4_0    n4_0   b3   n3_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_1    n4_0   b3n  n3_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_2    n4_1   b3   n3_2   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_3    n4_1   b3n  n3_3   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_4    n4_2   b3   n3_4   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_5    n4_2   b3n  n3_5   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_6    n4_3   b3   n3_6   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_7    n4_3   b3n  n3_7   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b4 level
-XP5_0    n5_0   b4   n4_0   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP5_1    n5_0   b4n  n4_1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP5_2    n5_1   b4   n4_2   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP5_3    n5_1   b4n  n4_3   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP5_0    n5_0   b4   n4_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP5_1    n5_0   b4n  n4_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP5_2    n5_1   b4   n4_2   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP5_3    n5_1   b4n  n4_3   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b5 level
-XP6_0    out_t  b5   n5_0   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XP6_1    out_t  b5n  n5_1   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XP6_0    out_t  b5   n5_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP6_1    out_t  b5n  n5_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * ----------------------------------------------------------------------------
 * Fixed side
 * ----------------------------------------------------------------------------
 * Six always-on copies of a tree path from tap 32, so out_f sees the same
 * source impedance as out_t at every frequency.
-XPf1     f1     vss  t32    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ same as a tree device
-XPf2     f2     vss  f1     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XPf3     f3     vss  f2     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XPf4     f4     vss  f3     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XPf5     f5     vss  f4     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XPf6     out_f  vss  f5     vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XPf1     f1     vss  t32    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ same as a tree device
+XPf2     f2     vss  f1     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPf3     f3     vss  f2     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPf4     f4     vss  f3     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPf5     f5     vss  f4     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPf6     out_f  vss  f5     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * ----------------------------------------------------------------------------
 * Output bypass

@@ -233,6 +233,7 @@ proc fit::coefficients {sample} {
     }
 
     set result [dict create input_dbm $input_dbm input_v $input_v fifth $fifth frequency {}]
+    set fitted [dict create]
     foreach frequency $frequencies {
         set gain [fit::number "gain at $frequency Hz" [fit::at [fit::field $sample sample gain] gain $frequency]]
         if {$gain <= 0} {
@@ -270,10 +271,8 @@ proc fit::coefficients {sample} {
             dict set terms $name $value
         }
 
-        # Offset slope and common-mode current by least squares over the
-        # steps, each taken against the phase-0 mid transient so that the
-        # fifth order cancels. When every step moves one code, a_g comes
-        # from the g step alone and i_cm from the r and c steps.
+        # Step rows, each taken against the phase-0 mid transient so that
+        # the fifth order cancels
         set raw_mid [fit::phasor_at [fit::field $imd2 imd2 raw_mid] "raw mid bins" $frequency]
         set z_mid [fit::load_impedance $terms $mid]
         set rows {}
@@ -285,28 +284,63 @@ proc fit::coefficients {sample} {
             lappend rows [list $change $moved_g $moved_z $moves_load]
         }
 
-        # Normal equations of change = a_g dg + i_cm dZ
+        dict set fitted $frequency [dict create terms $terms rows $rows z_mid $z_mid]
+    }
+
+    # One common-mode current serves both IFs, because the pair's
+    # second-order current has no pole below a gigahertz. The load steps
+    # are a few uV at 5 MHz, near the bins' numerical floor, so a current
+    # fitted there alone would steer the search by noise. a_g is fitted at
+    # each IF. The two are solved in turn until they settle, which is exact
+    # at the first pass when every step moves only g or only the load.
+    set i_cm {0.0 0.0}
+    set a_g [dict create]
+    foreach frequency $frequencies {
         set gg 0.0
-        set zz 0.0
-        set gz {0.0 0.0}
-        set gd {0.0 0.0}
+        foreach row [dict get $fitted $frequency rows] {
+            set gg [expr {$gg + [lindex $row 1] ** 2}]
+        }
+        dict set fitted $frequency gg $gg
+    }
+    set zz 0.0
+    foreach frequency $frequencies {
+        foreach row [dict get $fitted $frequency rows] {
+            set zz [expr {$zz + [spectrum::magnitude [lindex $row 2]] ** 2}]
+        }
+    }
+    if {$zz == 0} {
+        error "fit: the r, cp and cn steps move no load impedance"
+    }
+    for {set pass 0} {$pass < 200} {incr pass} {
+        foreach frequency $frequencies {
+            set gd {0.0 0.0}
+            foreach row [dict get $fitted $frequency rows] {
+                lassign $row change moved_g moved_z
+                set gd [spectrum::add $gd [spectrum::scale [fit::subtract $change [fit::multiply $i_cm $moved_z]] $moved_g]]
+            }
+            dict set a_g $frequency [spectrum::scale $gd [expr {1.0 / [dict get $fitted $frequency gg]}]]
+        }
         set zd {0.0 0.0}
-        foreach row $rows {
-            lassign $row change moved_g moved_z
-            set gg [expr {$gg + $moved_g * $moved_g}]
-            set zz [expr {$zz + [spectrum::magnitude $moved_z] ** 2}]
-            set gz [spectrum::add $gz [spectrum::scale $moved_z $moved_g]]
-            set gd [spectrum::add $gd [spectrum::scale $change $moved_g]]
-            set zd [spectrum::add $zd [fit::multiply [fit::conjugate $moved_z] $change]]
+        foreach frequency $frequencies {
+            foreach row [dict get $fitted $frequency rows] {
+                lassign $row change moved_g moved_z
+                set load [fit::subtract $change [spectrum::scale [dict get $a_g $frequency] $moved_g]]
+                set zd [spectrum::add $zd [fit::multiply [fit::conjugate $moved_z] $load]]
+            }
         }
-        set determinant [expr {$gg * $zz - [spectrum::magnitude $gz] ** 2}]
-        if {$determinant <= 1e-12 * $gg * $zz} {
-            error "fit: the steps do not separate the offset and load terms at $frequency Hz"
-        }
-        set a_g [spectrum::scale [fit::subtract [spectrum::scale $gd $zz] [fit::multiply $gz $zd]] [expr {1.0 / $determinant}]]
-        set i_cm [spectrum::scale [fit::subtract [spectrum::scale $zd $gg] [fit::multiply [fit::conjugate $gz] $gd]] [expr {1.0 / $determinant}]]
+        set next [spectrum::scale $zd [expr {1.0 / $zz}]]
+        set moved [spectrum::magnitude [fit::subtract $next $i_cm]]
+        set i_cm $next
+        if {$moved <= 1e-12 * [spectrum::magnitude $i_cm]} break
+    }
+
+    foreach frequency $frequencies {
+        set terms [dict get $fitted $frequency terms]
+        set rows [dict get $fitted $frequency rows]
+        set z_mid [dict get $fitted $frequency z_mid]
+        set a_g_f [dict get $a_g $frequency]
         dict set terms i_cm $i_cm
-        dict set terms a_g $a_g
+        dict set terms a_g $a_g_f
 
         # Residual of the load steps against their measured load change
         set misfit 0.0
@@ -314,7 +348,7 @@ proc fit::coefficients {sample} {
         foreach row $rows {
             lassign $row change moved_g moved_z moves_load
             if {!$moves_load} continue
-            set load [fit::subtract $change [spectrum::scale $a_g $moved_g]]
+            set load [fit::subtract $change [spectrum::scale $a_g_f $moved_g]]
             set measured [expr {$measured + [spectrum::magnitude $load] ** 2}]
             set misfit [expr {$misfit + [spectrum::magnitude [fit::subtract $load [fit::multiply $i_cm $moved_z]]] ** 2}]
         }
@@ -325,7 +359,7 @@ proc fit::coefficients {sample} {
 
         # Offset term at g = 32, the mid IMD2 less its load term
         set v_mid [fit::phasor_at [fit::field $imd2 imd2 mid] "mid IMD2" $frequency]
-        set v_0 [fit::subtract $v_mid [spectrum::scale $a_g [expr {[dict get $mid g] - $g_mid}]]]
+        set v_0 [fit::subtract $v_mid [spectrum::scale $a_g_f [expr {[dict get $mid g] - $g_mid}]]]
         dict set terms v_0 [fit::subtract $v_0 [fit::multiply $i_cm $z_mid]]
 
         dict set result frequency $frequency $terms

@@ -8,7 +8,6 @@ namespace eval system {
     variable start  300e-9
     variable length 200e-9
     variable word_file [file join [file dirname [info script]] .. bench system_word.inc]
-    variable top_file  [file join [file dirname [info script]] .. circuit dobber_quad.spice]
 }
 
 proc system::word {} {
@@ -38,58 +37,32 @@ proc system::amplitude {record name} {
     return [spectrum::magnitude [spectrum::tone $record $name 10e6 $start $length]]
 }
 
-# Segment grade of each DAC string, from its instance in dobber_quad
-proc system::grades {} {
-    variable top_file
-    set channel [open $top_file r]
-    set text [read $channel]
-    close $channel
-    set grades [dict create]
-    foreach {code instance} {g Xdac_g r Xdac_r} {
-        if {![regexp -line -nocase "^$instance\\s.*\\strim_dac\\y(.*)$" $text -> parameters]} {
-            error "system: $top_file has no trim_dac instance $instance"
-        }
-        set grade 0.0
-        regexp -nocase {\ygrade\s*=\s*([0-9.eE+-]+)} $parameters -> grade
-        dict set grades $code $grade
+# The DAC difference in steps of its own string. The deck saves the string
+# taps next to the asked one and tap 32, which the fixed side copies, so a
+# graded string and its corner need no formula.
+proc system::steps {record code word} {
+    foreach offset {-1 0 1} {
+        set tap [expr {$word + $offset}]
+        dict set taps $offset [system::level $record ${code}_tap$tap]
     }
-    return $grades
-}
-
-# Share of the string's span below a tap. Segment j has the length
-# 1/((1 - a(j - 31))(1 - a(j - 32))), whose sum telescopes.
-proc system::tap_share {tap grade} {
-    if {$grade == 0} {
-        return [expr {$tap / 64.0}]
+    set reference [system::level $record ${code}_tap32]
+    set step [expr {([dict get $taps 1] - [dict get $taps -1]) / 2.0}]
+    if {$step <= 0} {
+        error "system: the $code string carries no voltage about tap $word"
     }
-    set below [expr {1.0 / (1.0 - $grade * ($tap - 32)) - 1.0 / (1.0 + 32.0 * $grade)}]
-    set whole [expr {1.0 / (1.0 - $grade * 32) - 1.0 / (1.0 + 32.0 * $grade)}]
-    return [expr {$below / $whole}]
-}
-
-# The DAC difference from the tap-32 side, as the tap it reaches less 32
-proc system::steps {record difference span {grade 0.0}} {
-    set volts [system::level $record $span]
-    if {$volts <= 0} {
-        error "system: DAC string $span carries no voltage"
-    }
-    set share [expr {[system::tap_share 32 $grade] + [system::level $record $difference] / $volts}]
-    if {$grade == 0} {
-        return [expr {64.0 * $share - 32.0}]
-    }
-    set whole [expr {1.0 / (1.0 - $grade * 32) - 1.0 / (1.0 + 32.0 * $grade)}]
-    set inverse [expr {$share * $whole + 1.0 / (1.0 + 32.0 * $grade)}]
-    return [expr {(1.0 - 1.0 / $inverse) / $grade}]
+    set difference [system::level $record v${code}_diff]
+    return [expr {$word - 32 + ($difference - ([dict get $taps 0] - $reference)) / $step}]
 }
 
 # Faults between the word and what reached the core. The DAC differences are
 # read in steps of their own strings, the bank bits as logic levels at the
 # core and as the state of each bank switch, which holds its capacitor's
 # plate still when on and lets it follow the output when off.
-proc system::faults {record word high {grades {g 0.0 r 0.0}}} {
+proc system::faults {record word high} {
     set faults {}
-    foreach {code difference span} {g vg_diff g_span r vr_diff r_span} {
-        set steps [system::steps $record $difference $span [dict get $grades $code]]
+    foreach code {g r} {
+        set difference v${code}_diff
+        set steps [system::steps $record $code [dict get $word $code]]
         set expected [expr {[dict get $word $code] - 32}]
         if {abs($steps - $expected) > 0.3} {
             lappend faults "$difference is [format %.2f $steps] steps, the word asks for $expected"
@@ -122,11 +95,10 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         }
         set record [post::record system.txt]
         set word [system::word]
-        set grades [system::grades]
-        foreach {code difference span} {g vg_diff g_span r vr_diff r_span} {
-            post::print ${code}_steps [system::steps $record $difference $span [dict get $grades $code]]
+        foreach code {g r} {
+            post::print ${code}_steps [system::steps $record $code [dict get $word $code]]
         }
-        set faults [system::faults $record $word [expr {$env(SIGNOFF_VDD) / 2.0}] $grades]
+        set faults [system::faults $record $word [expr {$env(SIGNOFF_VDD) / 2.0}]]
         post::print word_faults [llength $faults]
         if {[llength $faults]} {
             puts "system: no gain, because the word did not reach the core: [join $faults {; }]"

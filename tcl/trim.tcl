@@ -21,7 +21,7 @@ namespace eval trim {
     # codes of the block runs; r steps to the end of its range
     variable mid         {gcode 32 rcode 32 cpcode 0 cncode 0}
     variable admittances {mid {} rlow {rcode 0} rhigh {rcode 63} cp8 {cpcode 8} cn8 {cncode 8}}
-    variable steps       {g {gcode 40} r {rcode 0} c {cpcode 8}}
+    variable steps       {g {gcode 40} r {rcode 0} c {cpcode 15}}
 
     # the stretch row reads the 27 C code at this temperature
     variable hot_temp 125
@@ -166,7 +166,7 @@ proc trim::tail {file} {
     set lines [trim::settings $mid]
     lappend lines "alterparam probe_p = 0" "alterparam probe_n = 0" "alterparam probe_t = 1" reset \
         "ac lin 2 10e6 20e6" "let z_re = real(v(tail))" "let z_im = imag(v(tail))" \
-        "let g_tail = @m.xgm.xmtail.msky130_fd_pr__nfet_01v8\[gds\]" \
+        "let g_tail = z_re * 0 + @m.xgm.xmtail.msky130_fd_pr__nfet_01v8\[gds\]" \
         "wrdata $file z_re z_im g_tail" "alterparam probe_t = 0"
     return [join $lines "\n"]
 }

@@ -33,7 +33,7 @@ set known {
             gain 2.9
             y_p0 {5.0e-4 3.299e-4}   y_r1 {-2.0e-7 7.0e-9}  y_r2 {1.5e-10 -1.4e-11}
             y_up {7.0e-9 2.045e-6}   y_n0 {5.0297e-4 3.36e-4} y_un {8.4e-9 2.045e-6}
-            i_cm {1.0e-6 1.1e-6}     v_0 {-6.0e-6 9.0e-6}    a_g {-0.9e-6 0.5e-6}
+            i_cm {1.2e-6 0.7e-6}     v_0 {-6.0e-6 9.0e-6}    a_g {-0.9e-6 0.5e-6}
         }
     }
 }
@@ -186,27 +186,47 @@ test fit-frequency-keys {a gain keyed 5000000.0 is found for 5e6} -body {
     dict get [fit::coefficients $sample] frequency 5e6 gain
 } -result 3.2
 
-# The c step changes the IMD2 by k = 1.5 times what the load term says. With
-# a = |dZ_r|^2 and b = |dZ_c|^2, one i_cm fitted to both leaves a relative
-# residual of (k - 1) sqrt(a b / ((a + b) (a + k^2 b))).
+# The c step changes the IMD2 by k = 1.5 times what the load term says. One
+# i_cm fitted to the r and c steps at both IFs is sum(conj(dZ) dV) /
+# sum(|dZ|^2) over the four rows, and each IF keeps the residual of its own
+# two rows against it.
 test fit-residual-unequal {unequal i_cm in the r and c steps gives the known residual} -body {
     set fitted [fit::coefficients [sample_of $known {} {} {1.0 1.0 1.5}]]
-    lmap frequency {5e6 35e6} {
+    set rows [dict create]
+    set numerator {0.0 0.0}
+    set denominator 0.0
+    foreach frequency {5e6 35e6} {
         set terms [dict get $known frequency $frequency]
-        set change {}
-        foreach codes [lrange $mid_steps 1 2] {
+        foreach codes [lrange $mid_steps 1 2] scale {1.0 1.5} {
             set z {0.0 0.0}
             foreach at [list $codes [dict get $mid_runs mid]] sign {1 -1} {
                 set z [weighted $z 1 [complex_inverse [model_y_p $terms $at]] $sign \
                     [complex_inverse [model_y_n $terms $at]] [expr {-$sign}]]
             }
-            lappend change [expr {[spectrum::magnitude $z] ** 2}]
+            set change [spectrum::scale [complex_multiply [dict get $terms i_cm] $z] $scale]
+            dict lappend rows $frequency [list $z $change]
+            set numerator [spectrum::add $numerator [complex_multiply [list [lindex $z 0] [expr {-[lindex $z 1]}]] $change]]
+            set denominator [expr {$denominator + [spectrum::magnitude $z] ** 2}]
         }
-        lassign $change a b
-        set expected [expr {0.5 * sqrt($a * $b / (($a + $b) * ($a + 2.25 * $b)))}]
-        synthetic::near [dict get $fitted frequency $frequency residual] $expected [expr {1e-6 * $expected}]
+    }
+    set current [spectrum::scale $numerator [expr {1.0 / $denominator}]]
+    lmap frequency {5e6 35e6} {
+        set misfit 0.0
+        set measured 0.0
+        foreach row [dict get $rows $frequency] {
+            lassign $row z change
+            set misfit [expr {$misfit + [spectrum::magnitude [weighted $change 1 [complex_multiply $current $z] -1]] ** 2}]
+            set measured [expr {$measured + [spectrum::magnitude $change] ** 2}]
+        }
+        set expected [expr {sqrt($misfit / $measured)}]
+        expr {$expected > 0.05 && [synthetic::near [dict get $fitted frequency $frequency residual] $expected [expr {1e-6 * $expected}]]}
     }
 } -result {1 1}
+
+test fit-current-shared {one common-mode current comes back at both IFs} -body {
+    set fitted [fit::coefficients [sample_of $known]]
+    expr {[dict get $fitted frequency 5e6 i_cm] eq [dict get $fitted frequency 35e6 i_cm]}
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Refused samples
@@ -308,7 +328,7 @@ test file-names {the file holds every term by name, to the last bit} -body {
     fit::write_coefficients $path $known
     set values [read_coefficients $path]
     list [dict size $values] \
-        [expr {[dict get $values f35_i_cm_im] == 1.1e-6}] \
+        [expr {[dict get $values f35_i_cm_im] == 0.7e-6}] \
         [expr {[dict get $values f5_y_r2_re] == 1.5e-10}] \
         [expr {[dict get $values f5_fifth_im] == -4e-6}] \
         [expr {[dict get $values f35_v_0_re] == -6.0e-6}] \

@@ -49,12 +49,18 @@ test headroom-missing {a record without a switch is refused} -body {
 # ----------------------------------------------------------------------------
 
 # A record of what the core holds: DAC differences in steps of 1 mV for g
-# and 4 mV for r, bit levels, and bank plates that follow a 10 MHz output of
-# 20 mV when their switch is off.
+# and 4 mV for r, the string taps about the word's own, bit levels, and bank
+# plates that follow a 10 MHz output of 20 mV when their switch is off.
 proc core_record {g r cp cn {plates {}}} {
-    set columns [dict create vg_diff [list [list [expr {($g - 32) * 1e-3}] 0 0]] g_span {{0.064 0 0}} \
-        vr_diff [list [list [expr {($r - 32) * 4e-3}] 0 0]] r_span {{0.256 0 0}} \
+    set columns [dict create vg_diff [list [list [expr {($g - 32) * 1e-3}] 0 0]] \
+        vr_diff [list [list [expr {($r - 32) * 4e-3}] 0 0]] \
         out_p {{1.1 0 0} {0.02 10e6 0}} out_n {{1.1 0 0} {0.02 10e6 180}}]
+    foreach tap {49 50 51 32} {
+        dict set columns g_tap$tap [list [list [expr {1.2 + $tap * 1e-3}] 0 0]]
+    }
+    foreach tap {19 20 21 32} {
+        dict set columns r_tap$tap [list [list [expr {1.0 + $tap * 4e-3}] 0 0]]
+    }
     foreach side {p n} bank {cp cn} value [list $cp $cn] {
         for {set bit 3} {$bit >= 0} {incr bit -1} {
             set on [expr {($value >> $bit) & 1}]
@@ -98,32 +104,34 @@ test word-switch-stuck {a bank switch that does not obey its bit is found} -body
     list [llength $faults] [string match "bank unit 2 of out_p follows the output by 1.00*" [lindex $faults 0]]
 } -result {1 1}
 
-# The r string of the product is graded: its taps sit where
-# system::tap_share puts them, here for a grade of 0.012 and a 0.37 V span.
-proc graded_record {r grade} {
+# A graded r string: 5 mV a step about tap 20 and tap 32 at 66 mV above
+# tap 20, as a string whose steps grow towards the top would place it
+proc graded_record {r} {
     set record [core_record 50 32 5 3]
-    set difference [expr {0.37 * ([system::tap_share $r $grade] - [system::tap_share 32 $grade])}]
-    dict set record columns vr_diff [lrepeat [llength [dict get $record time]] $difference]
-    dict set record columns r_span [lrepeat [llength [dict get $record time]] 0.37]
+    set count [llength [dict get $record time]]
+    foreach tap {19 20 21} {
+        dict set record columns r_tap$tap [lrepeat $count [expr {1.0 + ($tap - 20) * 5e-3}]]
+    }
+    dict set record columns r_tap32 [lrepeat $count 1.066]
+    set level [expr {$r <= 21 ? 1.0 + ($r - 20) * 5e-3 : 1.066}]
+    dict set record columns vr_diff [lrepeat $count [expr {$level - 1.066}]]
     return $record
 }
 
 test word-graded-matches {a graded string at the asked tap gives no fault} -body {
-    system::faults [graded_record 20 0.012] $word 0.9 {g 0.0 r 0.012}
+    system::faults [graded_record 20] $word 0.9
 } -result {}
 
 test word-graded-off-by-one {a graded string one tap off is found, either way} -body {
-    list [string match "vr_diff is -11.00 steps*" [lindex [system::faults [graded_record 21 0.012] $word 0.9 {g 0.0 r 0.012}] 0]] \
-        [string match "vr_diff is -13.00 steps*" [lindex [system::faults [graded_record 19 0.012] $word 0.9 {g 0.0 r 0.012}] 0]]
+    list [string match "vr_diff is -11.00 steps*" [lindex [system::faults [graded_record 21] $word 0.9] 0]] \
+        [string match "vr_diff is -13.00 steps*" [lindex [system::faults [graded_record 19] $word 0.9] 0]]
 } -result {1 1}
 
-test word-graded-read-linear {a graded string read as a linear one is off} -body {
-    llength [system::faults [graded_record 20 0.012] $word 0.9]
-} -result 1
-
-test tap-share-ends {a graded string spans its whole length from tap 0 to 64} -body {
-    list [system::tap_share 0 0.012] [format %.6f [system::tap_share 64 0.012]] [system::tap_share 16 0.0]
-} -result {0.0 1.000000 0.25}
+test word-missing-tap {a record without the word's own tap is refused} -body {
+    set record [core_record 50 20 5 3]
+    dict unset record columns r_tap20
+    system::faults $record $word 0.9
+} -returnCodes error -match glob -result {*no vector r_tap20*}
 
 test word-garbled {a record without the bank plates is refused} -body {
     set record [core_record 50 20 5 3]
