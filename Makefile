@@ -13,6 +13,7 @@ JOBS    := $(shell nproc)
 all: build signoff
 
 -include crossings/crossings.mk
+-include skew/skew.mk
 
 # ============================================================================
 # Build

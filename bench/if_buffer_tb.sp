@@ -1,64 +1,62 @@
-if_buffer testbench, gain, bandwidth and bias into the filter load
+IF buffer gain and bias in the mixer chain
 
 * ============================================================================
-* if_buffer_tb.sp  IF buffer gain, bandwidth and bias
+* if_buffer_tb.sp  IF buffer gain, pole and output bias
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../circuit/if_buffer.spice
-.temp 27
+* The LO sits at rest. Probe currents of no DC value, opposite in phase, drive
+* out_p and out_n, so the buffer sees the load and quad as its source.
 
-.param supply = 1.80
-.param common = 1.16
+.include baseband_input.inc
+.include lo_source.inc
+.include rf_source.inc
+.include trim_code.inc
 
-* ----------------------------------------------------------------------------
-* Supply and reference
-* ----------------------------------------------------------------------------
-
-vdd    vdd    0  {supply}
-vbuf   vdd    vdd_buf  0
-iref   0      ibias_pin  50u
-rref   ibias_pin  ibias  50
-xdiode ibias  ibias  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1
-+ ad=1.16  as=1.16  pd=8.58  ps=8.58
+.param vdd = 1.8
 
 * ----------------------------------------------------------------------------
-* Drive from the load output resistance
-* ----------------------------------------------------------------------------
-* Each input is driven through 1.4 kohm of res_high_po, the output resistance
-* of the load, so that the follower input capacitance is seen as in the core.
-
-vin_p  src_p  0  dc {common}  ac 0.5
-vin_n  src_n  0  dc {common}  ac 0.5  180
-xrs_p  src_p  out_p  0  sky130_fd_pr__res_high_po  w=1.41  l=5.0
-xrs_n  src_n  out_n  0  sky130_fd_pr__res_high_po  w=1.41  l=5.0
-
-* ----------------------------------------------------------------------------
-* Block and filter load
+* Supply and bias reference
 * ----------------------------------------------------------------------------
 
-xdut   out_p  out_n  ibias  if_p  if_n  vdd_buf  0  if_buffer
+Vdd    vdd        0  {vdd}
+Vss    vss        0  0
+Ibias  0          ibias_src  50u
+Rbias  ibias_src  ibias      50
 
-xrl_p  if_p  0  0  sky130_fd_pr__res_high_po   w=1.41  l=42.18
-xrl_n  if_n  0  0  sky130_fd_pr__res_high_po   w=1.41  l=42.18
-xcl_p  if_p  0     sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2
-xcl_n  if_n  0     sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+
+.include mixer_chain.inc
+
+Iprobe_p 0 out_p dc 0 ac 1
+Iprobe_n 0 out_n dc 0 ac 1 180
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
 
 .control
-save out_p out_n if_p if_n vbuf#branch
 op
-let side_ua  = 1e6*i(vbuf)/2
-let load_ua  = 1e6*v(if_p)/1e4
-let sink_vds = min(v(if_p), v(if_n))
-print v(out_p) v(if_p) v(if_n) sink_vds side_ua load_ua
+let if_cm_v = (v(if_p) + v(if_n))/2
+let sink_vds_v = min(v(if_p), v(if_n))
+let sink_headroom_v = sink_vds_v - max(@m.xbuf.xsink_p.msky130_fd_pr__nfet_01v8[vdsat], @m.xbuf.xsink_n.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_ma = 1e3*@m.xbuf.xsink_p.msky130_fd_pr__nfet_01v8[id]
+let input_cm_v = (v(out_p) + v(out_n))/2
+print if_cm_v
+print sink_vds_v
+print sink_headroom_v
+print sink_ma
+print input_cm_v
 
-ac dec 100 1e6 10e9
-let gain    = (v(if_p)-v(if_n))/(v(out_p)-v(out_n))
-let gain_db = db(gain)
-meas ac gain_lf_db  find gain_db at=1e6
-let corner_db = gain_lf_db - 3
-meas ac f3db_hz     when gain_db=corner_db
-let gain_lf = 10^(gain_lf_db/20)
-print gain_lf f3db_hz
+ac dec 20 1e6 20e9
+let gain = mag((v(if_p) - v(if_n))/(v(out_p) - v(out_n)))
+let buffer_gain = gain[0]
+let corner = buffer_gain/sqrt(2)
+meas ac pole_hz when gain=corner fall=1
+let buffer_pole_mhz = pole_hz/1e6
+print buffer_gain
+print buffer_pole_mhz
 .endc
+
 .end

@@ -6,10 +6,12 @@
 dobber-quad design notes
 ==========================
 
-Each note gives a failure met while designing the first circuit, its cause
-and the fix. Figures come from the schematic. Hand runs were made with
-ngspice 45 on the combined sky130A models at tt (1.8 V, 27 C) unless a corner
-is named, and sign-off runs with ``signoff sim`` on 2026-12-20.
+Each note gives a failure met while designing the circuit, its cause and
+the fix. Figures come from the schematic. Hand runs were made with ngspice 45
+on the combined sky130A models at tt (1.8 V, 27 C) unless a corner is named,
+and bench runs with ``signoff sim`` on 2026-12-20. Operating-point figures
+of the corner closure come from hand ``.op`` runs of the whole mixer with the
+LO and RF at rest, and every gain from the conversion bench.
 
 1 Transconductor and bias
 =========================
@@ -35,8 +37,12 @@ The w = 8 um, l = 1 um pfet diode needs 1.46 V of Vsg for 50 uA at ss_cold.
 vbp falls to 0.16 V, the feeding nfet leaves saturation and everything
 mirrored from vbp drops by about 20% (tail 1.06 mA, bleed 0.25 mA, DAC
 strings). At tt the unit carries 47 uA, so the bleed sources were set to 6.5
-units instead of 6. The fix is a wider diode with every ratio scaled with it,
-left for corner closure.
+units instead of 6.
+
+Every pfet on vbp now has L = 0.5 um at its old width, so the diode's W/L
+doubles and every ratio stays. The feeding nfet keeps 53 mV above its Vdsat
+at ss_cold, where it was 50 mV inside triode, and the tail carries 1.18 mA
+there against 1.22 mA at tt (hand ``.op`` runs).
 
 1.3 Pair condition at ss_hot
 ----------------------------
@@ -46,9 +52,20 @@ low resistors, the pair has 0.128 V of Vds against 0.174 V of Vdsat and its
 gm falls to 4.1 mS (``bench/transconductor_tb.sp``, hand run). The whole
 mixer then gives 6.82 dB of conversion gain and the system bench 7.07 dB,
 against 8 dB, while the other four corners give 9.97 to 13.2 dB
-(``signoff sim`` of conversion and system at the four outer corners). The
-drain target must be raised or taken from the tail replica node, together
-with the DAC strings that stand on vgq. This is open for corner closure.
+(``signoff sim`` of conversion and system at the four outer corners).
+
+The target now comes from a device replica. A low-vt follower (nfet_01v8_lvt,
+12 um) of the pair's gate bias vb sets vdt, which the switch replica stands
+on, and a mirrored sink takes the gate DAC current and the follower's own. vdt
+is the pair's gate less a low-vt threshold, so the pair keeps its Vdsat plus
+the difference between the two thresholds at every corner, and no absolute
+resistance enters. With the 40 um pair the ss_hot gain rose to 8.30 dB, still
+short of the 9 dB aim. The pair was widened to 56 um (gm/Id about 12.5), which
+lowers its Vdsat, and the gain at ss_hot reached 9.00 dB, 12.57 dB at tt and
+10.80 dB at ff_hot, with 2.28 mA at tt (``signoff sim`` of the conversion
+bench). A wider follower (20 um) would have added 0.3 dB at ss_hot, but it
+raised the drains by 65 mV at ff_hot, where the LO-peak headroom of the quad
+is least.
 
 1.4 Operating mode of ngspice
 -----------------------------
@@ -57,6 +74,18 @@ Run in a folder without the kit's start-up settings (``ngbehavior=hsa``),
 ngspice scales the devices differently: the tail carried 1.25 mA instead of
 1.17 mA. Every bench is run where those settings apply, and figures from the
 two modes are never compared.
+
+1.5 Tail kept as a replica
+--------------------------
+
+The tail node reads 54.6 ohm at 10 MHz in the trim bench (sample 1, tt), and
+the tail device's own output resistance is 780 ohm. A saturated mirror would
+need 0.30 to 0.37 V, taken from the quad's headroom at ff_hot, where the LO
+peak leaves 0.20 V against the 0.15 V row. The replica tail therefore stays,
+and the load term stays as large as the pair's common-mode second-order
+current makes it. That current reads 1.2 to 1.5 uA at the quad's sources at
+5 and 35 MHz (trim bench, sample 1), which is small against the offset term,
+so the load trims move the IMD2 by a few uV at most (Section 6.2).
 
 2 Switching quad
 ================
@@ -71,8 +100,17 @@ output common mode at 0.86 V, and the switching efficiency fell to 0.76
 to 0.26 V with 43 fF coupling capacitors, the switches widened to 32 um and vg
 lowered by 60 mV. Under the LO the drain node peak-detects, so a DC replica
 overestimates the crossing drain by 50 to 100 mV. The peak Vds at ff_hot is
-now 0.19 V and the efficiency 0.82 to 0.85, short of the 0.88 budget, so this
-stays open for corner closure.
+now 0.19 V and the efficiency 0.82 to 0.85, short of the 0.88 budget.
+
+After the corner closure the quad carries 0.19 mA a side, since the bleed
+sources now take 0.41 mA, and the switching factor in the crossing runs is
+0.45 to 0.49 against the plan's 0.56 (dobber-quad crossing runs, Section 7). The pair's
+wider drain and the larger bleed pfets load d_p and d_n at 2.4 GHz, and the
+quad's sources have less gm. Quad switches of 22 um with 30 fF of LO coupling
+gained 0.13 to 0.3 dB and cost 13 mV of LO-peak headroom at ff_hot
+(``signoff sim`` of the conversion bench on a copy of the circuit), which is
+too little to take. The gain rows hold at every corner with this factor, and
+the budget miss stays listed among the crossing misses.
 
 3 Load and trim DACs
 ====================
@@ -87,16 +125,38 @@ moves R_out by -0.22% to +0.44% (``bench/load_tb.sp``, hand run), not the
 planned 2.4% span. An 8 kohm R_t would give the span but puts the nfet at
 0.6 to 0.95 of saturation at low codes. RL was widened to 5.73 um, which cuts
 its mismatch to about 0.19% (one sigma), so the range to cover is about
-+/-0.5% of R_out at three sigma. Whether the present span is enough is
-decided with the trim search.
++/-0.5% of R_out at three sigma.
+
+With Vds held to 0.3 of the overdrive, the branch can move R_out by at most
+the branch's share of the output conductance times 0.3 times the DAC's
+voltage span over the output voltage. At a share of 0.13 and a 0.29 V span
+that is 0.7% in all, so no sizing of the old branch reaches +/-0.5%. The
+branch now takes a fifth of the conductance (R_t 6.3 kohm, RL 1.74 kohm), the
+bleed sources take more current so that the outputs keep their level, and
+the load DAC runs on its own reference, a diode of the trim nfet's kind, so
+the overdrive is 0.49 V at code 0 and 0.9 V at code 63 at tt. Since the
+branch resistance goes as one over the overdrive, the string is graded: its
+segments lengthen towards the top so that the resistance falls about
+linearly with the code. The first grading (0.012) gave +0.54% and -0.48% in
+the trim bench (samples 1 and 2), and 0.014 balances the two ends.
 
 3.2 DAC supply headroom
 -----------------------
 
 vgq came out at 1.13 V rather than 1.05 V. The load DAC's string top is then
 1.425 V at tt, and its current source will leave saturation at 1.62 V, which
-shrinks the step. The gate DAC's top (1.21 V) is close at ss_cold. Open for
-corner closure.
+shrinks the step. The gate DAC's top (1.21 V) is close at ss_cold.
+
+The load DAC no longer stands on vgq, and only the gate DAC's current flows
+in the switch replica. Its own reference still puts the string top at 1.4 to
+1.5 V, because the trim nfets need 0.4 V of overdrive at code 0 and the span
+above it. At 1.62 V and 125 C its source keeps 0.18 to 0.24 V against a
+Vdsat of 0.30 V, so it leaves saturation by up to 80 mV and the string
+current falls from 36 uA at tt to 32 uA, which shrinks every step by 12%
+there (hand ``.op`` runs). Low-vt trim nfets lowered the top by only 40 to
+100 mV and were not taken. A lower-density reference for the DAC sources
+alone would close it at the cost of about 40 uA. This stays open and is
+listed with the crossing misses.
 
 3.3 Tree wells
 --------------
@@ -118,6 +178,27 @@ on out_t - out_f, which is what the mixer sees and which cancels the dip.
 The bank capacitors' bottom plates were first left unswitched in the bench,
 so the codes had no effect. The bench now checks the bank's capacitance at
 35 MHz (cp = 15 adds 128 fF).
+
+3.6 Word check on a graded string
+---------------------------------
+
+The system bench first read the DAC differences in 64ths of the string's
+span, then through the grading formula. At ss_cold that read -11.60 steps
+for a word that asked for -12, because the segments' heads have no
+temperature coefficient while their bodies have, so a graded string's taps
+move with temperature. The bench now saves the taps next to the word's own
+and tap 32 and reads the difference in the local step.
+
+3.7 Load DAC settling at ss_cold
+--------------------------------
+
+With the load DAC's taps near 1 V, its tree pfets have about 0.1 V of
+overdrive at ss_cold (gates at 0 V, wells at vdd). The tree and the 0.6 pF
+bypass settled with a 40 to 50 ns time constant, so 85 ns after the word
+loaded vr_p - vr_n was still 2.4 mV short and the system bench's word check
+failed at ss_cold. The load DAC's tree is now twice as wide (tree and fixed
+side together), and the check reads -11.89 steps at ss_cold and -12.00 at tt
+(``signoff sim`` of the system bench).
 
 4 IF buffer and port
 ====================
@@ -209,6 +290,17 @@ moved by 0.003 dB, and its 500 ns run alone fell from 189 s to 156 s
 250 ns where the run before had given 65 to 76 s, as they happened to run
 side by side. The sign-off now runs five simulations at once.
 
+5.3 CPU budget of the sign-off
+------------------------------
+
+The time check of each transient failed CI on a loaded machine with the
+design unchanged. Transient times are now printed as a benchmark, the
+sign-off uses every core, and ``.ci/run`` prints the CPU minutes of the
+whole run against a budget of 180, so that a 2-core machine finishes inside
+two hours. A trim sample takes nine transients: the gain, the mid-code phase
+pair, one step each of g, r and c, the trimmed code, and the IMD2 and gain
+at 125 C.
+
 6 Measurements
 ==============
 
@@ -219,3 +311,17 @@ A first bandwidth measurement interpolated dB over log frequency between the
 tones. Across the knee of a 30 MHz pole this read 21 MHz. A single pole
 fitted to the first tone 3 dB down, or to the last tone where none is, reads
 it exactly (tcltest case bandwidth-inside).
+
+6.2 Load steps at the numerical floor
+-------------------------------------
+
+The r step to code 0 moves the IMD2 by 4 to 6 uV and the c step (8 units)
+by 7 to 18 uV, against a floor of about 3 uV in the 5 and 35 MHz bins. A
+common-mode current fitted at each IF alone left residuals of 0.4 to 0.85,
+and the search followed the noise to the ends of the r and c ranges. In
+sample 2 it chose g 31, r 0 and cp 15, where the model promised 48.4 dBm and
+the transistors gave 44.0 dBm against 45.6 dBm untrimmed (trim bench, hand
+runs of samples 1 and 2). One current now serves both IFs, fitted mostly
+from the 35 MHz bin where the c step is largest, and the c step takes all
+15 units. On the same records sample 2 then stays at g 32, r 0 and cp 4,
+and sample 1 moves from r 0 to r 3.

@@ -12,7 +12,9 @@ dobber-quad design review
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. They worked concrete cases by hand at the worst
 corners and reported faults with a failing case each (R1 to R11). A second
-reading of the plan and the specification gave three more cases (S1 to S3).
+reading of the plan and the specification gave three more cases (S1 to S3),
+and a review of the first circuit's netlists, benches and runs gave seven
+(T1 to T7).
 The table below keeps each case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs named here are sign-off runs
 of ``signoff/dobber_quad.toml`` and hand runs of the block benches in
@@ -86,8 +88,12 @@ The findings and their coverage are listed in the following table.
        imbalance.
      - medium
      - One 2 x 2 um unit (9.25 fF) a step, four bits a side. The skew case
-       that shows the third trim dimension is not built yet.
-     - Listed in signoff/pending (skew case, model, port_bench).
+       (40 fF on out_p, 0.5% on one RL) is injected into every sample's
+       fitted load term, and the model is searched with and without the c
+       trim. The transistor run at the found codes is not built yet.
+     - Trim bench figures ``skew_untrimmed_35mhz_dbm``, ``skew_iip2_dbm``,
+       ``skew_no_c_iip2_35mhz_dbm`` and ``skew_gap_35mhz_db``. Listed in
+       signoff/pending (skew_run).
    * - R7
      - The CPU budget left out the system bench, gate_trim, the model runs
        and the fault reruns.
@@ -109,16 +115,19 @@ The findings and their coverage are listed in the following table.
    * - R9
      - A code found at 27 C drifts at 125 C.
      - low
-     - R1's fix removes the main term. The hot figure is a stretch row.
-     - Stretch row iip2_hot, not built yet (listed).
+     - R1's fix removes the main term. The hot figure is a stretch row,
+       read at 125 C at the 27 C code with the gain of its own tones and
+       the fifth-order product left in its 5 MHz bin, so it is an estimate.
+     - Stretch row iip2_hot (``trim.iip2_hot_dbm``).
    * - R10
      - Block runs that step only g leave the load-term slopes with an
        unknown scale.
      - medium
      - The trim bench runs one IMD2 transient each with g, r and c stepped
        and prints the change of the 5 and 35 MHz bins.
-     - Trim bench figures ``step_gcode``, ``step_rcode``, ``step_cpcode``.
-       The fit and its tcltest case come with the model.
+     - Trim bench figures ``step_g_*``, ``step_r_*`` and ``step_c_*``,
+       and the fit residual at each IF (``fit_residual_*``). tcltest cases
+       fit-recovers, fit-residual-unequal and fit-current-shared.
    * - R11
      - The 5 MHz bin also holds 3f2 - 2f3, as large as the IMD2 at +40 dBm.
      - medium
@@ -161,3 +170,70 @@ The findings and their coverage are listed in the following table.
        0.28 V at ff_hot and 0.44 V at tt.
      - Row quad_peak_vds (conversion.quad_vds_peak_v at least 0.15 V, the
        switch's Vdsat at full current with 50 mV of margin) at every corner.
+   * - T1
+     - The run-time script failed CI when a transient took more than 120 s
+       of CPU per 250 ns, so a loaded or slower machine failed with the
+       design unchanged, and the sign-off was held to five simulations at
+       once.
+     - high
+     - Transient times are printed as a benchmark and gate nothing. The
+       sign-off uses every core, and ``.ci/run`` prints the CPU minutes of
+       the whole ``make test`` against a budget of 180, with nine transients
+       a trim sample at most (design notes, 5.3).
+     - ``.ci/run`` output: CPU and wall minutes of ``make test``, and the
+       transient table of ``tcl/run_times.tcl``.
+   * - T2
+     - The tail runs below its knee (51 ohm at the tail node from 5 to
+       35 MHz), so the pair's common-mode second-order current reaches the
+       load nearly unopposed.
+     - high
+     - The replica tail stays, because a saturated mirror needs 0.30 to
+       0.37 V that the quad's LO-peak headroom at ff_hot does not have. The
+       load term stays as large as it is, about 1 to 1.5 uA of common-mode
+       IMD2 current (design notes, 1.5).
+     - Trim bench figures ``tail_node_10mhz_ohm``, ``tail_rout_ohm``,
+       ``icm_imd2_5mhz_ua`` and ``icm_imd2_35mhz_ua`` for every sample.
+   * - T3
+     - The pair's drain target was a current into a res_high_po resistor,
+       so it fell to 0.32 V at ss_hot, the pair left saturation and the gain
+       was 6.82 dB.
+     - high
+     - The switch replica stands on a low-vt follower of the pair's gate
+       bias, so the target tracks the pair's threshold and Vdsat. The pair
+       is 56 um wide. 9.00 dB at ss_hot (design notes, 1.3).
+     - Rows gain and function at every corner.
+   * - T4
+     - The r code moved R_out by -0.22% to +0.44%, short of the three-sigma
+       RL imbalance, and its step run sat near the bins' numerical floor.
+     - high
+     - A fifth of the output conductance in the trim branch, the load DAC
+       on its own trim-nfet reference and a graded string (design notes,
+       3.1). The r step runs to code 0. The search prints each code's
+       distance from the end of its range and what the model would gain a
+       quarter range beyond every end.
+     - Trim bench figures ``r_range_code0_pct``, ``r_range_code63_pct``,
+       ``code_*_from_end`` and ``model_beyond_gain_db``. Crossing rows
+       r_range_low and r_range_high.
+   * - T5
+     - The vbp reference starved at ss_cold, and the load DAC's current
+       source left saturation at 1.62 V.
+     - medium
+     - The vbp pfets run at L = 0.5 um, which closes the first case. The
+       second is only narrowed: at 1.62 V and 125 C the load DAC's source
+       is up to 80 mV inside triode and its current 12% low (design notes,
+       3.2). Listed.
+     - Crossing row string_source. ss_cold rows of the sign-off.
+   * - T6
+     - Six hand benches carried their own model lines and pulse LOs, and
+       nothing ran them.
+     - low
+     - They are the crossing runs' benches, run by ``make crossings`` from a
+       configuration outside CI.
+     - dobber-quad crossing runs.
+   * - T7
+     - An asymmetric word leaves IF DC offset, because the r code moves the
+       DC current of one trim branch.
+     - low
+     - The trim bench prints the IF offset at each sample's trimmed code.
+       The datasheet will list it.
+     - Trim bench figure ``if_offset_mv``.

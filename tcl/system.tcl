@@ -87,6 +87,16 @@ proc system::faults {record word high} {
     return $faults
 }
 
+# Gain at 10 MHz in dB. An IF that carries no tone at all is reported at
+# the records' resolution, 1e-12 of the input (-240 dB), because the decibel
+# of zero is no number and the row must still see a figure to fail.
+proc system::gain_db {record} {
+    variable start
+    variable length
+    set gain [post::gain $record 10e6 2.410e9 $start $length]
+    return [figures::db [expr {max($gain, 1e-12)}]]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     post::run {
         global env
@@ -104,7 +114,6 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             puts "system: no gain, because the word did not reach the core: [join $faults {; }]"
             exit 0
         }
-        set gain [post::gain $record 10e6 2.410e9 $system::start $system::length]
-        post::print gain_db [figures::db $gain]
+        post::print gain_db [system::gain_db $record]
     }
 }

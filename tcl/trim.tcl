@@ -31,6 +31,9 @@ namespace eval trim {
 
     # known-skew case
     variable skew_case [file join $root tests cases skew_case.txt]
+
+    # netlist lines added at the top level, none in the product's runs
+    variable extra {}
 }
 
 # ----------------------------------------------------------------------------
@@ -59,6 +62,7 @@ proc trim::body {file name} {
 # since the mismatch draw follows the device order.
 proc trim::top_body {} {
     variable wiring
+    variable extra
     set core [trim::body mixer_core.spice mixer_core]
     set count [regsub -line {^(Xgm\s+\S+\s+\S+\s+\S+\s+)d_p\s+d_n\s} $core {\1gm_p gm_n } core]
     if {$count != 1} {
@@ -72,6 +76,9 @@ proc trim::top_body {} {
     set lines [list $top "" "* pair to quad ammeters" "Vpairp gm_p d_p 0" "Vpairn gm_n d_n 0" "" "* wiring estimates"]
     dict for {node picofarad} $wiring {
         lappend lines "Cwire_$node $node vss ${picofarad}p"
+    }
+    if {$extra ne {}} {
+        lappend lines "" [trim::read_text $extra]
     }
     return [join $lines "\n"]
 }
@@ -165,8 +172,8 @@ proc trim::tail {file} {
     variable mid
     set lines [trim::settings $mid]
     lappend lines "alterparam probe_p = 0" "alterparam probe_n = 0" "alterparam probe_t = 1" reset \
-        "ac lin 2 10e6 20e6" "let z_re = real(v(tail))" "let z_im = imag(v(tail))" \
-        "let g_tail = z_re * 0 + @m.xgm.xmtail.msky130_fd_pr__nfet_01v8\[gds\]" \
+        "ac lin 1 10e6 10e6" "let z_re = real(v(tail))" "let z_im = imag(v(tail))" \
+        "let g_tail = @m.xgm.xmtail.msky130_fd_pr__nfet_01v8\[gds\]" \
         "wrdata $file z_re z_im g_tail" "alterparam probe_t = 0"
     return [join $lines "\n"]
 }
@@ -226,14 +233,38 @@ proc trim::trimmed_analyses {code} {
 # Measurements
 # ----------------------------------------------------------------------------
 
-# Complex value of a two-column AC record at one frequency
+# Values of an AC record's columns at one frequency. An AC record may hold
+# a single point, which a waveform reader refuses.
 proc trim::ac_value {file frequency {columns {z_re z_im}}} {
-    set record [spectrum::read_record [file join [post::folder] $file]]
-    set index [lsearch -exact -real [dict get $record time] $frequency]
-    if {$index < 0} {
-        error "trim: $file has no point at $frequency Hz"
+    set path [file join [post::folder] $file]
+    if {![file readable $path]} {
+        error "trim: AC record $path is missing"
     }
-    return [lmap column $columns {lindex [spectrum::column $record $column] $index}]
+    set lines [lsearch -all -inline -not -regexp [split [trim::read_text $path] "\n"] {^\s*$}]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set indices [lmap column $columns {
+        set index [lsearch -exact $header $column]
+        if {$index < 1} {
+            error "trim: AC record $path has no column $column"
+        }
+        set index
+    }]
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $header] || ![string is double -strict [lindex $words 0]]} {
+            error "trim: AC record $path has a garbled line '$line'"
+        }
+        if {abs([lindex $words 0] - $frequency) <= 1e-6 * $frequency} {
+            return [lmap index $indices {
+                set value [lindex $words $index]
+                if {![string is double -strict $value]} {
+                    error "trim: AC record $path gives '$value' for [lindex $header $index]"
+                }
+                set value
+            }]
+        }
+    }
+    error "trim: $file has no point at $frequency Hz"
 }
 
 # Load-node admittances of the AC runs, in the fit's shape
@@ -429,14 +460,18 @@ proc trim::search_figures {sample folder} {
 
 # Trimmed IIP2 from one transient with the mid-code fifth-order phasor
 # taken out of its 5 MHz bin, and the hot estimate
-proc trim::trimmed_figures {sample} {
+proc trim::measured_iip2 {sample record} {
     variable imd2_tones
-    set gain [dict get $sample gain]
-    set record [post::record trimmed.txt]
     set input [spectrum::magnitude [spectrum::tone $record vrf [lindex $imd2_tones 0]]]
     set bins [trim::bins $record]
     dict set bins 5e6 [spectrum::add [dict get $bins 5e6] [spectrum::scale [dict get $sample imd2 fifth] -1]]
-    set trimmed [trim::iip2 $gain $input $bins]
+    return [trim::iip2 [dict get $sample gain] $input $bins]
+}
+
+proc trim::trimmed_figures {sample} {
+    variable imd2_tones
+    set record [post::record trimmed.txt]
+    set trimmed [trim::measured_iip2 $sample $record]
     dict for {frequency value} $trimmed {
         post::print iip2_[trim::label $frequency]_dbm $value
     }

@@ -133,6 +133,16 @@ test word-missing-tap {a record without the word's own tap is refused} -body {
     system::faults $record $word 0.9
 } -returnCodes error -match glob -result {*no vector r_tap20*}
 
+test system-gain {a 10 MHz IF tone four times the RF tone is 12 dB} -body {
+    set record [synthetic::record 20e-12 500e-9 [dict create vrf {{0.01 2.410e9 0}} vif {{0.04 10e6 0}}]]
+    synthetic::near [system::gain_db $record] 12.04 0.01
+} -result 1
+
+test system-gain-silent {an IF with no tone at all reads -240 dB, below any limit} -body {
+    set record [synthetic::record 20e-12 500e-9 [dict create vrf {{0.01 2.410e9 0}} vif {{0 10e6 0}}]]
+    system::gain_db $record
+} -result -240.0
+
 test word-garbled {a record without the bank plates is refused} -body {
     set record [core_record 50 20 5 3]
     dict unset record columns v(xdut.xcore.xload.botn0)

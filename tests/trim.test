@@ -143,6 +143,52 @@ test predicted-code-moves {another code predicts another IIP2} -body {
 } -result 1
 
 # ----------------------------------------------------------------------------
+# AC records
+# ----------------------------------------------------------------------------
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+test ac-single-point {an AC record of one point gives its values} -setup {
+    write_text [file join $scratch tail.txt] " frequency z_re z_im g_tail\n 1.0e+07 5.46e+01 -3.1e-01 1.28e-03\n"
+    set post::folder $scratch
+} -body {
+    trim::ac_value tail.txt 10e6 {z_re z_im g_tail}
+} -cleanup {
+    set post::folder {}
+} -result {5.46e+01 -3.1e-01 1.28e-03}
+
+test ac-other-point {the point asked for is taken, not the first} -setup {
+    write_text [file join $scratch z.txt] " frequency z_re z_im\n 5e6 1180 -76\n 3.5e7 1004 -389\n"
+    set post::folder $scratch
+} -body {
+    trim::ac_value z.txt 35e6
+} -cleanup {
+    set post::folder {}
+} -result {1004 -389}
+
+test ac-missing-point {a frequency the record lacks fails} -setup {
+    write_text [file join $scratch z.txt] " frequency z_re z_im\n 5e6 1180 -76\n"
+    set post::folder $scratch
+} -body {
+    trim::ac_value z.txt 35e6
+} -cleanup {
+    set post::folder {}
+} -returnCodes error -match glob -result {*no point at 35e6 Hz*}
+
+test ac-garbled {a short line fails} -setup {
+    write_text [file join $scratch z.txt] " frequency z_re z_im\n 5e6 1180\n"
+    set post::folder $scratch
+} -body {
+    trim::ac_value z.txt 5e6
+} -cleanup {
+    set post::folder {}
+} -returnCodes error -match glob -result {*garbled line*}
+
+# ----------------------------------------------------------------------------
 # Skew case and netlist
 # ----------------------------------------------------------------------------
 

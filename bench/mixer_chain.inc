@@ -1,0 +1,26 @@
+* ============================================================================
+* mixer_chain.inc  Blocks of dobber_quad at the top, for the crossings
+* ============================================================================
+
+* The instances and their wiring follow circuit/dobber_quad.spice and
+* circuit/mixer_core.spice, opened at the top so that the block benches can
+* probe and load every block. The core's wiring estimates are added here,
+* since the drawn core's schematic no longer carries them.
+Xgm    rf_p rf_n ibias d_p d_n tail vgq vbp vdd vss                     transconductor
+Xquad  d_p d_n lo_p lo_n vg_p vg_n out_p out_n vss                      switching_quad
+Xload  out_p out_n vr_p vr_n vrq cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vdd vss load
+Xdac_g g5 g4 g3 g2 g1 g0 vbp vgq vg_p vg_n vdd vss                      trim_dac
+Xdac_r r5 r4 r3 r2 r1 r0 vbp vrq vr_p vr_n vdd vss                      trim_dac lseg=6.3 grade=0.014 wtree=8
+Xbuf   out_p out_n ibias if_p if_n vdd vss                              if_buffer
+Xin_p  if_p vss                                                         baseband_input
+Xin_n  if_n vss                                                         baseband_input
+
+* ----------------------------------------------------------------------------
+* Wiring estimates of the core
+* ----------------------------------------------------------------------------
+
+Cwdp   d_p    vss  30f
+Cwdn   d_n    vss  30f
+Cwtail tail   vss  15f
+Cwop   out_p  vss  30f
+Cwon   out_n  vss  30f

@@ -18,13 +18,20 @@ buffer and the serial trim port complete the IP.
 ```
  rf_p, rf_n ──► transconductor ──d_p, d_n──► switching_quad ──out_p, out_n──► if_buffer ──► if_p, if_n
  ibias ───────► pair, tail, bleed,            four switches,      │                native      1 pF ∥ 10 kΩ
-                replicas (vgq, vbp)           LO AC-coupled       │                followers
- lo_p, lo_n ─────────────────────────────────► per-gate bias      load: RL, trim branch,
-                                              ▲ vg_p, vg_n        C_L, 4-bit C banks
- trim_port ──g[5:0]──► trim_dac (gate) ───────┘                    ▲ vr_p, vr_n   ▲ cp, cn
- sclk sdi    ──r[5:0]──► trim_dac (load) ──────────────────────────┘              │
+                replicas (vgq, vbp),          LO AC-coupled       │                followers
+                drain-target follower         per-gate bias       load: RL, trim branch,
+ lo_p, lo_n ─────────────────────────────────► ▲ vg_p, vg_n       C_L, 4-bit C banks,
+                                               │                  trim gate reference (vrq)
+ trim_port ──g[5:0]──► trim_dac (gate, on vgq) ┘                    ▲ vr_p, vr_n   ▲ cp, cn
+ sclk sdi    ──r[5:0]──► trim_dac (load, graded, on vrq) ──────────┘              │
  sle rst_n   ──cp[3:0], cn[3:0]───────────────────────────────────────────────────┘
 ```
+
+The tester trims each part once. It shifts words through the port, takes
+the block runs of the trim bench (load impedances over r and c, the gain at
+5 and 35 MHz, and IMD2 at the mid code and with g, r and c each stepped),
+fits the real-number model of `model/` to them, and loads the one code that
+the exhaustive search on the model returns.
 
 ## 2 Results
 
@@ -96,10 +103,13 @@ On a fresh machine two commands do all the set-up and checking:
 | `make` | Builds the port's Icarus image and runs `signoff run signoff/dobber_quad.toml` |
 | `make test` | Runs the tcltest suites, then the same sign-off run |
 | `make results` | Rewrites the table of Section 2 from the last sign-off run |
+| `make crossings` | Runs each block's bench at the crossings of the supply, temperature, process and passive ranges (outside CI) |
+| `make skew-run` | Trims the mismatch-free mixer with a known skew on its transistors, with and without the capacitance trim (outside CI) |
 
-A whole sign-off run takes about 25 minutes on 8 cores. While designing, one
-bench runs at one corner with `signoff sim signoff/dobber_quad.toml conversion
---corner tt`.
+`.ci/run` prints the CPU and wall minutes of `make test`, whose budget is
+180 CPU minutes so that a 2-core machine finishes inside two hours. While
+designing, one bench runs at one corner with `signoff sim
+signoff/dobber_quad.toml conversion --corner tt`.
 
 ## 5 Repository
 
@@ -109,8 +119,11 @@ The repository is laid out as follows.
 |---|---|
 | circuit/ | One SPICE subcircuit a block: transconductor, switching_quad, load, mixer_core, trim_dac, if_buffer, dobber_quad |
 | rtl/ | trim_port.sv |
+| model/ | The real-number IMD2 model and the exhaustive trim search, in SystemVerilog for Icarus |
 | bench/ | ngspice decks, their shared sources and the port's cosimulation wrapper |
-| tcl/ | Measurements, bench post scripts, the trim bench and the README table generator |
-| signoff/ | The locked limits, the configuration and the list of open items |
+| tcl/ | Measurements, bench post scripts, the model fit, the trim bench and the README table generator |
+| signoff/ | The locked limits, the configurations and the list of open items |
+| crossings/ | The configuration of the crossing runs, outside CI |
+| skew/ | The configuration of the known-skew transistor run, outside CI |
 | tests/ | tcltest suites, cases/, fixtures/ and faults/ |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes, crossing runs and the known-skew record |
