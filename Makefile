@@ -2,8 +2,8 @@
 # Makefile  Build, sign-off and tests of dobber-quad
 # ============================================================================
 
-CONFIG  := signoff/dobber_quad.toml
-REPORT  := build/signoff/dobber_quad
+CONFIGS := signoff/dobber_quad.toml signoff/mixer_core.toml
+REPORTS := build/signoff/dobber_quad build/signoff/mixer_core
 VVP     := build/trim_port.vvp
 
 JOBS    := $(shell nproc)
@@ -12,6 +12,7 @@ JOBS    := $(shell nproc)
 
 all: build signoff
 
+-include layout/layout.mk
 -include crossings/crossings.mk
 -include skew/skew.mk
 
@@ -19,7 +20,7 @@ all: build signoff
 # Build
 # ============================================================================
 
-build: $(VVP)
+build: $(VVP) layout
 
 $(VVP): rtl/trim_port.sv bench/trim_port_cosim.sv
 	mkdir -p build
@@ -29,8 +30,10 @@ $(VVP): rtl/trim_port.sv bench/trim_port_cosim.sv
 # Sign-off and tests
 # ============================================================================
 
+# Both configurations run even when the first fails, and the target then
+# fails with it.
 signoff: build
-	signoff run -j $(JOBS) $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 tcltest:
 	tclsh tests/all.tcl
@@ -39,7 +42,7 @@ test: tcltest signoff
 
 # README results table from the last sign-off run
 results:
-	tclsh tcl/results.tcl $(REPORT) README.md
+	tclsh tcl/results.tcl README.md $(REPORTS)
 
 clean:
 	rm -rf build spec

@@ -4,8 +4,8 @@
 
 * The instances and their wiring follow circuit/dobber_quad.spice and
 * circuit/mixer_core.spice, opened at the top so that the block benches can
-* probe and load every block. The core's wiring estimates are added here,
-* since the drawn core's schematic no longer carries them.
+* probe and load every block. The core's wiring is added here as the
+* extraction of the drawn core gives it, since its schematic carries none.
 Xgm    rf_p rf_n ibias d_p d_n tail vgq vbp vdd vss                     transconductor
 Xquad  d_p d_n lo_p lo_n vg_p vg_n out_p out_n vss                      switching_quad
 Xload  out_p out_n vr_p vr_n vrq cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vdd vss load
@@ -16,11 +16,11 @@ Xin_p  if_p vss                                                         baseband
 Xin_n  if_n vss                                                         baseband_input
 
 * ----------------------------------------------------------------------------
-* Wiring estimates of the core
+* Wiring of the drawn core
 * ----------------------------------------------------------------------------
 
-Cwdp   d_p    vss  30f
-Cwdn   d_n    vss  30f
-Cwtail tail   vss  15f
-Cwop   out_p  vss  30f
-Cwon   out_n  vss  30f
+Cwdp   d_p    vss  32f
+Cwdn   d_n    vss  32f
+Cwtail tail   vss  59f
+Cwop   out_p  vss  114f
+Cwon   out_n  vss  114f

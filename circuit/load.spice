@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * out_p half
 * ----------------------------------------------------------------------------
-XRLp      vdd    out_p  vss sky130_fd_pr__res_high_po w=5.73 l=29.25 $ 1.74 kohm, widest strip for 0.2% matching
+XRLp      vdd    out_p  vss sky130_fd_pr__res_high_po w=5.73 l=31.1 $ 1.85 kohm, widest strip for 0.2% matching
 XCLp      out_p  vss    sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.17 pF, 85 MHz pole with R_out and the quad and buffer
 
 * trim branch
@@ -45,7 +45,7 @@ XNrq      vrq    vrq   vss  vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 as=0.377 ad=0.
 * ----------------------------------------------------------------------------
 * out_n half
 * ----------------------------------------------------------------------------
-XRLn      vdd    out_n  vss sky130_fd_pr__res_high_po w=5.73 l=29.25 $ as XRLp
+XRLn      vdd    out_n  vss sky130_fd_pr__res_high_po w=5.73 l=31.1 $ as XRLp
 XCLn      out_n  vss    sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ as XCLp
 
 * trim branch

@@ -25,9 +25,9 @@ XC4   lo_p g4 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 43 fF, +/-0.26 V at the 
 * ----------------------------------------------------------------------------
 * Gate bias
 * ----------------------------------------------------------------------------
-XR1   g1 vg_p vss sky130_fd_pr__res_high_po w=0.5 l=15  $ 10 kohm, 270 MHz corner
-XR2   g2 vg_n vss sky130_fd_pr__res_high_po w=0.5 l=15  $ 10 kohm
-XR3   g3 vg_p vss sky130_fd_pr__res_high_po w=0.5 l=15  $ 10 kohm
-XR4   g4 vg_n vss sky130_fd_pr__res_high_po w=0.5 l=15  $ 10 kohm
+XR1   g1 vg_p vss sky130_fd_pr__res_high_po w=0.35 l=9.8  $ 10.7 kohm, 270 MHz corner
+XR2   g2 vg_n vss sky130_fd_pr__res_high_po w=0.35 l=9.8  $ 10.7 kohm
+XR3   g3 vg_p vss sky130_fd_pr__res_high_po w=0.35 l=9.8  $ 10.7 kohm
+XR4   g4 vg_n vss sky130_fd_pr__res_high_po w=0.35 l=9.8  $ 10.7 kohm
 
 .ends switching_quad

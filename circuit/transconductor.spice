@@ -24,8 +24,8 @@ XMRSRC  vb    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=3.3  l=0.5  nf=1 ad=0.
 XMRPAIR vb    vb    vrt   vss   sky130_fd_pr__nfet_01v8 w=1.87 l=0.18 nf=1 ad=0.542 as=0.542 pd=4.32  ps=4.32  $ pair W/30 at pair density
 XMRTAIL vrt   ibias vss   vss   sky130_fd_pr__nfet_01v8 w=2    l=1    nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ one tail finger, tail/60
 XCVB    vb    vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                         $ 0.8 pF, quiets vb
-XRGP    gp    vb    vss   sky130_fd_pr__res_high_po w=0.5 l=7.5                                                 $ 5 kohm, 16 MHz with the coupling cap, low baseband IM2 at the gate
-XRGN    gn    vb    vss   sky130_fd_pr__res_high_po w=0.5 l=7.5                                                 $ 5 kohm
+XRGP    gp    vb    vss   sky130_fd_pr__res_high_po w=0.35 l=4.8                                                $ 5.7 kohm, 14 MHz with the coupling cap, low baseband IM2 at the gate
+XRGN    gn    vb    vss   sky130_fd_pr__res_high_po w=0.35 l=4.8                                                $ 5.7 kohm
 
 * ----------------------------------------------------------------------------
 * Input coupling and pair

@@ -26,22 +26,23 @@ proc switching_quad::mean {record name} {
     return [lindex [spectrum::tone $record $name 0 $start $length] 0]
 }
 
-post::run {
-    set record [post::record switching_quad.txt]
-    set start $switching_quad::start
-    set length $switching_quad::length
+# Figures of one crossing record, as a dict
+proc switching_quad::figures {record} {
+    variable start
+    variable length
+    variable if_hz
+    variable rf_hz
 
     # IF current out of the quad per RF current of the pair
-    set output [spectrum::magnitude [spectrum::tone $record i_out $switching_quad::if_hz $start $length]]
-    set input [spectrum::magnitude [spectrum::tone $record i_pair $switching_quad::rf_hz $start $length]]
+    set output [spectrum::magnitude [spectrum::tone $record i_out $if_hz $start $length]]
+    set input [spectrum::magnitude [spectrum::tone $record i_pair $rf_hz $start $length]]
     if {$input <= 0} {
         error "switching_quad: the pair carries no RF current"
     }
-    post::print switching_factor [expr {$output / $input}]
-
+    set figures [dict create switching_factor [expr {$output / $input}]]
     set headroom [post::quad_headroom $record $start $length]
-    post::print vds_peak_v [dict get $headroom peak]
-    post::print vds_cross_v [dict get $headroom cross]
+    dict set figures vds_peak_v [dict get $headroom peak]
+    dict set figures vds_cross_v [dict get $headroom cross]
 
     # gate peak against the supply
     set gates {}
@@ -49,8 +50,17 @@ post::run {
         lappend gates [switching_quad::peak $record $name]
     }
     set supply [switching_quad::mean $record supply]
-    post::print gate_peak_v [tcl::mathfunc::max {*}$gates]
-    post::print gate_margin_v [expr {$supply + 0.1 - [tcl::mathfunc::max {*}$gates]}]
-    post::print vg_v [switching_quad::mean $record vg_cm]
-    post::print out_cm_v [switching_quad::mean $record out_cm]
+    dict set figures gate_peak_v [tcl::mathfunc::max {*}$gates]
+    dict set figures gate_margin_v [expr {$supply + 0.1 - [tcl::mathfunc::max {*}$gates]}]
+    dict set figures vg_v [switching_quad::mean $record vg_cm]
+    dict set figures out_cm_v [switching_quad::mean $record out_cm]
+    return $figures
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    post::run {
+        dict for {name value} [switching_quad::figures [post::record switching_quad.txt]] {
+            post::print $name $value
+        }
+    }
 }

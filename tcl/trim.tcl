@@ -26,8 +26,8 @@ namespace eval trim {
     # the stretch row reads the 27 C code at this temperature
     variable hot_temp 125
 
-    # wiring estimates of the core's schematic, pF
-    variable wiring {d_p 0.030 d_n 0.030 tail 0.015 out_p 0.030 out_n 0.030}
+    # wiring of the drawn core as its extraction gives it, pF
+    variable wiring {d_p 0.032 d_n 0.032 tail 0.059 out_p 0.114 out_n 0.114}
 
     # known-skew case
     variable skew_case [file join $root tests cases skew_case.txt]

@@ -87,6 +87,7 @@ missing.
 
 | Tool | Used for |
 |---|---|
+| Magic, Netgen and KLayout | The core's layout, its DRC, LVS and extraction |
 | signoff | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending. |
 | ngspice 45 with d_cosim and Icarus support | Benches |
 | Icarus Verilog 13 | The trim port inside the system bench |
@@ -100,9 +101,10 @@ On a fresh machine two commands do all the set-up and checking:
 
 | Command | Does |
 |---|---|
-| `make` | Builds the port's Icarus image and runs `signoff run signoff/dobber_quad.toml` |
-| `make test` | Runs the tcltest suites, then the same sign-off run |
-| `make results` | Rewrites the table of Section 2 from the last sign-off run |
+| `make` | Builds the port's Icarus image and the core's GDS, then runs `signoff run` on signoff/dobber_quad.toml and signoff/mixer_core.toml |
+| `make test` | Runs the tcltest suites, then the same sign-off runs |
+| `make results` | Rewrites the tables of Section 2 from the last sign-off runs |
+| `make layout-png` | Draws the core's layout to doc/mixer_core_layout.png |
 | `make crossings` | Runs each block's bench at the crossings of the supply, temperature, process and passive ranges (outside CI) |
 | `make skew-run` | Trims the mismatch-free mixer with a known skew on its transistors, with and without the capacitance trim (outside CI) |
 
@@ -119,6 +121,7 @@ The repository is laid out as follows.
 |---|---|
 | circuit/ | One SPICE subcircuit a block: transconductor, switching_quad, load, mixer_core, trim_dac, if_buffer, dobber_quad |
 | rtl/ | trim_port.sv |
+| layout/ | The core's layout script in Magic Tcl, its make fragment and plot generator |
 | model/ | The real-number IMD2 model and the exhaustive trim search, in SystemVerilog for Icarus |
 | bench/ | ngspice decks, their shared sources and the port's cosimulation wrapper |
 | tcl/ | Measurements, bench post scripts, the model fit, the trim bench and the README table generator |
