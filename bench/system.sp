@@ -89,8 +89,8 @@ save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n)
 + v(xdut.xdac_g.t49) v(xdut.xdac_g.t50) v(xdut.xdac_g.t51) v(xdut.xdac_g.t32)
 + v(xdut.xdac_r.t19) v(xdut.xdac_r.t20) v(xdut.xdac_r.t21) v(xdut.xdac_r.t32)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(cn3) v(cn2) v(cn1) v(cn0)
-+ v(xdut.xcore.xload.botp3) v(xdut.xcore.xload.botp2) v(xdut.xcore.xload.botp1) v(xdut.xcore.xload.botp0)
-+ v(xdut.xcore.xload.botn3) v(xdut.xcore.xload.botn2) v(xdut.xcore.xload.botn1) v(xdut.xcore.xload.botn0)
++ v(xdut.xcore.xload_botp3) v(xdut.xcore.xload_botp2) v(xdut.xcore.xload_botp1) v(xdut.xcore.xload_botp0)
++ v(xdut.xcore.xload_botn3) v(xdut.xcore.xload_botn2) v(xdut.xcore.xload_botn1) v(xdut.xcore.xload_botn0)
 set wr_singlescale
 set wr_vecnames
 tran 10p 500n 0 30p
@@ -112,7 +112,7 @@ let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
 wrdata system.txt vrf vif vg_diff vr_diff g_tap49 g_tap50 g_tap51 g_tap32 r_tap19 r_tap20 r_tap21 r_tap32 out_p out_n
 + v(cp3) v(cp2) v(cp1) v(cp0) v(cn3) v(cn2) v(cn1) v(cn0)
-+ v(xdut.xcore.xload.botp3) v(xdut.xcore.xload.botp2) v(xdut.xcore.xload.botp1) v(xdut.xcore.xload.botp0)
-+ v(xdut.xcore.xload.botn3) v(xdut.xcore.xload.botn2) v(xdut.xcore.xload.botn1) v(xdut.xcore.xload.botn0)
++ v(xdut.xcore.xload_botp3) v(xdut.xcore.xload_botp2) v(xdut.xcore.xload_botp1) v(xdut.xcore.xload_botp0)
++ v(xdut.xcore.xload_botn3) v(xdut.xcore.xload_botn2) v(xdut.xcore.xload_botn1) v(xdut.xcore.xload_botn0)
 .endc
 .end

@@ -104,7 +104,8 @@ now 0.19 V and the efficiency 0.82 to 0.85, short of the 0.88 budget.
 
 After the corner closure the quad carries 0.19 mA a side, since the bleed
 sources now take 0.41 mA, and the switching factor in the crossing runs is
-0.45 to 0.49 against the plan's 0.56 (dobber-quad crossing runs, Section 7). The pair's
+0.41 to 0.49 against the plan's 0.56, and 0.447 to 0.458 at the typical
+crossings (dobber-quad crossing runs, Section 7). The pair's
 wider drain and the larger bleed pfets load d_p and d_n at 2.4 GHz, and the
 quad's sources have less gm. Quad switches of 22 um with 30 fF of LO coupling
 gained 0.13 to 0.3 dB and cost 13 mV of LO-peak headroom at ff_hot
@@ -198,7 +199,9 @@ bypass settled with a 40 to 50 ns time constant, so 85 ns after the word
 loaded vr_p - vr_n was still 2.4 mV short and the system bench's word check
 failed at ss_cold. The load DAC's tree is now twice as wide (tree and fixed
 side together), and the check reads -11.89 steps at ss_cold and -12.00 at tt
-(``signoff sim`` of the system bench).
+(``signoff sim`` of the system bench). The DACs still take 138 ns (gate) and
+158 ns (load) to settle at sf_cold_1v98 against the plan's 100 ns, which is
+listed with the crossing misses.
 
 4 IF buffer and port
 ====================
@@ -297,9 +300,15 @@ The time check of each transient failed CI on a loaded machine with the
 design unchanged. Transient times are now printed as a benchmark, the
 sign-off uses every core, and ``.ci/run`` prints the CPU minutes of the
 whole run against a budget of 180, so that a 2-core machine finishes inside
-two hours. A trim sample takes nine transients: the gain, the mid-code phase
-pair, one step each of g, r and c, the trimmed code, and the IMD2 and gain
-at 125 C.
+two hours. A trim sample takes eight transients: the gain, the mid-code
+phase pair, one step each of g, r and c, the trimmed code, and the IMD2 at
+125 C. With the core extracted, a run of the work tree on 2026-12-21 spent
+about 119 s of CPU on each conversion, bandwidth and gate-trim transient,
+88 s on each trim transient and 289 s on each 500 ns system transient, which
+projected 186 CPU minutes with a separate gain transient at 125 C. The hot
+figure now scales the 27 C gain by how the first IMD2 tone's own gain at
+50 MHz moved between the 27 C and 125 C transients, and says it is an
+estimate.
 
 6 Measurements
 ==============
@@ -325,3 +334,66 @@ runs of samples 1 and 2). One current now serves both IFs, fitted mostly
 from the 35 MHz bin where the c step is largest, and the c step takes all
 15 units. On the same records sample 2 then stays at g 32, r 0 and cp 4,
 and sample 1 moves from r 0 to r 3.
+
+6.3 IIP2 after trim, first attempt
+----------------------------------
+
+The first trim of all eight samples (hand runs of the trim bench on the
+block runs of a sign-off run of 2026-12-20, core schematic, 20 kohm pair
+gate bias) gave 52.6, 45.5, 49.0, 39.4, 44.6, 45.4, 42.7 and 46.8 dBm, with
+the model's figure within 1 to 4 dB of each. Sample 4 missed the +40 dBm
+row. Its mid-code IMD2 was 172 uV at 5 MHz and 102 uV at 35 MHz, while one
+g code moved it by about 33 uV at both IFs, so g could not null both, and
+the load trims reach only a few uV at 5 MHz. The offset term thus had a
+part whose shape over the IF differed from the g trim's.
+
+6.4 Pair gate bias and IMD2
+---------------------------
+
+The pair's gates took their bias through 20 kohm from vb, which with the
+2 pF input coupling puts a pole at 4 MHz. The second-order products that
+the pair's gates carry at the IF then see a large impedance at 5 MHz and a
+small one at 35 MHz. With 5.7 kohm the pole moves to 14 MHz. Sample 4's
+mid-code IMD2 fell from 172 to 146 uV at 5 MHz, and the mismatch-free mixer
+with the known skew fell from 38 to 6.6 uV at 5 MHz and from 41 to 11 uV at
+35 MHz (trim block runs, tt). The gate node's loss at 2.4 GHz is below
+0.1 dB. This is the second attempt at the IIP2 row.
+
+6.5 Fifth-order phasor at the trimmed code
+------------------------------------------
+
+The trimmed figure takes one transient, with the mid code's fifth-order
+phasor taken out of its 5 MHz bin. A phase pair at sample 4's trimmed code
+(g 35, r 49, cp 15, cn 0) gave a fifth-order phasor of 30.6 uV at 137.3
+degrees against 30.0 uV at 140.3 degrees at the mid code, a difference of
+1.6 uV against 86 uV of IMD2 there (hand run of 2026-12-20 on the block-run
+netlist of that sample). tcltest cases trimmed-fifth-removed and
+trimmed-fifth-moved cover the removal.
+
+7 Layout
+========
+
+7.1 Extracted gain at ss_hot
+----------------------------
+
+The first drawn core gave 6.85 dB at ss_hot against 9.08 dB on the
+schematic. Stripping groups of parasitics from the extracted netlist showed
+that the capacitance of d_p and d_n costs about 0.024 dB per fF at ss_hot,
+where the pair is closest to its knee. Straight metal 3 lines for d_p and
+d_n, the switch sources on their shared centre strip and short metal 1 on
+the drain strips brought d_p and d_n to 32 fF each and the gain to 8.12 dB.
+RL was then raised from 1.74 to 1.85 kohm, which the quad's LO-peak
+headroom at ff_hot allowed on the extracted core (0.24 V before, 0.21 V
+after), and the conversion bench gives 8.42 dB at ss_hot, 12.16 dB at tt and
+62 MHz of bandwidth at ff_hot (``signoff sim`` of conversion and bandwidth
+on the extracted core). The 1 dB margin that was the aim at the worst
+corner is not reached. The extraction also gives 59 fF on the tail and
+114 fF on each output, against 15 and 30 fF estimated, and the trim bench and
+the crossing benches now add the extracted values to the core's schematic.
+
+7.2 Resistor widths
+-------------------
+
+The pair's and the switches' gate resistors were 0.5 um wide, which is none
+of the kit's fixed res_high_po widths, and the kit's generator refuses it.
+They are now 0.35 um wide at the same resistance (5.7 and 10.7 kohm).

@@ -52,8 +52,10 @@ The findings and their coverage are listed in the following table.
        about 5.5 dB at ss_hot against 8 dB.
      - high
      - pfet bleed sources carry half of each side's current, so RL can be
-       1.6 kohm at 0.4 mA. 11.7 dB at tt, but 6.82 dB at ss_hot, where
-       the pair leaves saturation (design notes, 1.3). Open, and listed.
+       1.6 kohm at 0.4 mA. The first circuit gave 6.82 dB at ss_hot, where
+       the pair left saturation (design notes, 1.3). With the drain target
+       of T3 and RL at 1.85 kohm, the extracted core gives 8.42 dB at ss_hot
+       and 12.16 dB at tt (design notes, 7.1).
      - Row gain (conversion.gain_db) at every corner.
    * - R3
      - The fixed DAC side (a bare tap) and the tree side (six pfets) have
@@ -78,8 +80,8 @@ The findings and their coverage are listed in the following table.
      - The pair alone gives -1.3 to -5.6 dBm of IIP3, about 2 dB less at
        -40 C.
      - medium
-     - Pair at gm/Id about 11.4. The whole mixer gives -5.4 dBm at tt and
-       -7.0 dBm at worst (ff_cold).
+     - Pair at gm/Id about 12.5. The whole mixer with the extracted core
+       gives -8.1 dBm at tt and -9.7 dBm at worst (ff_cold).
      - Row iip3 (conversion.iip3_dbm) at every corner. The pair's own IIP3
        at ss_cold is not yet run.
    * - R6
@@ -141,12 +143,15 @@ The findings and their coverage are listed in the following table.
        bench simulates an extracted netlist, so wiring that costs 2 dB at
        ss_hot would pass on the schematic figure.
      - high
-     - Not built yet. Once layout/mixer_core.tcl exists, mixer_core gets
-       its layout key in the models configuration and conversion and
-       bandwidth simulate the extracted core at all five corners, with the
-       DACs and buffer as schematics. The schematic stays for the mismatch
-       runs.
-     - Listed in signoff/pending (core_layout) with this rule.
+     - mixer_core has its layout key in the models configuration, so
+       conversion, bandwidth and system simulate the extracted core at all
+       five corners, with the DACs and buffer as schematics. The trim bench
+       keeps the schematic for the mismatch runs and adds the extracted
+       wiring itself. The drawn core's first extraction cost 2.2 dB at
+       ss_hot, which the layout won back (design notes, 7.1).
+     - Rows gain, bandwidth, iip3 and function at every corner, and row
+       core_gain of the drawn core's configuration, on the extracted
+       netlist.
    * - S2
      - The whole-circuit row passes when the trim word is wired in reverse,
        cp and cn are swapped, or the word never loads, because gain hardly

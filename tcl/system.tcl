@@ -74,7 +74,7 @@ proc system::faults {record word high} {
         for {set bit 3} {$bit >= 0} {incr bit -1} {
             set wanted [expr {($value >> $bit) & 1}]
             set logic [expr {[system::level $record v($bank$bit)] > $high}]
-            set ratio [expr {[system::amplitude $record v(xdut.xcore.xload.bot$side$bit)] / $output}]
+            set ratio [expr {[system::amplitude $record v(xdut.xcore.xload_bot$side$bit)] / $output}]
             set switched [expr {$ratio < 0.3 ? 1 : $ratio > 0.5 ? 0 : -1}]
             if {$logic != $wanted} {
                 lappend faults "$bank$bit is $logic at the core, the word asks for $wanted"

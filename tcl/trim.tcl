@@ -215,18 +215,22 @@ proc trim::block_analyses {} {
     return [join $parts "\n\n"]
 }
 
-# Three transients at the found code: 27 C, then IMD2 and gain at 125 C
+# Two transients at the found code: 27 C, then 125 C
 proc trim::trimmed_analyses {code} {
     variable imd2_dbm
     variable imd2_tones
-    variable gain_dbm
-    variable gain_tones
     variable hot_temp
     set settings [trim::code_settings $code]
     return [join [list \
         [trim::transient trimmed.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]]] \
-        [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp] \
-        [trim::transient hot_gain.txt [concat $settings [trim::tones $gain_tones $gain_dbm]] $hot_temp]] "\n\n"]
+        [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp]] "\n\n"]
+}
+
+# Conversion gain of the first IMD2 tone, read at its own IF (50 MHz)
+proc trim::tone_gain {record} {
+    variable imd2_tones
+    set tone [lindex $imd2_tones 0]
+    return [post::gain $record [expr {$tone - 2.4e9}] $tone]
 }
 
 # ----------------------------------------------------------------------------
@@ -478,10 +482,14 @@ proc trim::trimmed_figures {sample} {
     post::print iip2_dbm [lindex [figures::worst $trimmed] 1]
     post::print if_offset_mv [expr {[trim::mean $record vif] * 1e3}]
 
-    # 125 C: its own gain tones, and the 5 MHz bin with the fifth order in
+    # 125 C, an estimate: the gain at 5 and 35 MHz is scaled by how the first
+    # tone's own gain at 50 MHz moved from 27 C, and the 5 MHz bin keeps the
+    # fifth-order product
     set hot [post::record hot.txt]
     set hot_input [spectrum::magnitude [spectrum::tone $hot vrf [lindex $imd2_tones 0]]]
-    set hot_iip2 [trim::iip2 [trim::gains [post::record hot_gain.txt]] $hot_input [trim::bins $hot]]
+    set scale [expr {[trim::tone_gain $hot] / [trim::tone_gain $record]}]
+    set hot_gain [dict map {frequency gain} [dict get $sample gain] {expr {$gain * $scale}}]
+    set hot_iip2 [trim::iip2 $hot_gain $hot_input [trim::bins $hot]]
     dict for {frequency value} $hot_iip2 {
         post::print iip2_hot_[trim::label $frequency]_dbm $value
     }

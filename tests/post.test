@@ -68,7 +68,7 @@ proc core_record {g r cp cn {plates {}}} {
             if {[dict exists $plates $side$bit]} {
                 set on [dict get $plates $side$bit]
             }
-            dict set columns v(xdut.xcore.xload.bot$side$bit) \
+            dict set columns v(xdut.xcore.xload_bot$side$bit) \
                 [expr {$on ? {{0 0 0}} : [list [list 0.02 10e6 [expr {$side eq "p" ? 0 : 180}]]]}]
         }
     }
@@ -145,8 +145,8 @@ test system-gain-silent {an IF with no tone at all reads -240 dB, below any limi
 
 test word-garbled {a record without the bank plates is refused} -body {
     set record [core_record 50 20 5 3]
-    dict unset record columns v(xdut.xcore.xload.botn0)
+    dict unset record columns v(xdut.xcore.xload_botn0)
     system::faults $record $word 0.9
-} -returnCodes error -match glob -result {*no vector v(xdut.xcore.xload.botn0)*}
+} -returnCodes error -match glob -result {*no vector v(xdut.xcore.xload_botn0)*}
 
 cleanupTests

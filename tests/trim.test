@@ -17,17 +17,18 @@ file mkdir $scratch
 
 # IMD2 of 20 uV at 5 MHz and 10 uV at 35 MHz on a 35 mV tone, a fifth-order
 # phasor of 15 uV at 5 MHz, a gain of 4 at both IFs and 25 mV of IF offset.
+# The first tone comes out at 50 MHz with a gain of 4 at 27 C and of 2 at
+# 125 C.
 set fifth [synthetic::phasor 15e-6 60]
 set sample [dict create gain {5e6 4.0 35e6 4.0} imd2 [dict create fifth $fifth]]
 
 proc write_records {folder fifth_amplitude} {
     set rf {{0.035 2.450e9 0}}
     set imd2 [list {0.025 0 0} {20e-6 5e6 30} [list $fifth_amplitude 5e6 60] {10e-6 35e6 -45}]
-    synthetic::write [file join $folder trimmed.txt] [synthetic::record 20e-12 250e-9 [dict create vrf $rf vif $imd2]]
-    synthetic::write [file join $folder hot.txt] [synthetic::record 20e-12 250e-9 [dict create vrf $rf vif $imd2]]
-    set gain [list {0.01 2.405e9 0} {0.01 2.435e9 0}]
-    synthetic::write [file join $folder hot_gain.txt] [synthetic::record 20e-12 250e-9 \
-        [dict create vrf $gain vif [list {0.02 5e6 0} {0.02 35e6 0}]]]
+    synthetic::write [file join $folder trimmed.txt] \
+        [synthetic::record 20e-12 250e-9 [dict create vrf $rf vif [concat $imd2 {{0.14 50e6 0}}]]]
+    synthetic::write [file join $folder hot.txt] \
+        [synthetic::record 20e-12 250e-9 [dict create vrf $rf vif [concat $imd2 {{0.07 50e6 0}}]]]
 }
 
 proc figures_of {text} {
@@ -84,7 +85,7 @@ test trimmed-offset {the IF offset is the mean of the window, in mV} -setup {
     set post::folder {}
 } -result 1
 
-test trimmed-hot-own-gain {the hot figure takes its gain from its own tones and keeps the fifth} -setup {
+test trimmed-hot-own-gain {the hot figure scales the gain by its own tone and keeps the fifth} -setup {
     write_records $scratch 15e-6
     set post::folder $scratch
 } -body {

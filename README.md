@@ -27,6 +27,9 @@ buffer and the serial trim port complete the IP.
  sle rst_n   ──cp[3:0], cn[3:0]───────────────────────────────────────────────────┘
 ```
 
+The drawn core is shown in doc/mixer_core_layout.png, which `make
+layout-png` draws from the GDS that `make` builds.
+
 The tester trims each part once. It shifts words through the port, takes
 the block runs of the trim bench (load impedances over r and c, the gain at
 5 and 35 MHz, and IMD2 at the mid code and with g, r and c each stepped),
