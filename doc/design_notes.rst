@@ -370,6 +370,31 @@ degrees against 30.0 uV at 140.3 degrees at the mid code, a difference of
 netlist of that sample). tcltest cases trimmed-fifth-removed and
 trimmed-fifth-moved cover the removal.
 
+6.6 IIP2 after trim, second attempt
+-----------------------------------
+
+With the 5.7 kohm gate bias the eight samples gave 45.3, 56.8, 53.4, 40.4,
+53.0, 61.6, 45.2 and 56.1 dBm after trim, so the +40 dBm row holds on all of
+them, sample 4 by 0.4 dB (trim bench in a sign-off run of the work tree on
+2026-12-21, commit 25de3f8 with the hot gain transient). The model promised
+3 to 11 dB more than the transistors gave, and in samples 2, 3, 5 and 8 the
+trimmed figure is lower than the untrimmed one. Sample 4's code puts r at 63
+and sample 5's at 0, where the model gains 4.1 and 1.5 dB a quarter range
+beyond the end, which the review counts as a design failure of the r range.
+Both follow from the load term being a few uV, near the numerical floor of
+the bins: the fitted common-mode current (0.5 to 1.1 uA against 1.8 to
+2.2 uA read at the quad's sources) leaves the r and c codes to noise. The
+fit does not even keep its own r step: sample 3's code differs from the mid
+code only in r = 0, which is exactly its r step run, yet the model gave
+62.9 dBm where that run and the trimmed run read 53.4 dBm. One current
+fitted to the r and c steps together cannot hold both, and the trim nfet's
+own second-order distortion, which moves with its gate, is not in the
+model. A separate r term fitted to its own step, so that the model
+reproduces every block run it was given, and a search that holds r and c at
+mid where their predicted gain is below the fit's residual, are the next
+attempt. The same figures came from the sign-off run of ``make test`` that
+ended at 2026-12-21 02:17 UTC on commit 315b408.
+
 7 Layout
 ========
 

@@ -17,10 +17,12 @@ and a review of the first circuit's netlists, benches and runs gave seven
 (T1 to T7).
 The table below keeps each case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs named here are sign-off runs
-of ``signoff/dobber_quad.toml`` and hand runs of the block benches in
-``bench/``, all on the schematic. Figures of the whole mixer come from the
-sign-off run that ended at 2026-12-20 21:37 UTC on commit bc46a52, whose results
-table opens the project overview.
+of ``signoff/dobber_quad.toml`` and ``signoff/mixer_core.toml``, the crossing
+runs and hand runs. Figures of the whole mixer come from the sign-off run of
+``make test`` that ended at 2026-12-21 02:17 UTC on commit 315b408, with the
+core extracted from its layout and the mismatch samples on its schematic,
+whose results table opens the project overview. Figures of the first circuit
+come from the run that ended at 2026-12-20 21:37 UTC on commit bc46a52.
 
 2 Findings
 ==========
