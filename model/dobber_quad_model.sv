@@ -47,6 +47,8 @@ package dobber_quad_model;
     real y_un_im [IF_COUNT];
     real i_cm_re [IF_COUNT];
     real i_cm_im [IF_COUNT];
+    real i_r_re  [IF_COUNT];
+    real i_r_im  [IF_COUNT];
     real v_0_re  [IF_COUNT];
     real v_0_im  [IF_COUNT];
     real a_g_re  [IF_COUNT];
@@ -137,6 +139,8 @@ package dobber_quad_model;
             v_0_im[bin]  = file_value(path, {prefix, "_v_0_im"});
             a_g_re[bin]  = file_value(path, {prefix, "_a_g_re"});
             a_g_im[bin]  = file_value(path, {prefix, "_a_g_im"});
+            i_r_re[bin]  = file_value(path, {prefix, "_i_r_re"});
+            i_r_im[bin]  = file_value(path, {prefix, "_i_r_im"});
             if (gain[bin] <= 0.0)
                 $fatal(1, "dobber_quad_model: %s gives a %s gain of %g", path, prefix, gain[bin]);
         end
@@ -183,16 +187,24 @@ package dobber_quad_model;
     // Load term
     // ------------------------------------------------------------------------
 
-    // V_load = i_cm (Z_p - Z_n)
+    // V_load = i_r Z_p(r, 0) + i_cm (Z_p(r, cp) - Z_p(r, 0) - Z_n(cn))
+    // The r part has a current of its own, because the trim nfet's own
+    // distortion moves with its gate. With i_r = i_cm this is i_cm (Z_p - Z_n).
     task automatic load_term(input int bin, input int r, input int cp, input int cn,
                              output real re, output real im);
-        real yp_re, yp_im, yn_re, yn_im;
-        real zp_re, zp_im, zn_re, zn_im;
+        real yp_re, yp_im, yb_re, yb_im, yn_re, yn_im;
+        real zp_re, zp_im, zb_re, zb_im, zn_re, zn_im;
+        real r_re, r_im, c_re, c_im;
         admittance_p(bin, r, cp, yp_re, yp_im);
+        admittance_p(bin, r, 0, yb_re, yb_im);
         admittance_n(bin, cn, yn_re, yn_im);
         complex_reciprocal(yp_re, yp_im, zp_re, zp_im);
+        complex_reciprocal(yb_re, yb_im, zb_re, zb_im);
         complex_reciprocal(yn_re, yn_im, zn_re, zn_im);
-        complex_multiply(i_cm_re[bin], i_cm_im[bin], zp_re - zn_re, zp_im - zn_im, re, im);
+        complex_multiply(i_r_re[bin], i_r_im[bin], zb_re, zb_im, r_re, r_im);
+        complex_multiply(i_cm_re[bin], i_cm_im[bin], zp_re - zb_re - zn_re, zp_im - zb_im - zn_im, c_re, c_im);
+        re = r_re + c_re;
+        im = r_im + c_im;
     endtask
 
     // ------------------------------------------------------------------------

@@ -156,6 +156,80 @@ proc fit::load_impedance {terms codes} {
     return [fit::subtract [fit::reciprocal $y_p "Y_p $where"] [fit::reciprocal $y_n "Y_n $where"]]
 }
 
+# The load impedance split in two: the r part Z_p(r, cp = 0), and the c part
+# Z_p(r, cp) - Z_p(r, 0) - Z_n(cn), each scaled by a current of its own
+proc fit::load_parts {terms codes} {
+    set bare [dict replace $codes cp 0 cn 0]
+    set z_r [fit::load_impedance_p $terms $bare]
+    set z_c [fit::subtract [fit::load_impedance $terms $codes] $z_r]
+    return [list $z_r $z_c]
+}
+
+proc fit::load_impedance_p {terms codes} {
+    variable r_mid
+    set step [expr {[dict get $codes r] - $r_mid}]
+    set y_p [dict get $terms y_p0]
+    foreach {name factor} [list y_r1 $step y_r2 [expr {$step * $step}] y_up [dict get $codes cp]] {
+        set y_p [spectrum::add $y_p [spectrum::scale [dict get $terms $name] $factor]]
+    }
+    return [fit::reciprocal $y_p "Y_p at r [dict get $codes r] cp [dict get $codes cp]"]
+}
+
+# V_load = i_r Z_r + i_cm Z_c at a code
+proc fit::load_term {terms codes} {
+    lassign [fit::load_parts $terms $codes] z_r z_c
+    return [spectrum::add [fit::multiply [dict get $terms i_r] $z_r] [fit::multiply [dict get $terms i_cm] $z_c]]
+}
+
+# Least squares of complex unknowns: rows of {coefficients... value}, solved
+# through the normal equations by elimination with partial pivoting
+proc fit::solve_complex {rows what} {
+    set count [expr {[llength [lindex $rows 0]] - 1}]
+    set normal {}
+    for {set i 0} {$i < $count} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $count} {incr j} {
+            set sum {0.0 0.0}
+            foreach row $rows {
+                set sum [spectrum::add $sum [fit::multiply [fit::conjugate [lindex $row $i]] [lindex $row $j]]]
+            }
+            lappend line $sum
+        }
+        lappend normal $line
+    }
+    set scale 0.0
+    foreach line $normal { set scale [expr {max($scale, [spectrum::magnitude [lindex $line 0]])}] }
+    for {set column 0} {$column < $count} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $count} {incr i} {
+            if {[spectrum::magnitude [lindex $normal $i $column]] > [spectrum::magnitude [lindex $normal $pivot $column]]} {
+                set pivot $i
+            }
+        }
+        set largest 0.0
+        foreach line $normal { set largest [expr {max($largest, [spectrum::magnitude [lindex $line $column]])}] }
+        if {[spectrum::magnitude [lindex $normal $pivot $column]] <= 1e-12 * $largest || $largest == 0} {
+            error "fit: the steps do not separate the terms of $what"
+        }
+        set swap [lindex $normal $pivot]
+        lset normal $pivot [lindex $normal $column]
+        lset normal $column $swap
+        set inverse [fit::reciprocal [lindex $normal $column $column] "pivot of $what"]
+        for {set i 0} {$i < $count} {incr i} {
+            if {$i == $column} continue
+            set factor [fit::multiply [lindex $normal $i $column] $inverse]
+            for {set j $column} {$j <= $count} {incr j} {
+                lset normal $i $j [fit::subtract [lindex $normal $i $j] [fit::multiply $factor [lindex $normal $column $j]]]
+            }
+        }
+    }
+    set solution {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend solution [fit::multiply [lindex $normal $i $count] [fit::reciprocal [lindex $normal $i $i] "pivot of $what"]]
+    }
+    return $solution
+}
+
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
@@ -173,7 +247,7 @@ proc fit::load_impedance {terms codes} {
 # The mid transients run at the codes of the mid admittance run.
 #
 # The result holds input_dbm, input_v, fifth and, under frequency, a dict
-# for each IF of gain, the phasors y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g
+# for each IF of gain, the phasors y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r
 # and the relative residual of the step fit.
 proc fit::coefficients {sample} {
     variable g_mid
@@ -233,7 +307,6 @@ proc fit::coefficients {sample} {
     }
 
     set result [dict create input_dbm $input_dbm input_v $input_v fifth $fifth frequency {}]
-    set fitted [dict create]
     foreach frequency $frequencies {
         set gain [fit::number "gain at $frequency Hz" [fit::at [fit::field $sample sample gain] gain $frequency]]
         if {$gain <= 0} {
@@ -274,83 +347,39 @@ proc fit::coefficients {sample} {
         # Step rows, each taken against the phase-0 mid transient so that
         # the fifth order cancels
         set raw_mid [fit::phasor_at [fit::field $imd2 imd2 raw_mid] "raw mid bins" $frequency]
-        set z_mid [fit::load_impedance $terms $mid]
+        lassign [fit::load_parts $terms $mid] zr_mid zc_mid
         set rows {}
         foreach step $steps {
             lassign $step number step_codes bins moves_load
             set change [fit::subtract [fit::phasor_at $bins "step $number bins" $frequency] $raw_mid]
             set moved_g [expr {[dict get $step_codes g] - [dict get $mid g]}]
-            set moved_z [fit::subtract [fit::load_impedance $terms $step_codes] $z_mid]
-            lappend rows [list $change $moved_g $moved_z $moves_load]
+            lassign [fit::load_parts $terms $step_codes] z_r z_c
+            lappend rows [list $change $moved_g [fit::subtract $z_r $zr_mid] [fit::subtract $z_c $zc_mid] $moves_load]
         }
 
-        dict set fitted $frequency [dict create terms $terms rows $rows z_mid $z_mid]
-    }
-
-    # One common-mode current serves both IFs, because the pair's
-    # second-order current has no pole below a gigahertz. The load steps
-    # are a few uV at 5 MHz, near the bins' numerical floor, so a current
-    # fitted there alone would steer the search by noise. a_g is fitted at
-    # each IF. The two are solved in turn until they settle, which is exact
-    # at the first pass when every step moves only g or only the load.
-    set i_cm {0.0 0.0}
-    set a_g [dict create]
-    foreach frequency $frequencies {
-        set gg 0.0
-        foreach row [dict get $fitted $frequency rows] {
-            set gg [expr {$gg + [lindex $row 1] ** 2}]
-        }
-        dict set fitted $frequency gg $gg
-    }
-    set zz 0.0
-    foreach frequency $frequencies {
-        foreach row [dict get $fitted $frequency rows] {
-            set zz [expr {$zz + [spectrum::magnitude [lindex $row 2]] ** 2}]
-        }
-    }
-    if {$zz == 0} {
-        error "fit: the r, cp and cn steps move no load impedance"
-    }
-    for {set pass 0} {$pass < 200} {incr pass} {
-        foreach frequency $frequencies {
-            set gd {0.0 0.0}
-            foreach row [dict get $fitted $frequency rows] {
-                lassign $row change moved_g moved_z
-                set gd [spectrum::add $gd [spectrum::scale [fit::subtract $change [fit::multiply $i_cm $moved_z]] $moved_g]]
-            }
-            dict set a_g $frequency [spectrum::scale $gd [expr {1.0 / [dict get $fitted $frequency gg]}]]
-        }
-        set zd {0.0 0.0}
-        foreach frequency $frequencies {
-            foreach row [dict get $fitted $frequency rows] {
-                lassign $row change moved_g moved_z
-                set load [fit::subtract $change [spectrum::scale [dict get $a_g $frequency] $moved_g]]
-                set zd [spectrum::add $zd [fit::multiply [fit::conjugate $moved_z] $load]]
-            }
-        }
-        set next [spectrum::scale $zd [expr {1.0 / $zz}]]
-        set moved [spectrum::magnitude [fit::subtract $next $i_cm]]
-        set i_cm $next
-        if {$moved <= 1e-12 * [spectrum::magnitude $i_cm]} break
-    }
-
-    foreach frequency $frequencies {
-        set terms [dict get $fitted $frequency terms]
-        set rows [dict get $fitted $frequency rows]
-        set z_mid [dict get $fitted $frequency z_mid]
-        set a_g_f [dict get $a_g $frequency]
+        # The offset slope, the r current and the c current, one each per
+        # IF, so that the model gives back every step it was fitted to. The
+        # trim nfet's own distortion moves with r, so the r step is not one
+        # common-mode current times its impedance change, as the c step is.
+        set equations [lmap row $rows {
+            lassign $row change moved_g moved_r moved_c
+            list [list $moved_g 0.0] $moved_r $moved_c $change
+        }]
+        lassign [fit::solve_complex $equations "the IMD2 steps at $frequency Hz"] a_g i_r i_cm
+        dict set terms a_g $a_g
+        dict set terms i_r $i_r
         dict set terms i_cm $i_cm
-        dict set terms a_g $a_g_f
 
         # Residual of the load steps against their measured load change
         set misfit 0.0
         set measured 0.0
         foreach row $rows {
-            lassign $row change moved_g moved_z moves_load
+            lassign $row change moved_g moved_r moved_c moves_load
             if {!$moves_load} continue
-            set load [fit::subtract $change [spectrum::scale $a_g_f $moved_g]]
+            set load [fit::subtract $change [spectrum::scale $a_g $moved_g]]
+            set modelled [spectrum::add [fit::multiply $i_r $moved_r] [fit::multiply $i_cm $moved_c]]
             set measured [expr {$measured + [spectrum::magnitude $load] ** 2}]
-            set misfit [expr {$misfit + [spectrum::magnitude [fit::subtract $load [fit::multiply $i_cm $moved_z]]] ** 2}]
+            set misfit [expr {$misfit + [spectrum::magnitude [fit::subtract $load $modelled]] ** 2}]
         }
         if {$measured == 0} {
             error "fit: the r, cp and cn steps change no bin at $frequency Hz"
@@ -359,8 +388,8 @@ proc fit::coefficients {sample} {
 
         # Offset term at g = 32, the mid IMD2 less its load term
         set v_mid [fit::phasor_at [fit::field $imd2 imd2 mid] "mid IMD2" $frequency]
-        set v_0 [fit::subtract $v_mid [spectrum::scale $a_g_f [expr {[dict get $mid g] - $g_mid}]]]
-        dict set terms v_0 [fit::subtract $v_0 [fit::multiply $i_cm $z_mid]]
+        set v_0 [fit::subtract $v_mid [spectrum::scale $a_g [expr {[dict get $mid g] - $g_mid}]]]
+        dict set terms v_0 [fit::subtract $v_0 [fit::load_term $terms $mid]]
 
         dict set result frequency $frequency $terms
     }
@@ -405,7 +434,7 @@ proc fit::write_coefficients {path coefficients} {
         }
         set prefix f[expr {round($megahertz)}]
         lappend lines [list ${prefix}_gain [fit::number "gain at $frequency Hz" [fit::field $terms "terms at $frequency Hz" gain]]]
-        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g} {
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r} {
             lassign [fit::phasor "$name at $frequency Hz" [fit::field $terms "terms at $frequency Hz" $name]] re im
             lappend lines [list ${prefix}_${name}_re $re] [list ${prefix}_${name}_im $im]
         }

@@ -336,7 +336,7 @@ proc trim::predicted {coefficients code} {
     set input [dict get $coefficients input_v]
     dict for {frequency terms} [dict get $coefficients frequency] {
         set imd2 [spectrum::add [dict get $terms v_0] [spectrum::scale [dict get $terms a_g] [expr {[dict get $code g] - 32}]]]
-        set imd2 [spectrum::add $imd2 [fit::multiply [dict get $terms i_cm] [fit::load_impedance $terms $code]]]
+        set imd2 [spectrum::add $imd2 [fit::load_term $terms $code]]
         dict set result $frequency [figures::iip2_dbm [dict get $coefficients input_dbm] [dict get $terms gain] $input [spectrum::magnitude $imd2]]
     }
     return $result
@@ -435,6 +435,7 @@ proc trim::search_figures {sample folder} {
     dict for {frequency terms} [dict get $coefficients frequency] {
         post::print fit_residual_[trim::label $frequency] [dict get $terms residual]
         post::print icm_model_[trim::label $frequency]_ua [expr {[spectrum::magnitude [dict get $terms i_cm]] * 1e6}]
+        post::print ir_model_[trim::label $frequency]_ua [expr {[spectrum::magnitude [dict get $terms i_r]] * 1e6}]
     }
     set path [file join $folder coefficients.txt]
     fit::write_coefficients $path $coefficients

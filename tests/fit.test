@@ -28,12 +28,14 @@ set known {
             y_p0 {5.0e-4 4.712e-5}   y_r1 {-2.0e-7 1.0e-9}  y_r2 {1.5e-10 -2.0e-12}
             y_up {1.0e-9 2.92e-7}    y_n0 {5.0297e-4 4.8e-5} y_un {1.2e-9 2.92e-7}
             i_cm {1.2e-6 0.7e-6}     v_0 {8.0e-6 -5.0e-6}    a_g {-1.1e-6 0.3e-6}
+            i_r  {1.2e-6 0.7e-6}
         }
         35e6 {
             gain 2.9
             y_p0 {5.0e-4 3.299e-4}   y_r1 {-2.0e-7 7.0e-9}  y_r2 {1.5e-10 -1.4e-11}
             y_up {7.0e-9 2.045e-6}   y_n0 {5.0297e-4 3.36e-4} y_un {8.4e-9 2.045e-6}
             i_cm {1.2e-6 0.7e-6}     v_0 {-6.0e-6 9.0e-6}    a_g {-0.9e-6 0.5e-6}
+            i_r  {1.2e-6 0.7e-6}
         }
     }
 }
@@ -131,7 +133,7 @@ proc misses {fitted known} {
         if {abs([dict get $fitted frequency $frequency gain] - [dict get $terms gain]) > 1e-12} {
             lappend missed $frequency/gain
         }
-        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g} {
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r} {
             set known_value [dict get $terms $name]
             set error [spectrum::magnitude [fit::subtract [dict get $fitted frequency $frequency $name] $known_value]]
             if {$error > 1e-9 * [spectrum::magnitude $known_value]} {
@@ -186,47 +188,27 @@ test fit-frequency-keys {a gain keyed 5000000.0 is found for 5e6} -body {
     dict get [fit::coefficients $sample] frequency 5e6 gain
 } -result 3.2
 
-# The c step changes the IMD2 by k = 1.5 times what the load term says. One
-# i_cm fitted to the r and c steps at both IFs is sum(conj(dZ) dV) /
-# sum(|dZ|^2) over the four rows, and each IF keeps the residual of its own
-# two rows against it.
-test fit-residual-unequal {unequal i_cm in the r and c steps gives the known residual} -body {
+# The c step changes the IMD2 by 1.5 times what the load term says. The c
+# current then comes back 1.5 times larger, the r current as it was, and the
+# model keeps both steps, so no residual is left.
+test fit-steps-kept {a c step 1.5 times its load term moves i_cm alone} -body {
     set fitted [fit::coefficients [sample_of $known {} {} {1.0 1.0 1.5}]]
-    set rows [dict create]
-    set numerator {0.0 0.0}
-    set denominator 0.0
-    foreach frequency {5e6 35e6} {
-        set terms [dict get $known frequency $frequency]
-        foreach codes [lrange $mid_steps 1 2] scale {1.0 1.5} {
-            set z {0.0 0.0}
-            foreach at [list $codes [dict get $mid_runs mid]] sign {1 -1} {
-                set z [weighted $z 1 [complex_inverse [model_y_p $terms $at]] $sign \
-                    [complex_inverse [model_y_n $terms $at]] [expr {-$sign}]]
-            }
-            set change [spectrum::scale [complex_multiply [dict get $terms i_cm] $z] $scale]
-            dict lappend rows $frequency [list $z $change]
-            set numerator [spectrum::add $numerator [complex_multiply [list [lindex $z 0] [expr {-[lindex $z 1]}]] $change]]
-            set denominator [expr {$denominator + [spectrum::magnitude $z] ** 2}]
-        }
-    }
-    set current [spectrum::scale $numerator [expr {1.0 / $denominator}]]
     lmap frequency {5e6 35e6} {
-        set misfit 0.0
-        set measured 0.0
-        foreach row [dict get $rows $frequency] {
-            lassign $row z change
-            set misfit [expr {$misfit + [spectrum::magnitude [weighted $change 1 [complex_multiply $current $z] -1]] ** 2}]
-            set measured [expr {$measured + [spectrum::magnitude $change] ** 2}]
-        }
-        set expected [expr {sqrt($misfit / $measured)}]
-        expr {$expected > 0.05 && [synthetic::near [dict get $fitted frequency $frequency residual] $expected [expr {1e-6 * $expected}]]}
+        set terms [dict get $known frequency $frequency]
+        set got [dict get $fitted frequency $frequency]
+        list [expr {[spectrum::magnitude [weighted [dict get $got i_cm] 1 [dict get $terms i_cm] -1.5]] < 1e-9 * [spectrum::magnitude [dict get $terms i_cm]]}] \
+            [expr {[spectrum::magnitude [weighted [dict get $got i_r] 1 [dict get $terms i_r] -1]] < 1e-9 * [spectrum::magnitude [dict get $terms i_r]]}] \
+            [expr {[dict get $got residual] < 1e-9}]
     }
-} -result {1 1}
+} -result {{1 1 1} {1 1 1}}
 
-test fit-current-shared {one common-mode current comes back at both IFs} -body {
-    set fitted [fit::coefficients [sample_of $known]]
-    expr {[dict get $fitted frequency 5e6 i_cm] eq [dict get $fitted frequency 35e6 i_cm]}
-} -result 1
+# A fourth step that moves the c bank on the other side by 1.5 times its
+# load term cannot agree with the c step, and leaves a residual.
+test fit-residual-extra-step {an extra load step that disagrees leaves a residual} -body {
+    set steps [concat $mid_steps [list {g 32 r 32 cp 0 cn 6}]]
+    set fitted [fit::coefficients [sample_of $known {} $steps {1.0 1.0 1.0 1.5}]]
+    lmap frequency {5e6 35e6} {expr {[dict get $fitted frequency $frequency residual] > 0.01}}
+} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # Refused samples
@@ -333,7 +315,7 @@ test file-names {the file holds every term by name, to the last bit} -body {
         [expr {[dict get $values f5_fifth_im] == -4e-6}] \
         [expr {[dict get $values f35_v_0_re] == -6.0e-6}] \
         [expr {[dict get $values input_v] == 0.035}]
-} -result {42 1 1 1 1 1}
+} -result {46 1 1 1 1 1}
 
 test file-whole-mhz {an IF that is not a whole number of MHz has no name} -body {
     set odd $known
@@ -353,7 +335,7 @@ test fit-then-search {a fitted sample gives the known optimum code} -body {
         fifth [list [dict get $case f5_fifth_re] [dict get $case f5_fifth_im]]]
     foreach frequency {5e6 35e6} prefix {f5 f35} {
         dict set terms frequency $frequency gain [dict get $case ${prefix}_gain]
-        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g} {
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r} {
             dict set terms frequency $frequency $name \
                 [list [dict get $case ${prefix}_${name}_re] [dict get $case ${prefix}_${name}_im]]
         }

@@ -123,10 +123,10 @@ proc beyond_case {path} {
     close $channel
     foreach label {f5 f35} {
         set terms [dict create]
-        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm a_g} {
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm a_g i_r} {
             dict set terms $name [list [dict get $values ${label}_${name}_re] [dict get $values ${label}_${name}_im]]
         }
-        set load [fit::multiply [dict get $terms i_cm] [fit::load_impedance $terms {g 41 r 72 cp 3 cn 0}]]
+        set load [fit::load_term $terms {g 41 r 72 cp 3 cn 0}]
         set v_0 [spectrum::scale [spectrum::add $load [spectrum::scale [dict get $terms a_g] 9]] -1.0]
         dict set values ${label}_v_0_re [lindex $v_0 0]
         dict set values ${label}_v_0_im [lindex $v_0 1]

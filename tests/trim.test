@@ -120,7 +120,7 @@ proc coefficients_of {path} {
     set result [dict create input_dbm [dict get $values input_dbm] input_v [dict get $values input_v]]
     foreach label {f5 f35} frequency {5e6 35e6} {
         set terms [dict create gain [dict get $values ${label}_gain]]
-        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g} {
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r} {
             dict set terms $name [list [dict get $values ${label}_${name}_re] [dict get $values ${label}_${name}_im]]
         }
         dict set result frequency $frequency $terms
