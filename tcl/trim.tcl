@@ -143,13 +143,16 @@ proc trim::settings {settings} {
     return [lmap {name value} $settings {string cat "alterparam $name = $value"}]
 }
 
-# A temperature set after the reset holds for the next analysis only.
-proc trim::transient {file settings {temperature {}}} {
+# A temperature set after the reset holds for the next analysis only. The
+# IMD2 bins need a 20 ps step limit; the gain tones and the hot estimate
+# take 25 ps, which moved the 10 MHz gain by 0.06 dB, to keep the sign-off
+# inside its CPU budget.
+proc trim::transient {file settings {temperature {}} {step 20p}} {
     set lines [concat [trim::settings $settings] reset]
     if {$temperature ne {}} {
         lappend lines "option temp = $temperature"
     }
-    lappend lines "tran 10p 250n 0 20p" "rusage trantime" \
+    lappend lines "tran 10p 250n 0 $step" "rusage trantime" \
         "linearize v(rf_p) v(rf_n) v(if_p) v(if_n) i(vpairp) i(vpairn)" \
         "let vrf = v(rf_p) - v(rf_n)" "let vif = v(if_p) - v(if_n)" "let icm = i(vpairp) + i(vpairn)" \
         "wrdata $file vrf vif icm"
@@ -206,7 +209,7 @@ proc trim::block_analyses {} {
         lappend parts [trim::impedance z_$name [dict merge $mid $settings]]
     }
     lappend parts [trim::tail tail.txt]
-    lappend parts [trim::transient gain.txt [concat $mid [trim::tones $gain_tones $gain_dbm]]]
+    lappend parts [trim::transient gain.txt [concat $mid [trim::tones $gain_tones $gain_dbm]] {} 25p]
     lappend parts [trim::transient imd2_0.txt [concat $mid [trim::tones $imd2_tones $imd2_dbm {0 0 0}]]]
     lappend parts [trim::transient imd2_90.txt [concat $mid [trim::tones $imd2_tones $imd2_dbm {0 0 90}]]]
     dict for {name settings} $steps {
@@ -223,7 +226,7 @@ proc trim::trimmed_analyses {code} {
     set settings [trim::code_settings $code]
     return [join [list \
         [trim::transient trimmed.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]]] \
-        [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp]] "\n\n"]
+        [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp 25p]] "\n\n"]
 }
 
 # Conversion gain of the first IMD2 tone, read at its own IF (50 MHz)
