@@ -308,7 +308,18 @@ about 119 s of CPU on each conversion, bandwidth and gate-trim transient,
 projected 186 CPU minutes with a separate gain transient at 125 C. The hot
 figure now scales the 27 C gain by how the first IMD2 tone's own gain at
 50 MHz moved between the 27 C and 125 C transients, and says it is an
-estimate.
+estimate. The sign-off of ``make test`` on commit 8f77252 still took 182.7
+CPU minutes against 179.8 on commit 315b408 with the same transients, as the
+machine's load moves each transient's CPU time. The gain transient and the
+hot estimate now take a 25 ps step limit, which moved the 10 MHz gain by
+0.06 dB in the hand runs of Section 5.2, while the IMD2 bins of the
+mid, step and trimmed transients keep 20 ps. The next run, on commit
+a76ae7c, still took 191.9 CPU minutes on 8 cores, because the spread from
+the machine's load (transients of 157.5 and 165.9 CPU minutes in all for
+the same deck set) is larger than the saving. The budget is over in the
+runs of this machine, while the same transients run alone take about two
+thirds of that time. Fewer or shorter transients are needed before more
+benches are added.
 
 6 Measurements
 ==============
@@ -394,6 +405,26 @@ reproduces every block run it was given, and a search that holds r and c at
 mid where their predicted gain is below the fit's residual, are the next
 attempt. The same figures came from the sign-off run of ``make test`` that
 ended at 2026-12-21 02:17 UTC on commit 315b408.
+
+6.7 IIP2 after trim, third attempt
+----------------------------------
+
+The r trim now has a current of its own in the model, so the fit gives back
+each of its three steps exactly, and the c current is fitted per IF from
+the c step alone. The c current came out at 2.0 to 2.3 uA at 35 MHz, as the
+ammeters at the quad's sources read, and the r current at 0.65 to 1.2 uA,
+about half of what one current times the r part of the impedance change
+would give. The eight samples gave 46.7, 63.5, 62.0, 42.9, 61.3, 63.3, 46.8
+and 59.3 dBm after trim, every one above its untrimmed figure, and the model
+now lies within 2 to 9 dB above the transistors (sign-off run of ``make
+test`` that ended at 2026-12-21 03:25 UTC on commit a76ae7c, whose figures
+the README tables hold). The r code
+sits at an end of its range in five samples (1 within two codes), where the
+model would gain 1.5 to 3.8 dB a quarter range further, which the review
+counts as a design failure of the r range: with the weaker r current the
++/-0.5% of R_out is too narrow for the load term it must cancel. A wider r
+range, by more branch current or a longer string, is the next step, within
+the output headroom at ff_hot and the supply current at tt.
 
 7 Layout
 ========

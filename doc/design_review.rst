@@ -19,7 +19,7 @@ The table below keeps each case, its severity, the fix or the reason for
 none, and the test or run that covers it. Runs named here are sign-off runs
 of ``signoff/dobber_quad.toml`` and ``signoff/mixer_core.toml``, the crossing
 runs and hand runs. Figures of the whole mixer come from the sign-off run of
-``make test`` that ended at 2026-12-21 02:17 UTC on commit 315b408, with the
+``make test`` that ended at 2026-12-21 03:25 UTC on commit a76ae7c, with the
 core extracted from its layout and the mismatch samples on its schematic,
 whose results table opens the project overview. Figures of the first circuit
 come from the run that ended at 2026-12-20 21:37 UTC on commit bc46a52.
@@ -220,7 +220,9 @@ The findings and their coverage are listed in the following table.
        quarter range beyond every end.
      - Trim bench figures ``r_range_code0_pct``, ``r_range_code63_pct``,
        ``code_*_from_end`` and ``model_beyond_gain_db``. Crossing rows
-       r_range_low and r_range_high.
+       r_range_low and r_range_high. In the last sign-off run the r code
+       sits at an end in five samples where the model gains 1.5 to 3.8 dB
+       beyond it, so this case is still failing (design notes, 6.7).
    * - T5
      - The vbp reference starved at ss_cold, and the load DAC's current
        source left saturation at 1.62 V.
