@@ -426,6 +426,26 @@ counts as a design failure of the r range: with the weaker r current the
 range, by more branch current or a longer string, is the next step, within
 the output headroom at ff_hot and the supply current at tt.
 
+6.8 Bench failures met on the way
+---------------------------------
+
+Three bench faults stopped runs in this issue, each fixed at its cause.
+
+- The tail's AC record holds a single point, which the waveform reader
+  refuses, so every trim sample of a sign-off run of 2026-12-21 failed
+  after its block runs. The trim bench now reads AC records with its own
+  reader, which takes any number of points (tcltest cases ac-single-point
+  to ac-garbled).
+- With the core extracted, the system bench probed the bank plates as
+  xload.botp3, a name the flat extraction does not have, and failed at
+  every corner. Nets inside the drawn core are named xload_botp3 there, as
+  the extraction maps them.
+- The planted buffer fault makes both IF outputs follow one node, so the
+  IF carries exactly no tone and the decibel of zero stopped the post with
+  an error, which the fault check does not count as a catch. The system
+  bench now reports such an IF at the records' resolution (-240 dB), and
+  the fault fails function_tt (tcltest case system-gain-silent).
+
 7 Layout
 ========
 
