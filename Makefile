@@ -6,7 +6,9 @@ CONFIGS := signoff/dobber_quad.toml signoff/mixer_core.toml
 REPORTS := build/signoff/dobber_quad build/signoff/mixer_core
 VVP     := build/trim_port.vvp
 
-JOBS    := $(shell nproc)
+# Simulations at once. Each transient's CPU time grows with the number
+# running beside it, so the sign-off takes at most four.
+JOBS    := $(shell n=$$(nproc); echo $$((n < 4 ? n : 4)))
 
 .PHONY: all build signoff test tcltest results clean
 
@@ -15,6 +17,7 @@ all: build signoff
 -include layout/layout.mk
 -include crossings/crossings.mk
 -include skew/skew.mk
+-include doc/datasheet.mk
 
 # ============================================================================
 # Build
@@ -43,6 +46,23 @@ test: tcltest signoff
 # README results table from the last sign-off run
 results:
 	tclsh tcl/results.tcl README.md $(REPORTS)
+
+# ============================================================================
+# Trim port
+# ============================================================================
+# Each prints its figures as the sign-off does. The flow writes under
+# build/port_flow and takes about three minutes on two threads.
+
+.PHONY: port-bench port-reset port-flow
+
+port-bench:
+	tclsh tcl/port_bench.tcl
+
+port-reset:
+	tclsh tcl/port_reset.tcl
+
+port-flow:
+	tclsh tcl/port_flow.tcl
 
 clean:
 	rm -rf build spec

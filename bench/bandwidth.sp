@@ -32,7 +32,7 @@ Xloadn if_n vss baseband_input
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
 set wr_singlescale
 set wr_vecnames
-tran 10p 250n 0 25p
+tran 10p 250n 0 30p
 rusage trantime
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
 let vrf = v(rf_p) - v(rf_n)

@@ -36,7 +36,7 @@ set wr_vecnames
 foreach phase 0 180
   alterparam tone_a_deg = $phase
   reset
-  tran 10p 250n 0 25p
+  tran 10p 250n 0 30p
   rusage trantime
   meas tran idd avg i(vdd) from=50n to=250n
   let idd_ma = -idd*1e3

@@ -3,7 +3,8 @@
 * core.sp  Conversion gain with the extracted mixer core
 * ============================================================================
 
-* One -30 dBm tone at 2.410 GHz, mid code. The DACs and the IF buffer are
+* One -30 dBm tone at 2.410 GHz, mid code, read over 100 ns after 50 ns,
+* since one 10 MHz tone needs no finer grid. The DACs and the IF buffer are
 * included here as schematics, since only the core is a cell of this bench.
 
 .include ../circuit/dobber_quad.spice
@@ -33,7 +34,7 @@ Xloadn if_n vss baseband_input
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
 set wr_singlescale
 set wr_vecnames
-tran 10p 250n 0 25p
+tran 10p 150n 0 30p
 rusage trantime
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
 let vrf = v(rf_p) - v(rf_n)

@@ -3,6 +3,9 @@
 * gate_trim.sp  Conversion gain at gate codes 0, 32 and 63
 * ============================================================================
 
+* One -30 dBm tone at 2.410 GHz, read over 100 ns after 50 ns, since one
+* 10 MHz tone needs no finer grid.
+
 .include ../circuit/dobber_quad.spice
 .include lo_source.inc
 .include baseband_input.inc
@@ -31,7 +34,7 @@ set wr_vecnames
 foreach code 0 32 63
   alterparam gcode = $code
   reset
-  tran 10p 250n 0 25p
+  tran 10p 150n 0 30p
   rusage trantime
   linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
   let vrf = v(rf_p) - v(rf_n)

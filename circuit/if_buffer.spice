@@ -8,12 +8,12 @@
 * Followers
 * ----------------------------------------------------------------------------
 * Drains take the outer strips so that the output node carries the smaller
-* junction (10 inner source strips against 11 outer drain strips).
+* junction (12 inner source strips against 13 outer drain strips).
 
-xfollow_p  vdd out_p if_p vss  sky130_fd_pr__nfet_03v3_nvt  w=200  l=0.5  nf=20
-+ ad=31.9  as=29  pd=226.4  ps=205.8  $ shortest native L, gds/gm sets the gain; 200 um brings gm/Id to 21 for 0.85 and 400 MHz
-xfollow_n  vdd out_n if_n vss  sky130_fd_pr__nfet_03v3_nvt  w=200  l=0.5  nf=20
-+ ad=31.9  as=29  pd=226.4  ps=205.8  $ as xfollow_p
+xfollow_p  vdd out_p if_p vss  sky130_fd_pr__nfet_03v3_nvt  w=240  l=0.5  nf=24
++ ad=37.7  as=34.8  pd=267.54  ps=246.96  $ shortest native L, gds/gm sets the gain; 240 um keeps 0.85 with low resistors
+xfollow_n  vdd out_n if_n vss  sky130_fd_pr__nfet_03v3_nvt  w=240  l=0.5  nf=24
++ ad=37.7  as=34.8  pd=267.54  ps=246.96  $ as xfollow_p
 
 * ----------------------------------------------------------------------------
 * Sinks

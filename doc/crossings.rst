@@ -264,6 +264,13 @@ judged (0.410 to 0.489), and the pair gm falls to 6.48 mS at sf_hot_1v62,
 where it is not judged either. The run keeps the settling times but not the DAC waveforms,
 so the cause of the slow settling at sf_cold_1v98 is not traced here.
 
+After this run the buffer's followers were widened from 200 to 240 um. The
+buffer bench alone then gave a gain of 0.8513 at tt_rc_low and 0.8613 at
+tt_rc_high (``signoff sim`` of the if_buffer bench at those two crossings,
+2026-12-21), so buffer_gain is met. The other buffer figures of Section 6.5
+come from the 200 um followers, and the whole configuration has not been
+run again since.
+
 8 Not run
 =========
 

@@ -215,6 +215,13 @@ about 0.06, so its gain tops out near 0.85 (0.854 at tt, 0.831 at ff_hot in
 effect, and gave 0.80 to 0.83. The plan's budget of 0.95 for the buffer
 cannot be reached, which costs about 0.9 dB of conversion gain.
 
+The 200 um followers then read 0.84995 at tt_rc_low in the crossing run,
+against the 0.85 of the buffer row. Widening both followers to 240 um
+(24 fingers) raises their gm at the same current, so the 10 kohm filter
+input and gds take a smaller share, and gave 0.8513 at tt_rc_low and 0.8613 at tt_rc_high, with
+the pole at 1.06 GHz and 0.75 GHz (``signoff sim`` of the crossings
+configuration's if_buffer bench at both crossings, 2026-12-21).
+
 4.2 Port without a timescale
 ----------------------------
 
@@ -473,3 +480,112 @@ the crossing benches now add the extracted values to the core's schematic.
 The pair's and the switches' gate resistors were 0.5 um wide, which is none
 of the kit's fixed res_high_po widths, and the kit's generator refuses it.
 They are now 0.35 um wide at the same resistance (5.7 and 10.7 kohm).
+
+8 Model bench
+=============
+
+8.1 Two tones compress the pair
+-------------------------------
+
+The first fit took the transconductance at the mid gate code from a two-tone
+run and at the low code from a one-tone run. Two -30 dBm tones compress the
+pair by about 0.06 dB more than one, which read as a transconductance slope
+of -0.027 /V at tt where one-tone runs on both sides give +0.152 /V, and the
+model's gain change across the gate range fell to 0.018 dB. Every
+transconductance and switching-factor run now takes one tone, as the
+whole-mixer reference does, and the two-tone runs give IIP3 only.
+
+8.2 Second-order products of the offset quad
+--------------------------------------------
+
+With the conversion bench's 10 and 15 MHz IF tones, the quad run at the low
+gate code read an IIP3 amplitude 34% below the mid code's, because the
+offset quad puts second-order products on the 5 and 20 MHz bins. The quad
+runs now take tones at 10 and 25 MHz IF, so that 2f1 - f2 falls at 5 MHz,
+clear of every second-order product. The quad's IIP3 then moved by only
+2.5% across the gate range, and the model carries no gate term for it.
+
+8.3 Operating point of the quad's Norton source
+-----------------------------------------------
+
+The quad run first took its DC current and resistor level from the bias
+run, where the LO is at rest. The switching LO lifts d_p and d_n by about
+0.1 V and the quad current by 5% at ss_hot, so resistors sized for the
+2.41 GHz admittance fed an extra 29 uA and the model read 0.12 dB above the
+chain of block schematics. The source now carries the mean quad current of
+the transconductor run, its resistors reach ground through 2 pF, and the
+admittance is taken at the mean drain level of that run. The model is now
+within 0.015 dB of the chain at every corner.
+
+8.4 Schematic blocks against the extracted core
+-----------------------------------------------
+
+The remaining model error is that of the block schematics against the
+extracted mixer. The chain reads 0.23 dB above the extracted mixer at
+ss_cold and 0.20 dB at ss_hot, and 0.12 dB below at ff_hot and ff_cold
+(``signoff sim`` of the model bench at the five corners, 2026-12-21 05:02 to
+05:10 UTC). The extraction puts about 45 fF on each pair gate, which the
+wiring estimates leave out. Adding it took 0.16 dB off the chain at ss_cold
+in a hand run, but it moves every corner alike, so it would centre the error
+and not shrink its 0.35 dB spread. The cause of the spread is not traced.
+
+8.5 Planted fault on the gate DAC
+---------------------------------
+
+The first planted slip gave the gate DAC the load DAC's segment length
+(6.3 um). It moved gate_trim by only 0.64 dB at tt on a patched copy, under
+the 1 dB row, because the string's current source runs out of headroom
+before the taps rise far enough. The planted slip is now the default
+segment length with its decimal point one place off (13.45 um), which only
+the gate DAC takes. gate_trim then reads 3.07 dB at tt, and the model bench
+reads a gate step of 8.16 mV against 1.24 mV (``signoff sim`` of both
+benches on a patched copy at tt, 2026-12-21).
+
+8.6 Bench failures met on the way
+---------------------------------
+
+- ``ac lin 2 f1 f2`` writes a single point in ngspice 45, so every AC run of
+  the model bench asks for exactly one point.
+- The first complete bench took 150 to 163 s of CPU a corner, 115 to 125 s
+  of it in the whole-mixer reference at a 25 ps step limit over 250 ns. The
+  reference now takes 30 ps and 150 ns (one 100 ns window after 50 ns for
+  its single 10 MHz tone), and the block runs settle for 30 ns. The
+  reference's gain moved by 0.02 dB at tt and ss_hot, and the bench takes
+  70 to 75 s a corner (``signoff sim`` at tt and ss_hot).
+
+9 Trim port
+===========
+
+9.1 Icarus traps
+----------------
+
+- ``$isunknown`` returns 1 for any concatenation in Icarus 13, even of
+  known bits. The model then gave NaN at every code and every model check
+  of the port bench failed. The model tests a reduction (``^{g, r, cp, cn}
+  === 1'bx``) instead.
+- A string compare of one character (``name[0] == "#"``) and a ``case`` on
+  strings stopped vvp with an operand width mismatch, so the skew reader
+  found no values. It uses ``substr`` and an if chain.
+- An event driven at time 0 can arrive before the process that waits for it
+  has started. The model loads its coefficients at 1 ns, and the reset test
+  leaves every input undriven until rst_n falls at 1 ns, so the flops see a
+  real falling edge.
+
+9.2 Test coefficients of the port bench
+---------------------------------------
+
+The port bench's declared coefficients first carried about 1.4 uA of
+common-mode IMD2 current, as the mixer does. With the known skew, the
+search with c held at zero then reached 39 to 57 dBm, so the skew case did
+not decide at the 40 dBm floor. The declared current is now about 14 uA,
+which gives 12 dB of margin with all three trims and misses by 3.3 dB with c
+held at zero. The case shows the search and the port together, not the
+mixer's own figures.
+
+9.3 Flow corners
+----------------
+
+The kit's standard cells have no 125 C or 1.98 V view. The port's flow
+times its slow corner at ss, 100 C and 1.60 V and its fast corner at ff,
+-40 C and 1.95 V, the views nearest the ends of the supply and temperature
+ranges.

@@ -94,20 +94,28 @@ The findings and their coverage are listed in the following table.
      - One 2 x 2 um unit (9.25 fF) a step, four bits a side. The skew case
        (40 fF on out_p, 0.5% on one RL) is injected into every sample's
        fitted load term, and the model is searched with and without the c
-       trim. The transistor run at the found codes is not built yet.
+       trim. The port bench searches the same skew on its declared test
+       coefficients, and ``make skew-run`` trims the mismatch-free mixer with
+       the skew on its transistors (60.2 dBm with all three trims, 53.9 dBm
+       with c held at zero, dobber-quad known-skew trim run, Section 2).
      - Trim bench figures ``skew_untrimmed_35mhz_dbm``, ``skew_iip2_dbm``,
-       ``skew_no_c_iip2_35mhz_dbm`` and ``skew_gap_35mhz_db``. Listed in
-       signoff/pending (skew_run).
+       ``skew_no_c_iip2_35mhz_dbm`` and ``skew_gap_35mhz_db``; port bench
+       figures ``skew_iip2_dbm`` and ``skew_no_c_iip2_dbm``; the known-skew
+       run, outside CI.
    * - R7
      - The CPU budget left out the system bench, gate_trim, the model runs
        and the fault reruns.
      - medium
-     - The port shifts with the LO and RF off, the circuit fault reruns
-       one system run at tt, and ``.ci/run`` prints the time of each part and
-       of every transient. The first transients took three minutes, which
-       led to the KLU solver, a 20 ps step limit and an LO made of its
-       first three odd harmonics (design notes, Section 5).
-     - ``tcl/run_times.tcl`` in ``.ci/run``.
+     - The port shifts with the LO and RF off, the buffer fault reruns
+       one system run at tt and the gate DAC fault one gate_trim run, and
+       ``.ci/run`` prints the time of each part and of every transient. The
+       first transients took three minutes, which led to the KLU solver, a
+       20 ps step limit and an LO made of its first three odd harmonics.
+       The benches with a single 10 MHz tone (gate_trim, core and the
+       model's reference) read one 100 ns window, and the model's block
+       runs hold no DAC (design notes, Sections 5 and 8).
+     - ``tcl/run_times.tcl`` and the CPU minutes of ``make test`` in
+       ``.ci/run``.
    * - R8
      - The IM3 bins share their frequencies with second-order products
        (f2 - f1 with 2f1 - f2, the 10 MHz harmonic with 2f2 - f1).

@@ -26,25 +26,28 @@ and buffer are their schematics.
 2 Result
 ========
 
-The run ended at 2026-12-21 01:21 UTC on commit 25de3f8 with SIGNOFF PASS.
-Its figures are listed below, IIP2 being the worse of 5 and 35 MHz unless an
-IF is named.
+The run ended at 2026-12-21 04:43 UTC with SIGNOFF PASS. It was made on a
+copy of the work tree of commit c2a5a6b with the buffer followers widened to
+240 um, which the commit after it carries. Its figures are listed below, IIP2
+being the worse of 5 and 35 MHz unless an IF is named.
 
 ======================================  ============  ==============
 Figure                                  All trims     c held at zero
 ======================================  ============  ==============
-Code (g, r, cp, cn)                     32, 36, 0, 3  32, 51, 0, 0
-Model IIP2 (dBm)                        61.2          57.5
-IIP2 at 5 MHz (dBm)                     61.8          65.2
-IIP2 at 35 MHz (dBm)                    60.2          53.3
-IIP2 (dBm)                              60.2          53.3
+Code (g, r, cp, cn)                     32, 30, 0, 3  32, 11, 0, 0
+Model IIP2 (dBm)                        60.4          58.4
+IIP2 at 5 MHz (dBm)                     60.4          58.7
+IIP2 at 35 MHz (dBm)                    60.2          53.9
+IIP2 (dBm)                              60.2          53.9
 ======================================  ============  ==============
 
-At the mid code the skewed mixer gave 62.4 dBm at 5 MHz and 56.0 dBm at
+At the mid code the skewed mixer gave 62.3 dBm at 5 MHz and 56.1 dBm at
 35 MHz. With all three trims the IIP2 reaches 60.2 dBm, and the 35 MHz figure
-is 6.9 dB better than with the capacitance trim held at zero, against the
+is 6.3 dB better than with the capacitance trim held at zero, against the
 bounds of 55 dBm and 6 dB of the run's own rows. The search put cn at 3,
-about 28 fF on out_n against the 40 fF on out_p, and r moved by 4 codes.
+about 28 fF on out_n against the 40 fF on out_p, and r moved by 2 codes.
+With c held at zero the search took r at code 11 instead, and the 35 MHz
+figure fell to 53.9 dBm.
 
 3 Block runs
 ============
@@ -54,16 +57,21 @@ The table below gives the load-term figures that the fit used.
 ===========================================  =======  ========
 Figure                                       5 MHz    35 MHz
 ===========================================  =======  ========
-IMD2 at the mid code (uV)                    6.2      11.6
-Change from r at code 0 (uV)                 6.6      4.9
-Change from cp at 15 (uV)                    13.5     42.9
+IMD2 at the mid code (uV)                    6.3      11.5
+Change from r at code 0 (uV)                 6.5      4.8
+Change from cp at 15 (uV)                    13.5     42.8
 Common-mode IMD2 current at the quad (uA)    1.82     2.18
 ===========================================  =======  ========
 
-The r step moves R_out by +0.52% at code 0 and -0.52% at code 63.
+The r step moves R_out by +0.51% at code 0 and -0.52% at code 63.
 
-4 Earlier run
-=============
+4 Earlier runs
+==============
+
+A run of the same target on commit 25de3f8, before the model's r trim took a
+current of its own and with the 200 um buffer followers, gave 60.2 dBm with
+all three trims (code 32, 36, 0, 3) and 53.3 dBm with c held at zero (code
+32, 51, 0, 0), a gap of 6.9 dB at 35 MHz.
 
 A run of the same target on commit e4a808e, with the pair's gates biased
 through 20 kohm, gave 46.1 dBm with all three trims and 46.3 dBm with c held

@@ -253,7 +253,180 @@ package dobber_quad_model;
     // Gain, IF pole and IIP3 at each corner
     // ------------------------------------------------------------------------
 
-    // Held for the terms fitted to the corner block runs. Until they are
-    // here, IIP2 takes the measured small-signal gain G(f) of the sample.
+    // These terms come from the block runs at one corner and have their own
+    // coefficient file. IIP2 above still takes the measured gain G(f) of the
+    // mismatch sample.
+
+    real tone_dbm;
+    real tone_pin_v;
+    real transconductance_s;
+    real transconductance_slope;
+    real switching_factor;
+    real switching_curvature;
+    real gate_step_v;
+    real load_conductance_p;
+    real load_conductance_n;
+    real load_capacitance_p;
+    real load_capacitance_n;
+    real r_conductance_slope;
+    real r_conductance_bend;
+    real bank_unit_p;
+    real bank_unit_n;
+    real buffer_gain;
+    real buffer_pole_hz;
+    real pair_iip3_v;
+    real quad_iip3_a;
+
+    // radians in one cycle
+    localparam real TURN = 6.28318530717959;
+
+    task automatic load_corner_coefficients(input string path);
+        read_file(path);
+        tone_dbm               = file_value(path, "tone_dbm");
+        tone_pin_v             = file_value(path, "tone_pin_v");
+        transconductance_s     = file_value(path, "transconductance_s");
+        transconductance_slope = file_value(path, "transconductance_slope_per_v");
+        switching_factor       = file_value(path, "switching_factor");
+        switching_curvature    = file_value(path, "switching_curvature_per_v2");
+        gate_step_v            = file_value(path, "gate_step_v");
+        load_conductance_p     = file_value(path, "load_conductance_p_s");
+        load_conductance_n     = file_value(path, "load_conductance_n_s");
+        load_capacitance_p     = file_value(path, "load_capacitance_p_f");
+        load_capacitance_n     = file_value(path, "load_capacitance_n_f");
+        r_conductance_slope    = file_value(path, "r_conductance_slope_s");
+        r_conductance_bend     = file_value(path, "r_conductance_bend_s");
+        bank_unit_p            = file_value(path, "bank_unit_p_f");
+        bank_unit_n            = file_value(path, "bank_unit_n_f");
+        buffer_gain            = file_value(path, "buffer_gain");
+        buffer_pole_hz         = file_value(path, "buffer_pole_hz");
+        pair_iip3_v            = file_value(path, "pair_iip3_v");
+        quad_iip3_a            = file_value(path, "quad_iip3_a");
+
+        if (tone_pin_v <= 0.0 || transconductance_s <= 0.0 || switching_factor <= 0.0)
+            $fatal(1, "dobber_quad_model: %s gives no signal path (pins %g V, gm %g S, switching %g)",
+                   path, tone_pin_v, transconductance_s, switching_factor);
+        if (load_conductance_p <= 0.0 || load_conductance_n <= 0.0 ||
+            load_capacitance_p <= 0.0 || load_capacitance_n <= 0.0)
+            $fatal(1, "dobber_quad_model: %s gives a load that is not a resistor and a capacitor", path);
+        if (buffer_gain <= 0.0 || buffer_pole_hz <= 0.0 || pair_iip3_v <= 0.0 || quad_iip3_a <= 0.0)
+            $fatal(1, "dobber_quad_model: %s gives a buffer or IIP3 term that is not positive", path);
+    endtask
+
+    // The signed capacitance code c = cp - cn switches one bank at a time.
+    // Both banks on would only add common capacitance, which narrows the IF
+    // band and cancels nothing.
+    function automatic int bank_code_p(input int c);
+        return c > 0 ? c : 0;
+    endfunction
+
+    function automatic int bank_code_n(input int c);
+        return c < 0 ? -c : 0;
+    endfunction
+
+    // dv_g = step (g - 32)
+    function automatic real gate_difference(input int g);
+        return gate_step_v * (g - G_MID);
+    endfunction
+
+    // g_m(g) = g_m0 (1 + a_g dv_g), since vg_p moves the quad's sources and
+    // with them the pair's drains
+    function automatic real transconductance(input int g);
+        return transconductance_s * (1.0 + transconductance_slope * gate_difference(g));
+    endfunction
+
+    // S(g) = S_0 (1 - k_g dv_g^2)
+    function automatic real switching(input int g);
+        real difference;
+        difference = gate_difference(g);
+        return switching_factor * (1.0 - switching_curvature * difference * difference);
+    endfunction
+
+    // G_p(r) = G_p + g_r1 (r - 32) + g_r2 (r - 32)^2
+    function automatic real conductance_p(input int r);
+        real step;
+        step = r - R_MID;
+        return load_conductance_p + r_conductance_slope * step + r_conductance_bend * step * step;
+    endfunction
+
+    // C_p(c) = C_p + cp C_unit,p and C_n(c) = C_n + cn C_unit,n
+    function automatic real capacitance_p(input int c);
+        return load_capacitance_p + bank_unit_p * bank_code_p(c);
+    endfunction
+
+    function automatic real capacitance_n(input int c);
+        return load_capacitance_n + bank_unit_n * bank_code_n(c);
+    endfunction
+
+    // |Z_p + Z_n|, each side Z = 1 / (G + j 2 pi f C)
+    function automatic real load_impedance(input real frequency, input int r, input int c);
+        real g_p, b_p, g_n, b_n, p_re, p_im, n_re, n_im;
+        g_p = conductance_p(r);
+        b_p = TURN * frequency * capacitance_p(c);
+        g_n = load_conductance_n;
+        b_n = TURN * frequency * capacitance_n(c);
+        p_re = g_p / (g_p * g_p + b_p * b_p);
+        p_im = -b_p / (g_p * g_p + b_p * b_p);
+        n_re = g_n / (g_n * g_n + b_n * b_n);
+        n_im = -b_n / (g_n * g_n + b_n * b_n);
+        return $sqrt((p_re + n_re) * (p_re + n_re) + (p_im + n_im) * (p_im + n_im));
+    endfunction
+
+    // |A_buf / (1 + j f / f_buf)|
+    function automatic real buffer(input real frequency);
+        real ratio;
+        ratio = frequency / buffer_pole_hz;
+        return buffer_gain / $sqrt(1.0 + ratio * ratio);
+    endfunction
+
+    // G(f) = g_m(g) S(g) |Z_p + Z_n| |A_buf / (1 + j f / f_buf)|
+    function automatic real conversion_gain(input real frequency, input int g, input int r, input int c);
+        return transconductance(g) * switching(g) * load_impedance(frequency, r, c) * buffer(frequency);
+    endfunction
+
+    function automatic real conversion_gain_db(input real frequency, input int g, input int r, input int c);
+        real gain;
+        gain = conversion_gain(frequency, g, r, c);
+        if (!(gain > 0.0))
+            $fatal(1, "dobber_quad_model: conversion gain %g at g %0d r %0d c %0d", gain, g, r, c);
+        return 20.0 * $log10(gain);
+    endfunction
+
+    // f_IF = G / (2 pi C), the lower of the two sides
+    function automatic real if_pole_hz(input int r, input int c);
+        real pole_p, pole_n;
+        pole_p = conductance_p(r) / (TURN * capacitance_p(c));
+        pole_n = load_conductance_n / (TURN * capacitance_n(c));
+        return pole_p < pole_n ? pole_p : pole_n;
+    endfunction
+
+    // -3 dB frequency of G(f) against G(0), by bisection up to 10 GHz
+    function automatic real bandwidth_hz(input int g, input int r, input int c);
+        real low, high, middle, target;
+        target = conversion_gain(0.0, g, r, c) / $sqrt(2.0);
+        low = 0.0;
+        high = 10e9;
+        if (conversion_gain(high, g, r, c) > target)
+            $fatal(1, "dobber_quad_model: no -3 dB point below %g Hz", high);
+        repeat (60) begin
+            middle = 0.5 * (low + high);
+            if (conversion_gain(middle, g, r, c) > target)
+                low = middle;
+            else
+                high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    // 1 / A^2 = 1 / A_pair^2 + g_m(g)^2 / A_quad^2, both products in phase.
+    // A_quad is in the quad's input current and holds the load and buffer
+    // distortion, so r and c leave it.
+    function automatic real iip3_dbm(input int g, input int r, input int c);
+        real quad_at_pins, amplitude;
+        quad_at_pins = quad_iip3_a / transconductance(g);
+        if (!(quad_at_pins > 0.0))
+            $fatal(1, "dobber_quad_model: quad IIP3 of %g V at the pins at g %0d", quad_at_pins, g);
+        amplitude = 1.0 / $sqrt(1.0 / (pair_iip3_v * pair_iip3_v) + 1.0 / (quad_at_pins * quad_at_pins));
+        return tone_dbm + 20.0 * $log10(amplitude / tone_pin_v);
+    endfunction
 
 endpackage

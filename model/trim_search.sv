@@ -2,37 +2,31 @@
 // trim_search.sv  Exhaustive IIP2 trim search on the fitted model
 // ============================================================================
 
-module trim_search;
+// ============================================================================
+// Search over the loaded coefficients
+// ============================================================================
+
+package code_search;
 
     import dobber_quad_model::*;
 
-    string path;
-    int    c_last;
-    int    beyond;
+    real offset_re [IF_COUNT];
+    real offset_im [IF_COUNT];
+    real slope_re  [IF_COUNT];
+    real slope_im  [IF_COUNT];
+    real scale     [IF_COUNT];
 
-    real   offset_re [IF_COUNT];
-    real   offset_im [IF_COUNT];
-    real   slope_re  [IF_COUNT];
-    real   slope_im  [IF_COUNT];
-    real   scale     [IF_COUNT];
-
-    real   best_score, wide_score;
-    int    best_g, best_r, best_c;
-    int    wide_g, wide_r, wide_c;
-
-    real   imd2_re, imd2_im;
-    real   iip2_5mhz, iip2_35mhz, iip2_wide;
-
-    // The signed capacitance code c = cp - cn switches one bank at a time.
-    // Both banks on would only add common capacitance, which narrows the IF
-    // band and cancels nothing.
-    function automatic int bank_p(input int c);
-        return c > 0 ? c : 0;
-    endfunction
-
-    function automatic int bank_n(input int c);
-        return c < 0 ? -c : 0;
-    endfunction
+    // Offset term at g = 0 and its step per code, both over the gain. Run
+    // again whenever the coefficients change.
+    task automatic prepare();
+        for (int bin = 0; bin < IF_COUNT; bin++) begin
+            scale[bin] = 1.0 / gain[bin];
+            offset_term(bin, 0, offset_re[bin], offset_im[bin]);
+            offset_term(bin, 1, slope_re[bin], slope_im[bin]);
+            slope_re[bin] = (slope_re[bin] - offset_re[bin]) * scale[bin];
+            slope_im[bin] = (slope_im[bin] - offset_im[bin]) * scale[bin];
+        end
+    endtask
 
     // The worse IIP2 is highest where the worse of |V_imd2(f)| / G(f) is
     // least, so codes are ranked by that ratio squared, with no logarithm in
@@ -50,10 +44,10 @@ module trim_search;
         score_best = 0.0;
         for (int r = r_low; r <= r_high; r++)
             for (int c = c_low; c <= c_high; c++) begin
-                load_term(IF_5MHZ, r, bank_p(c), bank_n(c), load_re, load_im);
+                load_term(IF_5MHZ, r, bank_code_p(c), bank_code_n(c), load_re, load_im);
                 base5_re = (offset_re[IF_5MHZ] + load_re) * scale[IF_5MHZ];
                 base5_im = (offset_im[IF_5MHZ] + load_im) * scale[IF_5MHZ];
-                load_term(IF_35MHZ, r, bank_p(c), bank_n(c), load_re, load_im);
+                load_term(IF_35MHZ, r, bank_code_p(c), bank_code_n(c), load_re, load_im);
                 base35_re = (offset_re[IF_35MHZ] + load_re) * scale[IF_35MHZ];
                 base35_im = (offset_im[IF_35MHZ] + load_im) * scale[IF_35MHZ];
 
@@ -76,6 +70,28 @@ module trim_search;
             end
     endtask
 
+endpackage
+
+// ============================================================================
+// Search run
+// ============================================================================
+
+module trim_search;
+
+    import dobber_quad_model::*;
+    import code_search::*;
+
+    string path;
+    int    c_last;
+    int    beyond;
+
+    real   best_score, wide_score;
+    int    best_g, best_r, best_c;
+    int    wide_g, wide_r, wide_c;
+
+    real   imd2_re, imd2_im;
+    real   iip2_5mhz, iip2_35mhz, iip2_wide;
+
     initial begin
 
         // --------------------------------------------------------------------
@@ -86,15 +102,7 @@ module trim_search;
             $fatal(1, "trim_search: no coefficient file given (+coefficients=PATH)");
         load_coefficients(path);
         c_last = $test$plusargs("no_c") ? 0 : C_LAST;
-
-        // Offset term at g = 0 and its step per code, both over the gain
-        for (int bin = 0; bin < IF_COUNT; bin++) begin
-            scale[bin] = 1.0 / gain[bin];
-            offset_term(bin, 0, offset_re[bin], offset_im[bin]);
-            offset_term(bin, 1, slope_re[bin], slope_im[bin]);
-            slope_re[bin] = (slope_re[bin] - offset_re[bin]) * scale[bin];
-            slope_im[bin] = (slope_im[bin] - offset_im[bin]) * scale[bin];
-        end
+        prepare();
 
         // --------------------------------------------------------------------
         // Search, and the model a quarter range beyond every end
@@ -109,16 +117,16 @@ module trim_search;
         // Result
         // --------------------------------------------------------------------
 
-        imd2(IF_5MHZ, best_g, best_r, bank_p(best_c), bank_n(best_c), imd2_re, imd2_im);
+        imd2(IF_5MHZ, best_g, best_r, bank_code_p(best_c), bank_code_n(best_c), imd2_re, imd2_im);
         iip2_5mhz = iip2_dbm(IF_5MHZ, imd2_re, imd2_im);
-        imd2(IF_35MHZ, best_g, best_r, bank_p(best_c), bank_n(best_c), imd2_re, imd2_im);
+        imd2(IF_35MHZ, best_g, best_r, bank_code_p(best_c), bank_code_n(best_c), imd2_re, imd2_im);
         iip2_35mhz = iip2_dbm(IF_35MHZ, imd2_re, imd2_im);
         iip2_wide = input_dbm + 10.0 * $log10(input_v * input_v / wide_score);
 
         $display("search.g = %0d", best_g);
         $display("search.r = %0d", best_r);
-        $display("search.cp = %0d", bank_p(best_c));
-        $display("search.cn = %0d", bank_n(best_c));
+        $display("search.cp = %0d", bank_code_p(best_c));
+        $display("search.cn = %0d", bank_code_n(best_c));
         $display("search.iip2_5mhz_dbm = %.4f", iip2_5mhz);
         $display("search.iip2_35mhz_dbm = %.4f", iip2_35mhz);
         $display("search.iip2_dbm = %.4f", iip2_5mhz < iip2_35mhz ? iip2_5mhz : iip2_35mhz);

@@ -145,12 +145,7 @@ proc fit::solve {matrix phasors} {
 
 # Z_p - Z_n at a code, from the admittance terms at one IF
 proc fit::load_impedance {terms codes} {
-    variable r_mid
-    set step [expr {[dict get $codes r] - $r_mid}]
-    set y_p [dict get $terms y_p0]
-    foreach {name factor} [list y_r1 $step y_r2 [expr {$step * $step}] y_up [dict get $codes cp]] {
-        set y_p [spectrum::add $y_p [spectrum::scale [dict get $terms $name] $factor]]
-    }
+    set y_p [fit::admittance_p $terms $codes]
     set y_n [spectrum::add [dict get $terms y_n0] [spectrum::scale [dict get $terms y_un] [dict get $codes cn]]]
     set where "at g [dict get $codes g] r [dict get $codes r] cp [dict get $codes cp] cn [dict get $codes cn]"
     return [fit::subtract [fit::reciprocal $y_p "Y_p $where"] [fit::reciprocal $y_n "Y_n $where"]]
@@ -166,13 +161,18 @@ proc fit::load_parts {terms codes} {
 }
 
 proc fit::load_impedance_p {terms codes} {
+    return [fit::reciprocal [fit::admittance_p $terms $codes] "Y_p at r [dict get $codes r] cp [dict get $codes cp]"]
+}
+
+# Y_p = Y_p0 + y_r1 (r - 32) + y_r2 (r - 32)^2 + cp y_up
+proc fit::admittance_p {terms codes} {
     variable r_mid
     set step [expr {[dict get $codes r] - $r_mid}]
     set y_p [dict get $terms y_p0]
     foreach {name factor} [list y_r1 $step y_r2 [expr {$step * $step}] y_up [dict get $codes cp]] {
         set y_p [spectrum::add $y_p [spectrum::scale [dict get $terms $name] $factor]]
     }
-    return [fit::reciprocal $y_p "Y_p at r [dict get $codes r] cp [dict get $codes cp]"]
+    return $y_p
 }
 
 # V_load = i_r Z_r + i_cm Z_c at a code

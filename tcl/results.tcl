@@ -51,7 +51,11 @@ if {[llength $folders] == 0} {
     puts stderr "usage: tclsh tcl/results.tcl README REPORT_FOLDER ..."
     exit 2
 }
-if {[catch {exec git rev-parse --short HEAD} commit]} {
+# .ci/run writes the commit beside each report; a run by hand takes HEAD
+set stamp_file [file join [lindex $folders 0] commit]
+if {[file isfile $stamp_file]} {
+    set commit [string trim [read_file $stamp_file]]
+} elseif {[catch {exec git rev-parse --short HEAD} commit]} {
     set commit "an uncommitted tree"
 }
 

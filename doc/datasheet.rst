@@ -1,0 +1,458 @@
+.. ============================================================================
+.. datasheet.rst  Datasheet of the dobber-quad mixer
+.. ============================================================================
+
+=====================
+dobber-quad datasheet
+=====================
+
+1 Description
+=============
+
+dobber-quad is a 2.4 GHz zero-IF downconversion mixer for SKY130 at 1.8 V,
+made for the receiver of an industrial wireless sensor hub. Its main figure
+is IIP2, held across a 40 MHz IF band by one trim code that is found once
+for each part.
+
+The mixer is a Gilbert cell. A differential common-source transconductor
+with a mirrored tail drives a double-balanced switching quad, whose two
+halves take their gate bias separately. Each output has a resistive load
+with a trim branch (a res_high_po resistor in series with a triode nfet to
+vss) and a 4-bit binary bank of MIM capacitors. A source follower on each
+output drives the baseband filter input. Two 6-bit resistor-string trim
+DACs set the gate-bias difference of the quad's halves and the gate
+difference of the two trim branches. A serial trim port with a shadow
+register, the only logic of the IP, holds the trim code.
+
+IP2 is tuned in three dimensions, as in "Wideband cancellation of second
+order intermodulation distortions in a 60-GHz zero-IF mixer" (Sections III
+and IV). The load resistance balance (code r) and the load capacitance
+balance (c = cp - cn) null the load-mismatch term at every IF frequency, and
+the gate-bias offset of the quad (code g) nulls the differential IMD2
+current of the switches. The three are set together, so one code holds
+IIP2 at both ends of the band.
+
+The transconductor, quad and load form mixer_core, the part that is drawn.
+The DACs and the buffer are schematics, and the port is SystemVerilog.
+
+2 Pins
+======
+
+2.1 Analog top cell dobber_quad
+-------------------------------
+
+The analog top cell dobber_quad has the pins below.
+
+=====================  =========  ==============================================
+Pin                    Direction  Description
+=====================  =========  ==============================================
+rf_p, rf_n             in         RF input, AC-coupled on chip
+lo_p, lo_n             in         LO input, AC-coupled on chip
+ibias                  in         Bias reference current into a diode-connected
+                                  nfet
+if_p, if_n             out        IF outputs
+g5 to g0               in         Gate-bias difference code g, from the port
+r5 to r0               in         Load resistance code r, from the port
+cp3 to cp0             in         Capacitor bank code of out_p, from the port
+cn3 to cn0             in         Capacitor bank code of out_n, from the port
+vdd                    supply     Supply
+vss                    supply     Ground
+=====================  =========  ==============================================
+
+2.2 Serial trim port trim_port
+------------------------------
+
+The trim port trim_port has the pins below. Its 20 trim outputs drive the
+code pins of dobber_quad.
+
+=====================  =========  ==============================================
+Pin                    Direction  Description
+=====================  =========  ==============================================
+sclk                   in         Shift and load clock
+sdi                    in         Serial data
+sle                    in         Load enable, low to shift and high to load
+rst_n                  in         Asynchronous reset, active low
+sdo                    out        Serial data out, the last shift stage
+g[5:0], r[5:0]         out        Trim codes to dobber_quad
+cp[3:0], cn[3:0]       out        Capacitor bank codes to dobber_quad
+=====================  =========  ==============================================
+
+3 Operating conditions
+======================
+
+The IP is specified over the conditions below. Gain, bandwidth and IIP3 are
+taken at the mid trim code, and IIP2 after trim unless stated.
+
+==========================  ==========================================  =====
+Condition                   Value                                       Unit
+==========================  ==========================================  =====
+Supply vdd                  1.62 to 1.98                                V
+Temperature                 -40 to 125                                  C
+LO frequency                2.400                                       GHz
+LO drive                    0.4 peak EMF a leg, 50 ohm, 60 ps edges     V
+RF source                   50 differential (25 a leg)                  ohm
+Bias reference ibias        50 through 50 ohm                           uA
+IF load, each output        1 pF and 10 kohm to vss
+==========================  ==========================================  =====
+
+The figures of Section 4 are taken at the five sign-off corners below. Each
+combines a process corner, a supply and a temperature with the kit's
+resistor and capacitor corners. Mismatch is drawn at tt with eight fixed
+seeds.
+
+=======  =======  ========  ===============  =====================  ==================================
+Corner   Process  vdd (V)   Temperature (C)  Resistors, capacitors  Binds
+=======  =======  ========  ===============  =====================  ==================================
+tt       tt       1.80      27               typical                typical figures, mismatch samples
+ss_cold  ss       1.62      -40              high                   threshold headroom, IIP3
+ss_hot   ss       1.62      125              low                    the gain floor
+ff_hot   ff       1.62      125              high                   output common mode, bandwidth
+ff_cold  ff       1.98      -40              low                    the top of the supply range
+=======  =======  ========  ===============  =====================  ==================================
+
+4 Electrical characteristics
+============================
+
+Every figure of a sign-off run in this datasheet is written between
+marker comments by tcl/datasheet.tcl (``make datasheet``), from the report
+folders of the two runs of Section 4.1. The source column names the view
+that each figure comes from, as follows.
+
+=====================  =======================================================
+Source                 View
+=====================  =======================================================
+extracted core         The whole mixer with mixer_core extracted from its
+                       layout, and the DACs and buffer as schematics.
+schematic, mismatch    The trim bench, which keeps the core's schematic so
+                       that mismatch can be drawn, with the wiring capacitance
+                       of the extracted core added at its nodes.
+model                  The real-number model, fitted to block runs at the
+                       same corner.
+layout                 The drawn core itself.
+RTL, routed netlist    The port in Icarus, and the port through the kit's
+                       OpenROAD flow.
+=====================  =======================================================
+
+4.1 Sign-off runs
+-----------------
+
+.. datasheet:runs begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The figures of this datasheet come from the sign-off runs below. The time is that of each report, and a commit is given where the report folder records one.
+
+===========  ========================  ====================  ============  ============
+Run          Configuration             Ended                 Commit        Verdict
+===========  ========================  ====================  ============  ============
+dobber_quad  signoff/dobber_quad.toml  2026-12-21 03:25 UTC  not recorded  SIGNOFF OPEN
+mixer_core   signoff/mixer_core.toml   2026-12-21 03:27 UTC  not recorded  SIGNOFF PASS
+===========  ========================  ====================  ============  ============
+
+.. datasheet:runs end
+
+4.2 Mixer
+---------
+
+Gain is the voltage conversion gain from rf_p - rf_n to if_p - if_n. Input
+powers are the available power of the RF source. IIP2 at an IF f is
+Pin + 20 log10(G(f) Vin / Vimd2(f)), where G(f) is the small-signal gain of
+the same sample at f and Vin the amplitude of one tone at the pins, and the
+IIP2 of a part is the worse of 5 and 35 MHz.
+
+.. datasheet:electrical begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The electrical characteristics below are those of the dobber_quad run of 2026-12-21 03:25 UTC and the mixer_core run of 2026-12-21 03:27 UTC. Typical is the tt value, or for the mismatch rows the median of the samples, and the worst value carries the corner or sample where it lies.
+
+==============================================  =====================  ===============  ===============  ====  ===================  ===========  =================
+Parameter                                       Limit                  Typical          Worst            Unit  Source               Run          Status
+==============================================  =====================  ===============  ===============  ====  ===================  ===========  =================
+Conversion gain at 10 MHz IF                    at least 8             12.16            8.42 (ss_hot)    dB    extracted core       dobber_quad  met
+Conversion gain at 10 MHz IF, core sign-off     at least 8             12.26            8.50 (ss_hot)    dB    extracted core       mixer_core   met
+Conversion gain with a word loaded by the port  at least 8             12.30            8.57 (ss_hot)    dB    extracted core       dobber_quad  met
+IF -3 dB bandwidth                              at least 40            75.5             62.1 (ff_hot)    MHz   extracted core       dobber_quad  met
+IIP3, tones at 10 and 15 MHz IF                 at least -12           -8.1             -9.7 (ff_cold)   dBm   extracted core       dobber_quad  met
+IIP2 at the mid code, worse of 5 and 35 MHz     none (stretch)         56.9             34.7 (sample 4)  dBm   schematic, mismatch  dobber_quad  stretch, measured
+IIP2 after trim, worse of 5 and 35 MHz          at least 40            60.3             42.9 (sample 4)  dBm   schematic, mismatch  dobber_quad  met
+IIP2 at 125 C with the 27 C code, estimate      at least 35 (stretch)  49.4             45.1 (sample 4)  dBm   schematic, mismatch  dobber_quad  stretch, met
+Gain change over the gate-bias trim range       at most 1              0.095            0.095            dB    extracted core       dobber_quad  met
+Supply current                                  at most 2.4            2.269            2.269 (tt)       mA    extracted core       dobber_quad  met
+Model gain against the transistors              at most 0.5            not in this run  not in this run  dB    model                dobber_quad  open
+Core area (transconductor, quad, load)          none (stretch)         16592            16592            um2   layout               dobber_quad  stretch, measured
+==============================================  =====================  ===============  ===============  ====  ===================  ===========  =================
+
+.. datasheet:electrical end
+
+4.3 Gain over IF
+----------------
+
+.. datasheet:gain begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The conversion gain (dB) of the extracted core at each corner of the dobber_quad run of 2026-12-21 03:25 UTC is listed below, from the bandwidth bench at 5, 40 and 70 MHz (-40 dBm tones) and the conversion bench at 10 MHz (-30 dBm tones). The model columns give the model bench's gain at 10 MHz and its IF pole.
+
+=======  =====  ======  ======  ======  ===========  ===============  ================
+Corner   5 MHz  10 MHz  40 MHz  70 MHz  -3 dB (MHz)  Model 10 MHz     Model pole (MHz)
+=======  =====  ======  ======  ======  ===========  ===============  ================
+tt       12.44  12.16   11.20   9.76    75.5         not in this run  not in this run
+ss_cold  14.26  13.90   12.76   10.91   64.6         not in this run  not in this run
+ss_hot   8.65   8.42    7.58    6.39    84.4         not in this run  not in this run
+ff_hot   10.48  10.22   8.84    6.95    62.1         not in this run  not in this run
+ff_cold  13.33  13.05   12.46   11.49   95.8         not in this run  not in this run
+=======  =====  ======  ======  ======  ===========  ===============  ================
+
+.. figure:: datasheet_gain.png
+   :alt: Conversion gain over IF at each corner, extracted core, dobber_quad run of 2026-12-21 03:25 UTC
+
+   Conversion gain over IF, extracted core, dobber_quad run of 2026-12-21 03:25 UTC. Dashed curves are the model's one-pole response where the run prints its pole.
+
+.. datasheet:gain end
+
+4.4 IIP2 of the mismatch samples
+--------------------------------
+
+The IMD2 test uses three tones at 2.450, 2.455 and 2.485 GHz, at -25 dBm
+each, and reads the products at 5 and 35 MHz. The 5 MHz figure has the
+fifth-order product 3f2 - 2f3 taken out, as Section 5.4 describes.
+
+.. datasheet:iip2 begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The IIP2 (dBm) of each mismatch sample at tt before and after trim, at both IMD2 frequencies, is listed below with the code that the search found. It comes from the trim bench of the dobber_quad run of 2026-12-21 03:25 UTC, on the core's schematic with mismatch and the extracted wiring.
+
+======  ==============  ===============  =============  ==============  =================
+Sample  Mid code 5 MHz  Mid code 35 MHz  Trimmed 5 MHz  Trimmed 35 MHz  Code g, r, cp, cn
+======  ==============  ===============  =============  ==============  =================
+1       41.1            44.3             51.2           46.8            29, 61, 0, 12
+2       59.9            76.1             63.5           68.0            32, 54, 0, 1
+3       57.6            67.0             62.0           67.2            32, 63, 0, 1
+4       34.7            37.4             48.7           42.9            36, 63, 15, 0
+5       56.2            63.7             61.3           68.4            32, 63, 1, 0
+6       65.7            61.2             63.3           64.8            32, 24, 0, 0
+7       42.0            43.4             53.6           46.8            34, 0, 8, 0
+8       61.6            59.1             68.2           59.3            32, 0, 1, 0
+======  ==============  ===============  =============  ==============  =================
+
+.. figure:: datasheet_iip2.png
+   :alt: IIP2 of each mismatch sample before and after trim, schematic with mismatch, dobber_quad run of 2026-12-21 03:25 UTC
+
+   IIP2 at 5 and 35 MHz before and after trim, schematic with mismatch, dobber_quad run of 2026-12-21 03:25 UTC. The line is the specification's 40 dBm.
+
+.. datasheet:iip2 end
+
+5 Trim
+======
+
+5.1 Trim codes
+--------------
+
+The trim codes act as listed below. The model and the search use the signed
+capacitance code c = cp - cn, and switch one bank at a time.
+
+====  ====  =====  =================================  ==============================
+Code  Bits  Reset  Step                               Range
+====  ====  =====  =================================  ==============================
+g     6     32     1.25 mV of vg_p - vg_n             -40 to +38.75 mV
+r     6     32     graded, about 7.6 mV of vr_p -     load conductance about the
+                   vr_n at the mid code               mid code, in Section 5.2
+cp    4     0      one 2 x 2 um MIM unit (9.25 fF)    0 to 138.75 fF on out_p
+cn    4     0      one 2 x 2 um MIM unit (9.25 fF)    0 to 138.75 fF on out_n
+====  ====  =====  =================================  ==============================
+
+vg_p biases the two switches whose drains meet at out_p, and vg_n the other
+two. A change of g therefore moves the duty cycle of the two switching
+pairs in opposite directions. The r code moves the gate of one trim branch
+nfet and so the resistance of that side's branch. The r string is graded so
+that R_out moves about equally for each step.
+
+5.2 Resistance trim range
+-------------------------
+
+.. datasheet:range begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The change (%) of the load conductance of out_p, the real part of its admittance at 5 MHz, from the mid code to each end of the r code is listed below for each sample. It comes from the trim bench of the dobber_quad run of 2026-12-21 03:25 UTC, on the core's schematic with mismatch and the extracted wiring.
+
+======  ======  ======
+Sample  r = 0   r = 63
+======  ======  ======
+1       +0.512  -0.533
+2       +0.555  -0.568
+3       +0.519  -0.528
+4       +0.521  -0.526
+5       +0.504  -0.505
+6       +0.532  -0.538
+7       +0.522  -0.525
+8       +0.485  -0.501
+======  ======  ======
+
+The search put r at an end of its range (0 or 63) in 5 of the 8 samples.
+
+.. datasheet:range end
+
+5.3 Trim port
+-------------
+
+The port is a 20-bit shift register with a 20-bit shadow register. Its
+timing is listed below.
+
+==============  ==============================================================
+Event           Behaviour
+==============  ==============================================================
+Shift           On each rising sclk edge with sle low, sdi enters the shift
+                register. The frame is g first and cn last, each code MSB
+                first (g5 to cn0).
+Load            On a rising sclk edge with sle high, the shadow register
+                takes the shift register, which holds.
+Reset           rst_n low sets both registers at once, with no clock, to the
+                mid code g 32, r 32, cp 0, cn 0.
+sdo             The last shift stage. While a word is shifted in, sdo gives
+                the word before it, g5 first.
+sclk            Up to 100 MHz.
+==============  ==============================================================
+
+The DAC outputs and the bank switches change only when the shadow register
+loads, so a word can be shifted while the mixer runs.
+
+.. datasheet:port begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The port's own checks in the dobber_quad run of 2026-12-21 03:25 UTC are listed below. They have no process corner and are reported at tt.
+
+==============================================  ==========  ===============  ===============  =====  ==============  ===========  ======
+Check                                           Limit       Typical          Worst            Unit   Source          Run          Status
+==============================================  ==========  ===============  ===============  =====  ==============  ===========  ======
+Self-checking bench around the model, failures  at most 0   not in this run  not in this run  count  RTL             dobber_quad  open
+Unknown outputs after reset                     at most 0   not in this run  not in this run  count  RTL             dobber_quad  open
+Setup slack, slow and fast corners              at least 0  not in this run  not in this run  ns     routed netlist  dobber_quad  open
+Hold slack, slow and fast corners               at least 0  not in this run  not in this run  ns     routed netlist  dobber_quad  open
+Routing violations                              at most 0   not in this run  not in this run  count  routed netlist  dobber_quad  open
+==============================================  ==========  ===============  ===============  =====  ==============  ===========  ======
+
+.. datasheet:port end
+
+5.4 Trim procedure
+------------------
+
+Each part is trimmed once, at 27 C, with the LO on. The tester writes every
+code as a word of 20 rising sclk edges with sle low, loads it with one
+rising edge with sle high, and reads the IF after the DACs have settled.
+
+1. Hold rst_n low, then release it. The port holds the mid code.
+2. Apply two -35 dBm tones at 2.405 and 2.435 GHz and read the gain at 5
+   and 35 MHz.
+3. Apply the three IMD2 tones (-25 dBm at 2.450, 2.455 and 2.485 GHz) and
+   read the IF bins at 5 and 35 MHz. Read them again with the 2.485 GHz
+   tone turned by 90 degrees. This turns the fifth-order product 3f2 - 2f3
+   by 180 degrees and leaves the IMD2 in place, so the mean of the two
+   5 MHz bins is the IMD2 and half their difference is the fifth-order
+   product.
+4. Step each trim once from the mid code, g to 40, r to 0 and cp to 15,
+   and read the IMD2 bins at each of these words.
+5. Fit the load and offset terms of the real-number model to these runs,
+   and search every code on the fitted model. The search returns one code
+   (g, r, cp, cn), the one whose worse IIP2 of 5 and 35 MHz is highest.
+6. Load that code and read the IMD2 bins once more. The fifth-order
+   product of step 3 is taken out of the 5 MHz bin, and the worse of the
+   two IIP2 figures is the part's.
+
+The trim bench also takes the impedance of each load node at 5 and 35 MHz,
+at the mid code, at r 0 and 63 and at cp 8 and cn 8, for the fit. These are
+AC runs of the sample's own netlist and not IF readings, so a tester cannot
+take them as they are. The IIP2 at 125 C is estimated with the code found at
+27 C.
+
+6 Layout
+========
+
+The drawn core is shown below. The four switches stand in two rows with
+dummies at the ends, so that all four share one centroid. The input pair is
+split into halves above and below the tail, and the two halves of the load
+are mirror images about the core's axis, with the RL strips side by side on
+it. The core area is given in Section 4.2.
+
+.. figure:: mixer_core_layout.png
+   :alt: Layout of mixer_core
+
+   Layout of mixer_core, drawn by layout/plot.py (``make layout-png``) from
+   the core's GDS.
+
+.. datasheet:layout begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The layout checks of the drawn core in the mixer_core run of 2026-12-21 03:27 UTC are listed below in the sign-off's own words.
+
+==========  ==========  ======  =======================================================================================
+Check       Cell        Status  Result
+==========  ==========  ======  =======================================================================================
+DRC         mixer_core  pass    no violation
+LVS         mixer_core  pass    78 devices and 24 ports match
+Extraction  mixer_core  pass    1045 fF and 0 resistors of wiring in build/signoff/mixer_core/netlists/mixer_core.spice
+==========  ==========  ======  =======================================================================================
+
+.. datasheet:layout end
+
+7 Known limits
+==============
+
+7.1 Open checks
+---------------
+
+.. datasheet:open begin
+
+.. Generated by tcl/datasheet.tcl (make datasheet) from the sign-off report folders. Edit the generator, not this block.
+
+The checks that the dobber_quad run of 2026-12-21 03:25 UTC and the mixer_core run of 2026-12-21 03:27 UTC did not pass are listed below, with the reason that the sign-off or the project's list of open items gives.
+
+=================  ===========  ===============  ===================================================================================================================================================================
+Check              Run          Status           Reason
+=================  ===========  ===============  ===================================================================================================================================================================
+spec:model_gain    dobber_quad  open             the model bench (block runs of the blocks alone, gain, IF pole and IIP3 terms of the real-number model, one whole-mixer conversion at each corner) is not built yet
+spec:port_bench    dobber_quad  open             the self-checking port bench around the model, with the skew case, is not built yet
+spec:port_reset    dobber_quad  open             the Icarus reset test of the port is not built yet
+spec:port_setup    dobber_quad  open             the port's OpenROAD flow script is not built yet
+spec:port_hold     dobber_quad  open             the port's OpenROAD flow script is not built yet
+spec:port_route    dobber_quad  open             the port's OpenROAD flow script is not built yet
+spec:iip2_stretch  dobber_quad  stretch, missed  42.93 dBm at tt sample 4 against at least 55 dBm
+=================  ===========  ===============  ===================================================================================================================================================================
+
+.. datasheet:open end
+
+7.2 Crossing runs
+-----------------
+
+The crossing runs take each block's shortest bench to the crossings of the
+specification's ranges that the five sign-off corners leave out. They are
+run outside CI and stay listed as open where they miss (dobber-quad crossing
+runs, Section 7). The misses are these:
+
+- The input pair's Vds less its Vdsat falls below the 0.10 V aim at
+  fs_hot_1v62. It is met at the five sign-off corners, and its cause at the
+  fs skew has not been traced.
+- The quad's switching factor is below the 0.56 of the gain budget at
+  tt_rc_high. The quad carries less current since the bleed sources were
+  raised, and the gain rows still hold.
+- The trim branch nfet keeps less than 0.40 V of overdrive at r = 0 at
+  ff_cold_1v62.
+- With high resistors (tt_rc_high) the r code moves R_out by less than
+  0.5% each way. The range is met with typical passives, where the samples
+  are trimmed.
+- The gate DAC and the load DAC take longer than their 100 ns budget to
+  settle at sf_cold_1v98, so a tester must wait longer after each load
+  there.
+- The load DAC's current source leaves saturation at fs_hot_1v62,
+  sf_hot_1v62 and tt_rc_high, because its string stands on the trim gate
+  reference, and every r step shrinks there.
+- The IF buffer's gain falls just short of 0.85 at tt_rc_low, which is the
+  ceiling of the native followers.
+
+Where the search puts r at an end of its range (Section 5.2), the model
+would gain more IIP2 further out. The r range is then too narrow for the
+load term that it must cancel (dobber-quad design notes, Section 6.7).

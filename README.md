@@ -99,8 +99,9 @@ missing.
 | Magic, Netgen and KLayout | The core's layout, its DRC, LVS and extraction |
 | signoff | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending. |
 | ngspice 45 with d_cosim and Icarus support | Benches |
-| Icarus Verilog 13 | The trim port inside the system bench |
-| Yosys with read_slang | Synthesis checks of the port |
+| Icarus Verilog 13 | The trim port inside the system bench, the port's testbench and reset test, the model and its search |
+| Yosys with read_slang and OpenROAD, with the flow scripts under `$FLOW_HOME` | The port through the kit's stock flow (sky130hd) |
+| gnuplot (Debian package gnuplot-nox) | The datasheet's plots |
 | Tcl 8.6 and tcllib (Debian packages tcl, tcllib) | Measurements, trim bench, tests |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | Device models |
 
@@ -113,6 +114,8 @@ On a fresh machine two commands do all the set-up and checking:
 | `make` | Builds the port's Icarus image and the core's GDS, then runs `signoff run` on signoff/dobber_quad.toml and signoff/mixer_core.toml |
 | `make test` | Runs the tcltest suites, then the same sign-off runs |
 | `make results` | Rewrites the tables of Section 2 from the last sign-off runs |
+| `make datasheet` | Rewrites the datasheet's tables and plots from the last sign-off runs |
+| `make port-bench`, `make port-reset`, `make port-flow` | Run the port's testbench, its reset test, or its flow to a routed design, alone |
 | `make layout-png` | Draws the core's layout to doc/mixer_core_layout.png |
 | `make crossings` | Runs each block's bench at the crossings of the supply, temperature, process and passive ranges (outside CI) |
 | `make skew-run` | Trims the mismatch-free mixer with a known skew on its transistors, with and without the capacitance trim (outside CI) |
@@ -131,7 +134,8 @@ The repository is laid out as follows.
 | circuit/ | One SPICE subcircuit a block: transconductor, switching_quad, load, mixer_core, trim_dac, if_buffer, dobber_quad |
 | rtl/ | trim_port.sv |
 | layout/ | The core's layout script in Magic Tcl, its make fragment and plot generator |
-| model/ | The real-number IMD2 model and the exhaustive trim search, in SystemVerilog for Icarus |
+| model/ | The real-number model (gain, IF pole, IIP3 and the IMD2 terms) and the exhaustive trim search, in SystemVerilog for Icarus |
+| flow/ | The port's flow configuration and timing constraints |
 | bench/ | ngspice decks, their shared sources and the port's cosimulation wrapper |
 | tcl/ | Measurements, bench post scripts, the model fit, the trim bench and the README table generator |
 | signoff/ | The locked limits, the configurations and the list of open items |
@@ -139,3 +143,5 @@ The repository is laid out as follows.
 | skew/ | The configuration of the known-skew transistor run, outside CI |
 | tests/ | tcltest suites, cases/, fixtures/ and faults/ |
 | doc/ | Design review, design notes, crossing runs and the known-skew record |
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, figures of a sign-off run and the trim procedure.
