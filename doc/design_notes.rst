@@ -328,6 +328,39 @@ runs of this machine, while the same transients run alone take about two
 thirds of that time. Fewer or shorter transients are needed before more
 benches are added.
 
+5.4 CPU budget with the model and the port
+------------------------------------------
+
+The model bench at five corners, the gate DAC fault's gate_trim run and the
+port's flow were projected to add about 20 CPU minutes to a run that had
+taken 192. Three changes made room:
+
+- The benches with one 10 MHz tone (gate_trim, core and the model bench's
+  whole-mixer reference) read one 100 ns window after 50 ns and stop at
+  150 ns. The reference's gain moved by 0.002 dB at tt and ss_hot
+  (``signoff sim`` of the model bench).
+- conversion, bandwidth, gate_trim, core and the trim bench's gain tones
+  take a 30 ps step limit. A conversion transient at tt fell from 94 to
+  97 s to 84 s, and at ss_hot the gain read 8.447 dB against 8.423 dB and
+  the IIP3 -6.58 dBm against -6.59 dBm, with the wider buffer followers of
+  Section 4.1 also in place (``signoff sim`` of the conversion bench).
+- The sign-off runs four simulations at once instead of eight. The
+  model's reference transient (100 ns) took 38.1 s of CPU alone, 42.2 s
+  with four copies at once and 44.0 s with eight, so four save about 4%
+  of the CPU for some 14 more wall minutes on 8 cores.
+
+Three other savings were tried and rejected. The trim transients could
+not start their window earlier: in the records of one sample, the IMD2 bins
+read 5 to 11 uV apart between windows starting at 30 and 50 ns, and 1 to
+4 uV apart between 40 and 50 ns. With no step limit at all (200 ps), the
+system bench's gain moved by 0.03 dB but the conversion bench's by 2.9 dB,
+so the truncation-error control alone is not trusted. A 100 ns window in
+the system bench would have moved the word check at ss_cold from -11.89 to
+-11.80 steps, a third of its tolerance, because the load DAC is still
+settling. ``make test`` of commit e4662f8 then took 165.3 CPU minutes and
+46.8 wall minutes on 8 cores (``.ci/run`` on a clean clone, the run whose
+results Section 2 of the project overview gives).
+
 6 Measurements
 ==============
 
