@@ -271,6 +271,13 @@ tt_rc_high (``signoff sim`` of the if_buffer bench at those two crossings,
 come from the 200 um followers, and the whole configuration has not been
 run again since.
 
+The gate DAC's tree was then widened from 4 to 8 um. The trim_dac bench
+alone gave a gate DAC settling time of 76 ns at sf_cold_1v98, and 38 to
+42 ns at fs_hot_1v62, sf_hot_1v62 and tt_rc_high (``signoff sim``,
+2026-12-21), so gate_dac_settling is met. Wider load DAC trees did not meet
+load_dac_settling at both ends of the temperature range (dobber-quad design
+notes, Section 3.7).
+
 8 Not run
 =========
 

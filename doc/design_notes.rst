@@ -199,9 +199,21 @@ bypass settled with a 40 to 50 ns time constant, so 85 ns after the word
 loaded vr_p - vr_n was still 2.4 mV short and the system bench's word check
 failed at ss_cold. The load DAC's tree is now twice as wide (tree and fixed
 side together), and the check reads -11.89 steps at ss_cold and -12.00 at tt
-(``signoff sim`` of the system bench). The DACs still take 138 ns (gate) and
-158 ns (load) to settle at sf_cold_1v98 against the plan's 100 ns, which is
-listed with the crossing misses.
+(``signoff sim`` of the system bench). The DACs still took 138 ns (gate) and
+158 ns (load) to settle at sf_cold_1v98 against the plan's 100 ns in the
+crossing run.
+
+The gate DAC's tree is now twice the default width (8 um), and a
+full-scale step settles in 76 ns at sf_cold_1v98 and in 38 to 42 ns at
+fs_hot_1v62, sf_hot_1v62 and tt_rc_high. The load DAC's tree was tried at
+16 and 32 um. At sf_cold_1v98 it then settled in 117 and 78 ns, but at
+fs_hot_1v62 in 88 and 146 ns against 64 ns at 8 um, and in 121 ns at
+sf_hot_1v62 at 32 um (``signoff sim`` of the crossings configuration's
+trim_dac bench, 2026-12-21). At 1.62 V and 125 C the load DAC's string
+source is in triode (Section 3.2), and the wider tree's capacitance then
+takes longer to charge, so no width meets 100 ns at both ends. The load
+DAC keeps its 8 um tree, and its settling at sf_cold_1v98 stays listed with
+the crossing misses after three attempts (8, 16 and 32 um).
 
 4 IF buffer and port
 ====================
@@ -358,8 +370,10 @@ so the truncation-error control alone is not trusted. A 100 ns window in
 the system bench would have moved the word check at ss_cold from -11.89 to
 -11.80 steps, a third of its tolerance, because the load DAC is still
 settling. ``make test`` of commit e4662f8 then took 165.3 CPU minutes and
-46.8 wall minutes on 8 cores (``.ci/run`` on a clean clone, the run whose
-results Section 2 of the project overview gives).
+46.8 wall minutes on 8 cores, and that of commit f1b4738, with the same
+transients, 152.3 CPU minutes and 43.0 wall minutes (``.ci/run`` on a clean
+clone each time; the second is the run whose results Section 2 of the
+project overview gives).
 
 6 Measurements
 ==============
