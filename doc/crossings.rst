@@ -264,17 +264,15 @@ judged (0.410 to 0.489), and the pair gm falls to 6.48 mS at sf_hot_1v62,
 where it is not judged either. The run keeps the settling times but not the DAC waveforms,
 so the cause of the slow settling at sf_cold_1v98 is not traced here.
 
-After this run the buffer's followers were widened from 200 to 240 um. The
-buffer bench alone then gave a gain of 0.8513 at tt_rc_low and 0.8613 at
-tt_rc_high (``signoff sim`` of the if_buffer bench at those two crossings,
-2026-12-21), so buffer_gain is met. The other buffer figures of Section 6.5
-come from the 200 um followers, and the whole configuration has not been
-run again since.
-
-The gate DAC's tree was then widened from 4 to 8 um. The trim_dac bench
-alone gave a gate DAC settling time of 76 ns at sf_cold_1v98, and 38 to
-42 ns at fs_hot_1v62, sf_hot_1v62 and tt_rc_high (``signoff sim``,
-2026-12-21), so gate_dac_settling is met. Wider load DAC trees did not meet
+After this run the buffer's followers were widened from 200 to 240 um and
+the gate DAC's tree from 4 to 8 um. The whole configuration was run again
+on commit a7732d8 (``make crossings``, ended 2026-12-21 07:40 UTC). Its
+misses are the rows above except buffer_gain and gate_dac_settling, which
+are met: the buffer gain is 0.8513 at tt_rc_low and 0.8613 at tt_rc_high,
+and the gate DAC settles in 33 to 77 ns at every crossing, 77 ns at
+sf_cold_1v98. The switching factor at tt_rc_high reads 0.452, and the other
+misses are unchanged to the digits of the table. The tables of Section 6
+still give the run of 01:17 UTC. Wider load DAC trees did not meet
 load_dac_settling at both ends of the temperature range (dobber-quad design
 notes, Section 3.7).
 

@@ -87,6 +87,24 @@ current makes it. That current reads 1.2 to 1.5 uA at the quad's sources at
 5 and 35 MHz (trim bench, sample 1), which is small against the offset term,
 so the load trims move the IMD2 by a few uV at most (Section 6.2).
 
+1.6 Pair headroom at fs_hot_1v62
+--------------------------------
+
+At fs_hot_1v62 the pair keeps 0.081 V above its Vdsat against the 0.10 V of
+the headroom table, with a 12 um drain-target follower. A wider follower
+lifts vdt and the pair's drains. At 16 um the crossing reads 0.099 V, and at
+20 um 0.110 V (``signoff sim`` of the crossings configuration's
+transconductor bench on copies, 2026-12-21). The 20 um follower, drawn into
+a copy of the core, then gave 0.173 V of quad Vds at the LO peak and
+0.325 V at the crossing at ff_hot on the extracted core, against 0.212 V
+and 0.362 V now and the rows' 0.15 V and 0.30 V, with the gain at ff_hot
+10.30 dB (``signoff sim`` of the conversion bench on that copy). It meets
+the crossing row and keeps the sign-off rows at ff_hot, with a third of
+their margin. It was not taken in this issue, because the whole sign-off
+and the crossing runs would have to be repeated with it, so pair_headroom
+stays listed after three attempts (12, 16 and 20 um) with the 20 um
+follower as the candidate fix.
+
 2 Switching quad
 ================
 
@@ -112,6 +130,15 @@ gained 0.13 to 0.3 dB and cost 13 mV of LO-peak headroom at ff_hot
 (``signoff sim`` of the conversion bench on a copy of the circuit), which is
 too little to take. The gain rows hold at every corner with this factor, and
 the budget miss stays listed among the crossing misses.
+
+A third attempt raised the LO coupling to 6 x 6 um (about 75 fF), for a
+larger gate swing and sharper switching. The switching factor at tt_rc_high
+moved only from 0.452 to 0.461 (``signoff sim`` of the crossings
+configuration's switching_quad bench on a copy, 2026-12-21), so the gate
+swing is not what limits it, and the coupling stays at 43 fF. The factor is
+set by how the RF current divides between the quad and the capacitance and
+bleed sources at d_p and d_n. switching_factor stays listed after three
+attempts (32 um switches with 43 fF, 22 um with 30 fF, and 75 fF).
 
 3 Load and trim DACs
 ====================
@@ -158,6 +185,14 @@ there (hand ``.op`` runs). Low-vt trim nfets lowered the top by only 40 to
 100 mV and were not taken. A lower-density reference for the DAC sources
 alone would close it at the cost of about 40 uA. This stays open and is
 listed with the crossing misses.
+
+A third attempt shortened the load DAC's segments from 6.3 to 5.0 um, which
+lowers the string top. The source at fs_hot_1v62 was then still 0.109 V
+inside triode against 0.135 V, and the r range at tt_rc_high fell to 0.39%
+and 0.43% (``signoff sim`` of the crossings configuration's trim_dac and
+load benches on a copy, 2026-12-21). The string stays at 6.3 um, and
+string_source stays listed after three attempts (its own reference,
+low-vt trim nfets and the shorter string).
 
 3.3 Tree wells
 --------------
@@ -214,6 +249,30 @@ source is in triode (Section 3.2), and the wider tree's capacitance then
 takes longer to charge, so no width meets 100 ns at both ends. The load
 DAC keeps its 8 um tree, and its settling at sf_cold_1v98 stays listed with
 the crossing misses after three attempts (8, 16 and 32 um).
+
+3.8 Trim overdrive at r = 0 against the r range
+-----------------------------------------------
+
+At ff_cold_1v62 the trim nfet keeps 0.374 V of overdrive at r = 0 with the
+1.3 um reference diode, against the 0.40 V of the headroom table. A
+narrower diode raises the whole load DAC, and with it the overdrive at
+every code. At 1.0 um the overdrive at r = 0 is 0.427 V, and at 0.8 um
+0.471 V, but the r range at tt_rc_high falls from 0.47% and 0.46% to 0.32%
+and 0.36% (1.0 um) and 0.24% and 0.30% (0.8 um), and the load DAC's source
+at fs_hot_1v62 goes 0.158 and 0.177 V into triode against 0.135 V
+(``signoff sim`` of the crossings configuration's load and trim_dac benches
+on copies, 2026-12-21). The branch conductance moves less per volt of gate
+as the overdrive rises, so the overdrive bound and the r range pull against
+each other within the supply. The diode stays at 1.3 um, and
+trim_overdrive_r0 stays listed after three attempts (1.3, 1.0 and 0.8 um).
+
+The same trade holds the other way for the r range at tt_rc_high. A 1.6 um
+diode gave 0.65% and 0.55% there, but 0.335 V of overdrive at r = 0 at
+ff_cold_1v62. Longer segments (7.5 um against 6.3 um) gave 0.56% and 0.49%,
+and put the load DAC's source 0.153 V into triode at fs_hot_1v62 (the same
+benches on copies). Together with the three sizings at tt of Section 3.1,
+r_range_low and r_range_high stay listed, and a wider r range needs more
+supply or a branch that gives more conductance per volt of gate.
 
 4 IF buffer and port
 ====================
