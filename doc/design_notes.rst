@@ -293,6 +293,10 @@ input and gds take a smaller share, and gave 0.8513 at tt_rc_low and 0.8613 at t
 the pole at 1.06 GHz and 0.75 GHz (``signoff sim`` of the crossings
 configuration's if_buffer bench at both crossings, 2026-12-21).
 
+The planted buffer fault's patch carried the follower lines as context, so
+it no longer applied once the followers were widened. It was made again
+against the 240 um lines, with the same one-word slip.
+
 4.2 Port without a timescale
 ----------------------------
 
@@ -430,9 +434,11 @@ the system bench would have moved the word check at ss_cold from -11.89 to
 -11.80 steps, a third of its tolerance, because the load DAC is still
 settling. ``make test`` of commit e4662f8 then took 165.3 CPU minutes and
 46.8 wall minutes on 8 cores, and that of commit f1b4738, with the same
-transients, 152.3 CPU minutes and 43.0 wall minutes (``.ci/run`` on a clean
-clone each time; the second is the run whose results Section 2 of the
-project overview gives).
+transients, 152.3 CPU minutes and 43.0 wall minutes. The run of commit
+98c34b0, which changes only the port flow's time-out and documents, took
+168.2 CPU minutes and 46.6 wall minutes, so the machine's load moves the
+figure by about a tenth (``.ci/run`` on a clean clone each time; the last is
+the run whose results Section 2 of the project overview gives).
 
 6 Measurements
 ==============
@@ -676,6 +682,9 @@ benches on a patched copy at tt, 2026-12-21).
   has started. The model loads its coefficients at 1 ns, and the reset test
   leaves every input undriven until rst_n falls at 1 ns, so the flops see a
   real falling edge.
+- The port scripts first printed ``port_bench.failures``, and the
+  sign-off found no value for the row, because it adds the bench's name
+  itself. They print bare names (``failures = 0``).
 
 9.2 Test coefficients of the port bench
 ---------------------------------------
@@ -695,3 +704,15 @@ The kit's standard cells have no 125 C or 1.98 V view. The port's flow
 times its slow corner at ss, 100 C and 1.60 V and its fast corner at ff,
 -40 C and 1.95 V, the views nearest the ends of the supply and temperature
 ranges.
+
+10 Datasheet
+============
+
+10.1 Model pole in the gain plot
+--------------------------------
+
+The datasheet generator first looked for a printed ``if_pole_mhz``, while
+the model bench prints ``model_if_pole_mhz``, so a trial run on a copy of a
+report with the model bench's records drew no model curve and wrote "not
+printed" in the pole column. The generator and its test case now take the
+bench's own name.
