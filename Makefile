@@ -25,9 +25,13 @@ all: build signoff
 
 build: $(VVP) layout
 
-$(VVP): rtl/trim_port.sv bench/trim_port_cosim.sv
+$(VVP): rtl/trim_map.sv rtl/trim_port.sv bench/trim_port_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# The benches' code include is written from the Tcl code map
+bench/trim_code.inc: tcl/trim_code.tcl tcl/trim_map.tcl
+	tclsh tcl/trim_code.tcl $@
 
 # ============================================================================
 # Sign-off and tests

@@ -9,7 +9,8 @@
 Xgm    rf_p rf_n ibias d_p d_n tail vgq vbp vdd vss                     transconductor
 Xquad  d_p d_n lo_p lo_n vg_p vg_n out_p out_n vss                      switching_quad
 Xload  out_p out_n vr_p vr_n vrq cp3 cp2 cp1 cp0 cn3 cn2 cn1 cn0 vdd vss load
-Xdac_g g5 g4 g3 g2 g1 g0 vbp vgq vg_p vg_n vdd vss                      trim_dac wtree=8
+XRgb   vgb vgq sky130_fd_pr__res_generic_po w=2 l=43.04
+Xdac_g g5 g4 g3 g2 g1 g0 vbp vgb vg_p vg_n vdd vss                      trim_dac wtree=8
 Xdac_r r5 r4 r3 r2 r1 r0 vbp vrq vr_p vr_n vdd vss                      trim_dac lseg=6.3 grade=0.014 wtree=8
 Xbuf   out_p out_n ibias if_p if_n vdd vss                              if_buffer
 Xin_p  if_p vss                                                         baseband_input
@@ -24,3 +25,15 @@ Cwdn   d_n    vss  32f
 Cwtail tail   vss  59f
 Cwop   out_p  vss  114f
 Cwon   out_n  vss  114f
+
+* ----------------------------------------------------------------------------
+* Wiring outside the core
+* ----------------------------------------------------------------------------
+* The estimates of circuit/dobber_quad.spice. Its route from the core to the
+* buffer lands on out_p and out_n here, beside the core's own wiring.
+Cwbp   out_p  vss  10f
+Cwbn   out_n  vss  10f
+Cwvbp  vbp    vss  20f
+Cwvgq  vgq    vss  10f
+Cwvrq  vrq    vss  10f
+Cwib   ibias  vss  20f

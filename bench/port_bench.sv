@@ -76,6 +76,11 @@ module port_bench;
         return {6'(g_code), 6'(r_code), 4'(cp_code), 4'(cn_code)};
     endfunction
 
+    // What the port drives for a word: side and magnitude on g and r
+    function automatic logic [19:0] pin_word(input logic [19:0] word);
+        return {trim_map::pins(word[19:14]), trim_map::pins(word[13:8]), word[7:0]};
+    endfunction
+
     function automatic real worse(input real first, input real second);
         return first < second ? first : second;
     endfunction
@@ -88,14 +93,15 @@ module port_bench;
         end
     endtask
 
-    // The port must give the loaded word, and the model must give the IMD2
-    // of exactly that code.
+    // The port must give the pins of the loaded word, and the model must
+    // give the IMD2 of exactly that code.
     task automatic check_code(input string when);
         logic [19:0] seen;
         real         re_5mhz, im_5mhz, re_35mhz, im_35mhz;
         seen = {g, r, cp, cn};
-        check(seen === loaded_word,
-              $sformatf("%s, the port gives %s (%b) against %s", when, code_text(seen), seen, code_text(loaded_word)));
+        check(seen === pin_word(loaded_word),
+              $sformatf("%s, the port gives pins %b against %b for %s",
+                        when, seen, pin_word(loaded_word), code_text(loaded_word)));
         imd2(IF_5MHZ, loaded_word[19:14], loaded_word[13:8], loaded_word[7:4], loaded_word[3:0], re_5mhz, im_5mhz);
         imd2(IF_35MHZ, loaded_word[19:14], loaded_word[13:8], loaded_word[7:4], loaded_word[3:0], re_35mhz, im_35mhz);
         check(imd2_5mhz_re == re_5mhz && imd2_5mhz_im == im_5mhz
@@ -139,6 +145,13 @@ module port_bench;
     task automatic write(input logic [19:0] word, input string what);
         shift(word, what);
         load(what);
+    endtask
+
+    // Known DAC pins of one code on g and another on r
+    task automatic check_pins(input int g_code, input int r_code, input logic [5:0] g_pins, input logic [5:0] r_pins);
+        write(code_word(g_code, r_code, 0, 0), $sformatf("end codes g %0d r %0d", g_code, r_code));
+        check(g === g_pins && r === r_pins,
+              $sformatf("g %0d and r %0d give pins %b and %b, not %b and %b", g_code, r_code, g, r, g_pins, r_pins));
     endtask
 
     // ------------------------------------------------------------------------
@@ -210,6 +223,9 @@ module port_bench;
     logic [19:0] word;
     int          seed;
     int          optimum_g, optimum_r, optimum_cp, optimum_cn;
+    int          optimum_g_step, optimum_r_step;
+
+    // g and r steps and the signed c code, as the search gives them
     int          found_g, found_r, found_c;
     int          held_g, held_r, held_c;
     real         score;
@@ -295,14 +311,26 @@ module port_bench;
         write(code_word(33, 31, 0, 15), "first word after reset");
 
         // --------------------------------------------------------------------
+        // DAC pins at the ends and the middle
+        // --------------------------------------------------------------------
+
+        // Pins are side and magnitude, so 31 and 32 both give magnitude 0
+        check_pins(0, 63, 6'd31, 6'd63);
+        check_pins(31, 32, 6'd0, 6'd32);
+        check_pins(32, 31, 6'd32, 6'd0);
+        check_pins(63, 0, 6'd63, 6'd31);
+
+        // --------------------------------------------------------------------
         // Declared optimum against the search
         // --------------------------------------------------------------------
 
         prepare();
-        search(0, R_LAST, -C_LAST, C_LAST, 0, G_LAST, score, found_g, found_r, found_c);
-        check(found_g == optimum_g && found_r == optimum_r && bank_code_p(found_c) == optimum_cp && bank_code_n(found_c) == optimum_cn,
+        search(-STEP_LAST, STEP_LAST, -C_LAST, C_LAST, -STEP_LAST, STEP_LAST, score, found_g, found_r, found_c);
+        check(trim_map::code(found_g) == optimum_g && trim_map::code(found_r) == optimum_r
+              && bank_code_p(found_c) == optimum_cp && bank_code_n(found_c) == optimum_cn,
               $sformatf("the search finds %s against the declared optimum %s",
-                        code_text(code_word(found_g, found_r, bank_code_p(found_c), bank_code_n(found_c))),
+                        code_text(code_word(trim_map::code(found_g), trim_map::code(found_r),
+                                            bank_code_p(found_c), bank_code_n(found_c))),
                         code_text(code_word(optimum_g, optimum_r, optimum_cp, optimum_cn))));
         search_iip2_dbm = input_dbm + 10.0 * $log10(input_v * input_v / score);
 
@@ -312,11 +340,18 @@ module port_bench;
               $sformatf("the model gives %.6f dBm at the declared optimum, the search %.6f dBm",
                         optimum_iip2_dbm, search_iip2_dbm));
 
-        // Each code one step away, through the port, must be worse
-        if (optimum_g > 0)      neighbours.push_back(code_word(optimum_g - 1, optimum_r, optimum_cp, optimum_cn));
-        if (optimum_g < G_LAST) neighbours.push_back(code_word(optimum_g + 1, optimum_r, optimum_cp, optimum_cn));
-        if (optimum_r > 0)      neighbours.push_back(code_word(optimum_g, optimum_r - 1, optimum_cp, optimum_cn));
-        if (optimum_r < R_LAST) neighbours.push_back(code_word(optimum_g, optimum_r + 1, optimum_cp, optimum_cn));
+        // Each code one DAC step away, through the port, must be worse. Codes
+        // 31 and 32 are the same step, so g and r step through the map.
+        optimum_g_step = trim_map::signed_step(optimum_g);
+        optimum_r_step = trim_map::signed_step(optimum_r);
+        if (optimum_g_step > -STEP_LAST)
+            neighbours.push_back(code_word(trim_map::code(optimum_g_step - 1), optimum_r, optimum_cp, optimum_cn));
+        if (optimum_g_step < STEP_LAST)
+            neighbours.push_back(code_word(trim_map::code(optimum_g_step + 1), optimum_r, optimum_cp, optimum_cn));
+        if (optimum_r_step > -STEP_LAST)
+            neighbours.push_back(code_word(optimum_g, trim_map::code(optimum_r_step - 1), optimum_cp, optimum_cn));
+        if (optimum_r_step < STEP_LAST)
+            neighbours.push_back(code_word(optimum_g, trim_map::code(optimum_r_step + 1), optimum_cp, optimum_cn));
         if (optimum_cp > 0)     neighbours.push_back(code_word(optimum_g, optimum_r, optimum_cp - 1, optimum_cn));
         if (optimum_cp < C_LAST) neighbours.push_back(code_word(optimum_g, optimum_r, optimum_cp + 1, optimum_cn));
         if (optimum_cn > 0)     neighbours.push_back(code_word(optimum_g, optimum_r, optimum_cp, optimum_cn - 1));
@@ -340,16 +375,17 @@ module port_bench;
         read_skew(skew_capacitance, skew_conductance);
         model.add_to_out_p(skew_capacitance, skew_conductance);
         prepare();
-        search(0, R_LAST, -C_LAST, C_LAST, 0, G_LAST, score, found_g, found_r, found_c);
-        search(0, R_LAST, 0, 0, 0, G_LAST, score, held_g, held_r, held_c);
+        search(-STEP_LAST, STEP_LAST, -C_LAST, C_LAST, -STEP_LAST, STEP_LAST, score, found_g, found_r, found_c);
+        search(-STEP_LAST, STEP_LAST, 0, 0, -STEP_LAST, STEP_LAST, score, held_g, held_r, held_c);
 
-        write(code_word(found_g, found_r, bank_code_p(found_c), bank_code_n(found_c)), "skew, all three trims");
+        write(code_word(trim_map::code(found_g), trim_map::code(found_r), bank_code_p(found_c), bank_code_n(found_c)),
+              "skew, all three trims");
         skew_iip2_dbm = worse(iip2_5mhz_dbm, iip2_35mhz_dbm);
         check(iip2_5mhz_dbm >= IIP2_FLOOR_DBM && iip2_35mhz_dbm >= IIP2_FLOOR_DBM,
               $sformatf("skew with all three trims gives %.2f dBm at 5 MHz and %.2f dBm at 35 MHz",
                         iip2_5mhz_dbm, iip2_35mhz_dbm));
 
-        write(code_word(held_g, held_r, 0, 0), "skew, c held at zero");
+        write(code_word(trim_map::code(held_g), trim_map::code(held_r), 0, 0), "skew, c held at zero");
         skew_no_c_iip2_dbm = worse(iip2_5mhz_dbm, iip2_35mhz_dbm);
         check(skew_no_c_iip2_dbm < IIP2_FLOOR_DBM,
               $sformatf("skew with c held at zero still gives %.2f dBm at 5 MHz and %.2f dBm at 35 MHz",

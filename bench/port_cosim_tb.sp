@@ -8,7 +8,8 @@ trim port word load into the DACs and capacitor banks
 * and shifts the tester word in at 100 MHz. Each bit reaches its DAC or bank
 * switch through 1 kohm. The bits are read at 200 ns, when the reset's mid
 * code must still stand, and at 245 ns, 30 ns after the shadow register has
-* loaded. LO and RF are off.
+* loaded. LO and RF are off. g and r leave the port as DAC pins, side on bit
+* 5 and magnitude below it, and the mid code's pins are 32 as well.
 
 .include baseband_input.inc
 .include lo_source.inc
@@ -19,8 +20,8 @@ trim port word load into the DACs and capacitor banks
 .param lo_amp    = 0
 .param tone_a_on = 0
 
-.csparam word_g  = {word_g}
-.csparam word_r  = {word_r}
+.csparam pins_g  = {pins_g}
+.csparam pins_r  = {pins_r}
 .csparam word_cp = {word_cp}
 .csparam word_cn = {word_cn}
 
@@ -98,7 +99,7 @@ tran 100p 250n
 * widths and codes in frame order, then one expected level per bit
 compose width values 6 6 4 4
 compose reset_code values 32 32 0 0
-compose load_code values $&word_g $&word_r $&word_cp $&word_cn
+compose load_code values $&pins_g $&pins_r $&word_cp $&word_cn
 let threshold = v(vdd)[0]/2
 let word_errors = 0
 let field = 0

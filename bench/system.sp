@@ -7,6 +7,8 @@
 * and RF off. Both start once the shadow register has loaded, and a -30 dBm
 * tone at 2.410 GHz is read from 300 to 500 ns. The post checks that the DAC
 * outputs and the bank bits at the core match the word before it gives a gain.
+* The DAC taps saved below are those of the word in system_word.inc (g 50 is
+* magnitude 18, r 20 is magnitude 11) and their neighbours.
 
 .include ../circuit/dobber_quad.spice
 .include lo_source.inc
@@ -85,9 +87,9 @@ Xloadn if_n vss baseband_input
 
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.out_p) v(xdut.out_n)
-+ v(xdut.vgq) v(xdut.vrq) v(xdut.vg_p) v(xdut.vg_n) v(xdut.vr_p) v(xdut.vr_n)
-+ v(xdut.xdac_g.t49) v(xdut.xdac_g.t50) v(xdut.xdac_g.t51) v(xdut.xdac_g.t32)
-+ v(xdut.xdac_r.t19) v(xdut.xdac_r.t20) v(xdut.xdac_r.t21) v(xdut.xdac_r.t32)
++ v(xdut.vgq) v(xdut.vgb) v(xdut.vrq) v(xdut.vg_p) v(xdut.vg_n) v(xdut.vr_p) v(xdut.vr_n)
++ v(xdut.xdac_g.m17) v(xdut.xdac_g.m18) v(xdut.xdac_g.m19)
++ v(xdut.xdac_r.m10) v(xdut.xdac_r.m11) v(xdut.xdac_r.m12)
 + v(cp3) v(cp2) v(cp1) v(cp0) v(cn3) v(cn2) v(cn1) v(cn0)
 + v(xdut.xcore.xload_botp3) v(xdut.xcore.xload_botp2) v(xdut.xcore.xload_botp1) v(xdut.xcore.xload_botp0)
 + v(xdut.xcore.xload_botn3) v(xdut.xcore.xload_botn2) v(xdut.xcore.xload_botn1) v(xdut.xcore.xload_botn0)
@@ -98,19 +100,21 @@ rusage trantime
 linearize
 let vrf = v(rf_p) - v(rf_n)
 let vif = v(if_p) - v(if_n)
-let vg_diff = v(xdut.vg_p) - v(xdut.vg_n)
-let vr_diff = v(xdut.vr_p) - v(xdut.vr_n)
-let g_tap49 = v(xdut.xdac_g.t49)
-let g_tap50 = v(xdut.xdac_g.t50)
-let g_tap51 = v(xdut.xdac_g.t51)
-let g_tap32 = v(xdut.xdac_g.t32)
-let r_tap19 = v(xdut.xdac_r.t19)
-let r_tap20 = v(xdut.xdac_r.t20)
-let r_tap21 = v(xdut.xdac_r.t21)
-let r_tap32 = v(xdut.xdac_r.t32)
+let vg_p = v(xdut.vg_p)
+let vg_n = v(xdut.vg_n)
+let vr_p = v(xdut.vr_p)
+let vr_n = v(xdut.vr_n)
+let g_base = v(xdut.vgb)
+let g_tap17 = v(xdut.xdac_g.m17)
+let g_tap18 = v(xdut.xdac_g.m18)
+let g_tap19 = v(xdut.xdac_g.m19)
+let r_base = v(xdut.vrq)
+let r_tap10 = v(xdut.xdac_r.m10)
+let r_tap11 = v(xdut.xdac_r.m11)
+let r_tap12 = v(xdut.xdac_r.m12)
 let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
-wrdata system.txt vrf vif vg_diff vr_diff g_tap49 g_tap50 g_tap51 g_tap32 r_tap19 r_tap20 r_tap21 r_tap32 out_p out_n
+wrdata system.txt vrf vif vg_p vg_n vr_p vr_n g_base g_tap17 g_tap18 g_tap19 r_base r_tap10 r_tap11 r_tap12 out_p out_n
 + v(cp3) v(cp2) v(cp1) v(cp0) v(cn3) v(cn2) v(cn1) v(cn0)
 + v(xdut.xcore.xload_botp3) v(xdut.xcore.xload_botp2) v(xdut.xcore.xload_botp1) v(xdut.xcore.xload_botp0)
 + v(xdut.xcore.xload_botn3) v(xdut.xcore.xload_botn2) v(xdut.xcore.xload_botn1) v(xdut.xcore.xload_botn0)

@@ -8,7 +8,8 @@ export DESIGN_NAME        = trim_port
 export DESIGN_NICKNAME    = trim_port
 export PLATFORM           = sky130hd
 
-export VERILOG_FILES      = $(PORT_FLOW_DIR)/../rtl/trim_port.sv
+export VERILOG_FILES      = $(PORT_FLOW_DIR)/../rtl/trim_map.sv \
+                            $(PORT_FLOW_DIR)/../rtl/trim_port.sv
 export SDC_FILE           = $(PORT_FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

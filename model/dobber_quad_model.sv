@@ -8,11 +8,14 @@ package dobber_quad_model;
     // Codes and IF bins
     // ------------------------------------------------------------------------
 
-    localparam int G_MID  = 32;
-    localparam int G_LAST = 63;
-    localparam int R_MID  = 32;
-    localparam int R_LAST = 63;
-    localparam int C_LAST = 15;
+    // g and r are offset-binary codes, and the terms below take the signed
+    // DAC step of trim_map, -STEP_LAST to +STEP_LAST.
+    localparam int G_MID     = 32;
+    localparam int G_LAST    = 63;
+    localparam int R_MID     = 32;
+    localparam int R_LAST    = 63;
+    localparam int STEP_LAST = 31;
+    localparam int C_LAST    = 15;
 
     localparam int IF_5MHZ  = 0;
     localparam int IF_35MHZ = 1;
@@ -169,10 +172,10 @@ package dobber_quad_model;
     // Load admittance of each half
     // ------------------------------------------------------------------------
 
-    // Y_p = Y_p0 + y_r1 (r - 32) + y_r2 (r - 32)^2 + cp y_up
-    task automatic admittance_p(input int bin, input int r, input int cp, output real re, output real im);
+    // Y_p = Y_p0 + y_r1 s_r + y_r2 s_r^2 + cp y_up, s_r the signed r step
+    task automatic admittance_p(input int bin, input int r_step, input int cp, output real re, output real im);
         real step;
-        step = r - R_MID;
+        step = r_step;
         re = y_p0_re[bin] + y_r1_re[bin] * step + y_r2_re[bin] * step * step + y_up_re[bin] * cp;
         im = y_p0_im[bin] + y_r1_im[bin] * step + y_r2_im[bin] * step * step + y_up_im[bin] * cp;
     endtask
@@ -190,13 +193,13 @@ package dobber_quad_model;
     // V_load = i_r Z_p(r, 0) + i_cm (Z_p(r, cp) - Z_p(r, 0) - Z_n(cn))
     // The r part has a current of its own, because the trim nfet's own
     // distortion moves with its gate. With i_r = i_cm this is i_cm (Z_p - Z_n).
-    task automatic load_term(input int bin, input int r, input int cp, input int cn,
+    task automatic load_term(input int bin, input int r_step, input int cp, input int cn,
                              output real re, output real im);
         real yp_re, yp_im, yb_re, yb_im, yn_re, yn_im;
         real zp_re, zp_im, zb_re, zb_im, zn_re, zn_im;
         real r_re, r_im, c_re, c_im;
-        admittance_p(bin, r, cp, yp_re, yp_im);
-        admittance_p(bin, r, 0, yb_re, yb_im);
+        admittance_p(bin, r_step, cp, yp_re, yp_im);
+        admittance_p(bin, r_step, 0, yb_re, yb_im);
         admittance_n(bin, cn, yn_re, yn_im);
         complex_reciprocal(yp_re, yp_im, zp_re, zp_im);
         complex_reciprocal(yb_re, yb_im, zb_re, zb_im);
@@ -211,22 +214,22 @@ package dobber_quad_model;
     // Offset term
     // ------------------------------------------------------------------------
 
-    // V_offset = v_0 + a_g (g - 32)
-    task automatic offset_term(input int bin, input int g, output real re, output real im);
-        re = v_0_re[bin] + a_g_re[bin] * (g - G_MID);
-        im = v_0_im[bin] + a_g_im[bin] * (g - G_MID);
+    // V_offset = v_0 + a_g s_g, s_g the signed g step
+    task automatic offset_term(input int bin, input int g_step, output real re, output real im);
+        re = v_0_re[bin] + a_g_re[bin] * g_step;
+        im = v_0_im[bin] + a_g_im[bin] * g_step;
     endtask
 
     // ------------------------------------------------------------------------
     // IMD2 and the 5 MHz bin
     // ------------------------------------------------------------------------
 
-    // V_imd2 = V_offset + V_load
+    // V_imd2 = V_offset + V_load at the codes g and r
     task automatic imd2(input int bin, input int g, input int r, input int cp, input int cn,
                         output real re, output real im);
         real offset_re, offset_im, load_re, load_im;
-        offset_term(bin, g, offset_re, offset_im);
-        load_term(bin, r, cp, cn, load_re, load_im);
+        offset_term(bin, trim_map::signed_step(g), offset_re, offset_im);
+        load_term(bin, trim_map::signed_step(r), cp, cn, load_re, load_im);
         re = offset_re + load_re;
         im = offset_im + load_im;
     endtask
@@ -323,15 +326,18 @@ package dobber_quad_model;
         return c < 0 ? -c : 0;
     endfunction
 
-    // dv_g = step (g - 32)
+    // dv_g = vg_p - vg_n = step s_g
     function automatic real gate_difference(input int g);
-        return gate_step_v * (g - G_MID);
+        return gate_step_v * trim_map::signed_step(g);
     endfunction
 
-    // g_m(g) = g_m0 (1 + a_g dv_g), since vg_p moves the quad's sources and
-    // with them the pair's drains
+    // g_m(g) = g_m0 (1 + a_g |dv_g|). Either side of the gate DAC only rises
+    // from the base, and either raised gate lifts the quad's sources and
+    // with them the pair's drains.
     function automatic real transconductance(input int g);
-        return transconductance_s * (1.0 + transconductance_slope * gate_difference(g));
+        real difference;
+        difference = gate_difference(g);
+        return transconductance_s * (1.0 + transconductance_slope * (difference < 0.0 ? -difference : difference));
     endfunction
 
     // S(g) = S_0 (1 - k_g dv_g^2)
@@ -341,11 +347,20 @@ package dobber_quad_model;
         return switching_factor * (1.0 - switching_curvature * difference * difference);
     endfunction
 
-    // G_p(r) = G_p + g_r1 (r - 32) + g_r2 (r - 32)^2
-    function automatic real conductance_p(input int r);
+    // The load DAC raises one side's trim gate by m steps, the magnitude of
+    // the code, and that side's conductance grows by g_r1 m + g_r2 m^2.
+    function automatic real raised_conductance(input int r);
         real step;
-        step = r - R_MID;
-        return load_conductance_p + r_conductance_slope * step + r_conductance_bend * step * step;
+        step = trim_map::magnitude(r);
+        return r_conductance_slope * step + r_conductance_bend * step * step;
+    endfunction
+
+    function automatic real conductance_p(input int r);
+        return load_conductance_p + (trim_map::side(r) ? raised_conductance(r) : 0.0);
+    endfunction
+
+    function automatic real conductance_n(input int r);
+        return load_conductance_n + (trim_map::side(r) ? 0.0 : raised_conductance(r));
     endfunction
 
     // C_p(c) = C_p + cp C_unit,p and C_n(c) = C_n + cn C_unit,n
@@ -362,7 +377,7 @@ package dobber_quad_model;
         real g_p, b_p, g_n, b_n, p_re, p_im, n_re, n_im;
         g_p = conductance_p(r);
         b_p = TURN * frequency * capacitance_p(c);
-        g_n = load_conductance_n;
+        g_n = conductance_n(r);
         b_n = TURN * frequency * capacitance_n(c);
         p_re = g_p / (g_p * g_p + b_p * b_p);
         p_im = -b_p / (g_p * g_p + b_p * b_p);
@@ -395,7 +410,7 @@ package dobber_quad_model;
     function automatic real if_pole_hz(input int r, input int c);
         real pole_p, pole_n;
         pole_p = conductance_p(r) / (TURN * capacitance_p(c));
-        pole_n = load_conductance_n / (TURN * capacitance_n(c));
+        pole_n = conductance_n(r) / (TURN * capacitance_n(c));
         return pole_p < pole_n ? pole_p : pole_n;
     endfunction
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// dobber_quad_rn.sv  IMD2 of the model at the port's code
+// dobber_quad_rn.sv  IMD2 of the model at the DAC pins
 // ============================================================================
 
 module dobber_quad_rn (
@@ -22,6 +22,14 @@ module dobber_quad_rn (
     real  frequency [IF_COUNT] = '{5.0e6, 35.0e6};
     bit   loaded;
     event changed;
+
+    // g and r are side and magnitude. The map is its own inverse, so it
+    // takes them back to the offset-binary codes of the model.
+    logic [5:0] g_code;
+    logic [5:0] r_code;
+
+    assign g_code = trim_map::pins(g);
+    assign r_code = trim_map::pins(r);
 
     // ------------------------------------------------------------------------
     // Coefficients
@@ -60,14 +68,14 @@ module dobber_quad_rn (
             iip2_5mhz_dbm  = unknown;
             iip2_35mhz_dbm = unknown;
         end else begin
-            imd2(IF_5MHZ, g, r, cp, cn, imd2_5mhz_re, imd2_5mhz_im);
-            imd2(IF_35MHZ, g, r, cp, cn, imd2_35mhz_re, imd2_35mhz_im);
+            imd2(IF_5MHZ, g_code, r_code, cp, cn, imd2_5mhz_re, imd2_5mhz_im);
+            imd2(IF_35MHZ, g_code, r_code, cp, cn, imd2_35mhz_re, imd2_35mhz_im);
             iip2_5mhz_dbm  = iip2_dbm(IF_5MHZ, imd2_5mhz_re, imd2_5mhz_im);
             iip2_35mhz_dbm = iip2_dbm(IF_35MHZ, imd2_35mhz_re, imd2_35mhz_im);
         end
     endtask
 
-    always @(g, r, cp, cn, changed)
+    always @(g_code, r_code, cp, cn, changed)
         if (loaded)
             evaluate();
 

@@ -16,8 +16,8 @@ package code_search;
     real slope_im  [IF_COUNT];
     real scale     [IF_COUNT];
 
-    // Offset term at g = 0 and its step per code, both over the gain. Run
-    // again whenever the coefficients change.
+    // Offset term at the g step 0 and its change per step, both over the
+    // gain. Run again whenever the coefficients change.
     task automatic prepare();
         for (int bin = 0; bin < IF_COUNT; bin++) begin
             scale[bin] = 1.0 / gain[bin];
@@ -30,9 +30,10 @@ package code_search;
 
     // The worse IIP2 is highest where the worse of |V_imd2(f)| / G(f) is
     // least, so codes are ranked by that ratio squared, with no logarithm in
-    // the loop. Every code is scored in the order r, c, g, each counting up,
-    // and only a strictly better code replaces the best, so the first code
-    // in that order wins a tie.
+    // the loop. g and r run over signed DAC steps, since codes 31 and 32
+    // give the same step. Every point is scored in the order r, c, g, each
+    // counting up, and only a strictly better point replaces the best, so
+    // the first in that order wins a tie.
     task automatic search(input int r_low, input int r_high, input int c_low, input int c_high,
                           input int g_low, input int g_high,
                           output real score_best, output int g_best, output int r_best, output int c_best);
@@ -88,6 +89,7 @@ module trim_search;
     real   best_score, wide_score;
     int    best_g, best_r, best_c;
     int    wide_g, wide_r, wide_c;
+    int    code_g, code_r;
 
     real   imd2_re, imd2_im;
     real   iip2_5mhz, iip2_35mhz, iip2_wide;
@@ -105,26 +107,29 @@ module trim_search;
         prepare();
 
         // --------------------------------------------------------------------
-        // Search, and the model a quarter range beyond every end
+        // Search, and the model a quarter range beyond every end, in steps
         // --------------------------------------------------------------------
 
-        search(0, R_LAST, -c_last, c_last, 0, G_LAST, best_score, best_g, best_r, best_c);
+        search(-STEP_LAST, STEP_LAST, -c_last, c_last, -STEP_LAST, STEP_LAST, best_score, best_g, best_r, best_c);
+        code_g = trim_map::code(best_g);
+        code_r = trim_map::code(best_r);
         beyond = 16;
-        search(-beyond, R_LAST + beyond, c_last == 0 ? 0 : -c_last - beyond / 2, c_last == 0 ? 0 : c_last + beyond / 2,
-               -beyond, G_LAST + beyond, wide_score, wide_g, wide_r, wide_c);
+        search(-STEP_LAST - beyond, STEP_LAST + beyond,
+               c_last == 0 ? 0 : -c_last - beyond / 2, c_last == 0 ? 0 : c_last + beyond / 2,
+               -STEP_LAST - beyond, STEP_LAST + beyond, wide_score, wide_g, wide_r, wide_c);
 
         // --------------------------------------------------------------------
         // Result
         // --------------------------------------------------------------------
 
-        imd2(IF_5MHZ, best_g, best_r, bank_code_p(best_c), bank_code_n(best_c), imd2_re, imd2_im);
+        imd2(IF_5MHZ, code_g, code_r, bank_code_p(best_c), bank_code_n(best_c), imd2_re, imd2_im);
         iip2_5mhz = iip2_dbm(IF_5MHZ, imd2_re, imd2_im);
-        imd2(IF_35MHZ, best_g, best_r, bank_code_p(best_c), bank_code_n(best_c), imd2_re, imd2_im);
+        imd2(IF_35MHZ, code_g, code_r, bank_code_p(best_c), bank_code_n(best_c), imd2_re, imd2_im);
         iip2_35mhz = iip2_dbm(IF_35MHZ, imd2_re, imd2_im);
         iip2_wide = input_dbm + 10.0 * $log10(input_v * input_v / wide_score);
 
-        $display("search.g = %0d", best_g);
-        $display("search.r = %0d", best_r);
+        $display("search.g = %0d", code_g);
+        $display("search.r = %0d", code_r);
         $display("search.cp = %0d", bank_code_p(best_c));
         $display("search.cn = %0d", bank_code_n(best_c));
         $display("search.iip2_5mhz_dbm = %.4f", iip2_5mhz);

@@ -44,6 +44,14 @@ module trim_port (
             shadow_q <= shift_q;
     end
 
-    assign {g, r, cp, cn} = shadow_q;
+    // ------------------------------------------------------------------------
+    // DAC pins
+    // ------------------------------------------------------------------------
+
+    // The registers hold the offset-binary word, and g and r leave as the
+    // DACs' side and magnitude.
+    assign g        = trim_map::pins(shadow_q[19:14]);
+    assign r        = trim_map::pins(shadow_q[13:8]);
+    assign {cp, cn} = shadow_q[7:0];
 
 endmodule

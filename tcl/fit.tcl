@@ -3,10 +3,9 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] spectrum.tcl]
+source [file join [file dirname [info script]] trim_map.tcl]
 
 namespace eval fit {
-    variable g_mid 32
-    variable r_mid 32
     variable code_last {g 63 r 63 cp 15 cn 15}
     variable pi [expr {acos(-1)}]
 }
@@ -67,6 +66,13 @@ proc fit::codes {what dictionary} {
     return $codes
 }
 
+# What a code sets: the signed DAC step for g and r, the bank count for cp
+# and cn. Codes 31 and 32 of g or r set the same step.
+proc fit::setting {codes name} {
+    set code [dict get $codes $name]
+    return [expr {$name in {g r} ? [trim_map::signed_step $code] : $code}]
+}
+
 # ----------------------------------------------------------------------------
 # Complex arithmetic
 # ----------------------------------------------------------------------------
@@ -87,7 +93,7 @@ proc fit::conjugate {a} {
 
 proc fit::reciprocal {a what} {
     lassign $a re im
-    set squared [expr {$re * $re + $im * $im}]
+    set squared [expr {double($re) * $re + double($im) * $im}]
     if {$squared == 0} {
         error "fit: $what is zero, so it has no inverse"
     }
@@ -164,10 +170,9 @@ proc fit::load_impedance_p {terms codes} {
     return [fit::reciprocal [fit::admittance_p $terms $codes] "Y_p at r [dict get $codes r] cp [dict get $codes cp]"]
 }
 
-# Y_p = Y_p0 + y_r1 (r - 32) + y_r2 (r - 32)^2 + cp y_up
+# Y_p = Y_p0 + y_r1 s_r + y_r2 s_r^2 + cp y_up, s_r the signed r step
 proc fit::admittance_p {terms codes} {
-    variable r_mid
-    set step [expr {[dict get $codes r] - $r_mid}]
+    set step [fit::setting $codes r]
     set y_p [dict get $terms y_p0]
     foreach {name factor} [list y_r1 $step y_r2 [expr {$step * $step}] y_up [dict get $codes cp]] {
         set y_p [spectrum::add $y_p [spectrum::scale [dict get $terms $name] $factor]]
@@ -179,6 +184,16 @@ proc fit::admittance_p {terms codes} {
 proc fit::load_term {terms codes} {
     lassign [fit::load_parts $terms $codes] z_r z_c
     return [spectrum::add [fit::multiply [dict get $terms i_r] $z_r] [fit::multiply [dict get $terms i_cm] $z_c]]
+}
+
+# The load DAC raises out_n's trim gate at r codes below 32, so an r run
+# there moves Y_n and leaves Y_p. Each p run is therefore read as the Y_p
+# that gives its measured Z_p - Z_n against the fitted Y_n at its cn code,
+# since the load term uses only that difference.
+proc fit::equivalent_p {terms y_p y_n cn what} {
+    set z_n [fit::reciprocal [spectrum::add [dict get $terms y_n0] [spectrum::scale [dict get $terms y_un] $cn]] "fitted Y_n of $what"]
+    set z [fit::subtract [fit::reciprocal $y_p "Y_p of $what"] [fit::reciprocal $y_n "Y_n of $what"]]
+    return [fit::reciprocal [spectrum::add $z $z_n] "Z_p - Z_n + Z_n of $what"]
 }
 
 # Least squares of complex unknowns: rows of {coefficients... value}, solved
@@ -250,9 +265,6 @@ proc fit::solve_complex {rows what} {
 # for each IF of gain, the phasors y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r
 # and the relative residual of the step fit.
 proc fit::coefficients {sample} {
-    variable g_mid
-    variable r_mid
-
     set frequencies [fit::field $sample sample frequencies]
     if {[llength $frequencies] == 0} {
         error "fit: sample lists no frequency"
@@ -286,11 +298,11 @@ proc fit::coefficients {sample} {
         incr number
         set step_codes [fit::codes "step $number codes" [fit::field $step "step $number" codes]]
         set names [lmap name {g r cp cn} {
-            if {[dict get $step_codes $name] == [dict get $mid $name]} continue
+            if {[fit::setting $step_codes $name] == [fit::setting $mid $name]} continue
             set name
         }]
         if {![llength $names]} {
-            error "fit: step $number moves no code from the mid code"
+            error "fit: step $number moves no trim from the mid code"
         }
         lappend moved {*}$names
         lappend steps [list $number $step_codes [fit::field $step "step $number" bins] \
@@ -314,22 +326,7 @@ proc fit::coefficients {sample} {
         }
         set terms [dict create gain $gain]
 
-        # Admittance terms
-        set matrix {}
-        set phasors {}
-        foreach run {mid rlow rhigh cp8} {
-            set step [expr {[dict get $codes $run r] - $r_mid}]
-            lappend matrix [list 1.0 $step [expr {$step * $step}] [dict get $codes $run cp]]
-            lappend phasors [fit::phasor_at [fit::field $runs admittance $run p] "admittance run $run p" $frequency]
-        }
-        set solution [fit::solve $matrix $phasors]
-        if {$solution eq {}} {
-            error "fit: runs mid, rlow, rhigh and cp8 do not fix Y_p, since their r and cp codes are [lmap row $matrix {list [expr {[lindex $row 1] + $r_mid}] [lindex $row 3]}]"
-        }
-        foreach name {y_p0 y_r1 y_r2 y_up} value $solution {
-            dict set terms $name $value
-        }
-
+        # Admittance terms, Y_n first
         set matrix {}
         set phasors {}
         foreach run {mid cn8} {
@@ -344,6 +341,24 @@ proc fit::coefficients {sample} {
             dict set terms $name $value
         }
 
+        set matrix {}
+        set phasors {}
+        foreach run {mid rlow rhigh cp8} {
+            set step [fit::setting [dict get $codes $run] r]
+            lappend matrix [list 1.0 $step [expr {$step * $step}] [dict get $codes $run cp]]
+            lappend phasors [fit::equivalent_p $terms \
+                [fit::phasor_at [fit::field $runs admittance $run p] "admittance run $run p" $frequency] \
+                [fit::phasor_at [fit::field $runs admittance $run n] "admittance run $run n" $frequency] \
+                [dict get $codes $run cn] "run $run at $frequency Hz"]
+        }
+        set solution [fit::solve $matrix $phasors]
+        if {$solution eq {}} {
+            error "fit: runs mid, rlow, rhigh and cp8 do not fix Y_p, since their r and cp codes are [lmap run {mid rlow rhigh cp8} {list [dict get $codes $run r] [dict get $codes $run cp]}]"
+        }
+        foreach name {y_p0 y_r1 y_r2 y_up} value $solution {
+            dict set terms $name $value
+        }
+
         # Step rows, each taken against the phase-0 mid transient so that
         # the fifth order cancels
         set raw_mid [fit::phasor_at [fit::field $imd2 imd2 raw_mid] "raw mid bins" $frequency]
@@ -352,7 +367,7 @@ proc fit::coefficients {sample} {
         foreach step $steps {
             lassign $step number step_codes bins moves_load
             set change [fit::subtract [fit::phasor_at $bins "step $number bins" $frequency] $raw_mid]
-            set moved_g [expr {[dict get $step_codes g] - [dict get $mid g]}]
+            set moved_g [expr {[fit::setting $step_codes g] - [fit::setting $mid g]}]
             lassign [fit::load_parts $terms $step_codes] z_r z_c
             lappend rows [list $change $moved_g [fit::subtract $z_r $zr_mid] [fit::subtract $z_c $zc_mid] $moves_load]
         }
@@ -386,9 +401,9 @@ proc fit::coefficients {sample} {
         }
         dict set terms residual [expr {sqrt($misfit / $measured)}]
 
-        # Offset term at g = 32, the mid IMD2 less its load term
+        # Offset term at the g step 0, the mid IMD2 less its load term
         set v_mid [fit::phasor_at [fit::field $imd2 imd2 mid] "mid IMD2" $frequency]
-        set v_0 [fit::subtract $v_mid [spectrum::scale $a_g [expr {[dict get $mid g] - $g_mid}]]]
+        set v_0 [fit::subtract $v_mid [spectrum::scale $a_g [fit::setting $mid g]]]
         dict set terms v_0 [fit::subtract $v_0 [fit::load_term $terms $mid]]
 
         dict set result frequency $frequency $terms

@@ -104,6 +104,37 @@ proc model::blocks {} {
     return $result
 }
 
+# Element lines of dobber_quad other than its four block instances, such
+# as the gate DAC's base resistor and the wiring estimates. With a node
+# list, only the elements between those nodes and the supplies.
+proc model::top_extras {{nodes {}}} {
+    variable root
+    set top [model::subckt [file join $root circuit dobber_quad.spice] dobber_quad]
+    set lines {}
+    foreach line [lrange $top 1 end] {
+        set line [string trim [regsub {\s\$.*$} $line {}]]
+        if {$line eq {} || [string match {\**} $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        if {$name in {xcore xdac_g xdac_r xbuf}} continue
+        if {[string index $name 0] eq "x"} {
+            set terminals [lrange [lsearch -all -inline -not -glob $words *=*] 1 end-1]
+        } else {
+            set terminals [lrange $words 1 2]
+        }
+        set inside 1
+        foreach terminal $terminals {
+            if {$terminal ni [concat $nodes vdd vss]} {
+                set inside 0
+            }
+        }
+        if {[llength $nodes] == 0 || $inside} {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # The node of a trim DAC instance at one port of trim_dac
 proc model::dac_node {blocks name port} {
     global env
@@ -156,11 +187,15 @@ proc model::bias_reference {} {
     return [list "Ibias 0 ibias_src 50u" "Rbias ibias_src ibias 50"]
 }
 
-# Trim bits at logic levels through 100 ohm, named as the ports
+# Trim bits at logic levels through 100 ohm, named as the ports, with g and
+# r on the DAC pins of their codes
 proc model::bit_lines {code} {
     set lines {}
     foreach {name width} {g 6 r 6 cp 4 cn 4} {
         set value [dict get $code $name]
+        if {$name in {g r}} {
+            set value [trim_map::pins $value]
+        }
         for {set bit 0} {$bit < $width} {incr bit} {
             set level [expr {($value >> $bit) & 1}]
             lappend lines "V$name${bit} $name${bit}_src 0 dc {vdd*$level}" "R$name${bit} $name${bit}_src $name$bit 100"
@@ -182,29 +217,29 @@ proc model::write {path text} {
 # The whole mixer at its operating point, core schematic with its wiring.
 # It gives every level that the block runs take from bench sources, the
 # DAC taps and string currents, and the output impedances of the DAC
-# outputs and of ibias at 10 MHz.
+# outputs and of ibias at 10 MHz. Each DAC's string current leaves through
+# its base pin, which an ammeter joins to the base node.
 proc model::bias_deck {blocks} {
     variable mid
     variable probes
     variable if_hz
 
-    set gate_ref [model::dac_node $blocks Xdac_g ref]
-    set load_ref [model::dac_node $blocks Xdac_r ref]
+    set gate_base [model::dac_node $blocks Xdac_g base]
+    set load_base [model::dac_node $blocks Xdac_r base]
     set body [concat [model::bias_reference] [model::bit_lines $mid] [list "" "* dobber_quad, core schematic" \
         [model::line [dict get $blocks Xgm]] [model::line [dict get $blocks Xquad]] [model::line [dict get $blocks Xload]] \
-        [model::line [dict get $blocks Xdac_g] [list $gate_ref gate_ref]] "Vgate_string gate_ref $gate_ref 0" \
-        [model::line [dict get $blocks Xdac_r] [list $load_ref load_ref]] "Vload_string load_ref $load_ref 0" \
+        [model::line [dict get $blocks Xdac_g] [list $gate_base gate_base]] "Vgate_string gate_base $gate_base 0" \
+        [model::line [dict get $blocks Xdac_r] [list $load_base load_base]] "Vload_string load_base $load_base 0" \
         [model::line [dict get $blocks Xbuf]] "Xbaseband_p if_p vss baseband_input" "Xbaseband_n if_n vss baseband_input" \
-        "" "* wiring estimates"] [model::wiring_lines {d_p d_n tail out_p out_n}] [list "" "* probes"]]
+        "" "* rest of dobber_quad"] [model::top_extras] [list "" "* wiring estimates"] \
+        [model::wiring_lines {d_p d_n tail out_p out_n}] [list "" "* probes"]]
     foreach node $probes {
         lappend body "Iprobe_$node 0 $node dc 0 ac 0"
     }
 
     set control [list op]
     set names {}
-    foreach {name - value} [concat \
-            {gate_tap0 = v(gate_ref) gate_tap32 = v(xdac_g.t32) gate_tap63 = v(xdac_g.t63)} \
-            {load_tap0 = v(load_ref) load_tap63 = v(xdac_r.t63)} \
+    foreach {name - value} [concat [model::tap_vectors] \
             {level_vg_p = v(vg_p) level_vg_n = v(vg_n) level_vr_p = v(vr_p) level_vr_n = v(vr_n)} \
             {level_ibias = v(ibias)} \
             {current_gate_string = i(vgate_string) current_load_string = i(vload_string)}] {
@@ -220,6 +255,17 @@ proc model::bias_deck {blocks} {
             "wrdata impedance_$node.txt z_re z_im"
     }
     return [model::deck "bias run" [concat $::model::block_files {bench/lo_source.inc bench/baseband_input.inc bench/rf_source.inc}] $body $control]
+}
+
+# Magnitude taps of both DACs as name = vector triples, tap 0 at the base
+proc model::tap_vectors {} {
+    set vectors {}
+    foreach dac {gate load} instance {xdac_g xdac_r} {
+        foreach tap [model::dac_taps $dac] {
+            lappend vectors ${dac}_m$tap = [expr {$tap == 0 ? "v(${dac}_base)" : "v($instance.m$tap)"}]
+        }
+    }
+    return $vectors
 }
 
 # Thevenin source of a node at its bias level: R and C from the probe's
@@ -280,6 +326,12 @@ proc model::transient_control {file vectors expressions {stop 230n} {step 20p} {
     return $lines
 }
 
+# Both quad gate sources at the levels of a gate code
+proc model::gate_alters {bias code} {
+    lassign [model::dac_levels $bias gate $code] level_p level_n
+    return [list "alter vsource_vg_p dc = $level_p" "alter vsource_vg_n dc = $level_n"]
+}
+
 # Quad gate and load trim sources, and the DAC string currents into their
 # references, from the bias run
 proc model::dac_sources {folder bias} {
@@ -298,7 +350,7 @@ proc model::back_end {blocks} {
         "Vload_p quad_p out_p 0" "Vload_n quad_n out_n 0" \
         [model::line [dict get $blocks Xload]] [model::line [dict get $blocks Xbuf]] \
         "Xbaseband_p if_p vss baseband_input" "Xbaseband_n if_n vss baseband_input"] \
-        [model::wiring_lines {d_p d_n out_p out_n}]]
+        [model::wiring_lines {d_p d_n out_p out_n}] [model::top_extras {out_p out_n if_p if_n}]]
 }
 
 # Transconductor run: the pair fed from the 50 ohm source and loaded by the
@@ -322,7 +374,7 @@ proc model::transconductor_deck {folder blocks bias} {
     set control [concat [model::transient_control transconductor_two.txt $vectors $expressions] \
         [list "alterparam tone_b_on = 0" reset] \
         [model::transient_control transconductor_mid.txt $vectors $expressions 130n] \
-        [list "alter vsource_vg_p dc = [dict get $bias gate_tap$gate_low]"] \
+        [model::gate_alters $bias $gate_low] \
         [model::transient_control transconductor_low.txt $vectors $expressions 130n]]
     return [model::deck "transconductor run" [concat $::model::block_files {bench/lo_source.inc bench/baseband_input.inc bench/rf_source.inc}] $body $control]
 }
@@ -378,7 +430,7 @@ proc model::quad_deck {folder blocks bias} {
     set control [concat [model::transient_control quad_two.txt $vectors $expressions] \
         [list "alterparam second_on = 0" reset] \
         [model::transient_control quad_mid.txt $vectors $expressions 130n] \
-        [list "alter vsource_vg_p dc = [dict get $bias gate_tap$gate_low]"] \
+        [model::gate_alters $bias $gate_low] \
         [model::transient_control quad_low.txt $vectors $expressions 130n]]
     return [model::deck "quad run" [concat $::model::block_files {bench/lo_source.inc bench/baseband_input.inc}] $body $control]
 }
@@ -408,14 +460,15 @@ proc model::load_deck {folder blocks bias} {
     }
     lappend body [model::line [dict get $blocks Xload]] [model::line [dict get $blocks Xbuf]] \
         "Xbaseband_p if_p vss baseband_input" "Xbaseband_n if_n vss baseband_input" \
-        {*}[model::wiring_lines {out_p out_n}] {*}[model::dac_sources $folder $bias]
+        {*}[model::wiring_lines {out_p out_n}] {*}[model::top_extras {out_p out_n if_p if_n}] \
+        {*}[model::dac_sources $folder $bias]
 
     set points [llength $load_hz]
     set control {}
     dict for {run settings} $load_runs {
         set codes [dict merge $mid [dict get $settings codes]]
-        set level [expr {[dict get $codes r] == 32 ? [dict get $bias level_vr_p] : [dict get $bias load_tap[dict get $codes r]]}]
-        lappend control "alter vsource_vr_p dc = $level"
+        lassign [model::dac_levels $bias load [dict get $codes r]] level_p level_n
+        lappend control "alter vsource_vr_p dc = $level_p" "alter vsource_vr_n dc = $level_n"
         foreach bank {cp cn} {
             for {set bit 0} {$bit < 4} {incr bit} {
                 lappend control "alter v$bank$bit dc = [expr {(([dict get $codes $bank] >> $bit) & 1) * [dict get $bias level_supply]}]"
@@ -494,9 +547,9 @@ proc model::run {} {
 
     # bias and block runs
     model::simulate $folder model_bias [model::bias_deck $blocks]
-    set bias [model::point [file join $folder bias.txt] {gate_tap0 gate_tap32 gate_tap63
-        load_tap0 load_tap63 level_vg_p level_vg_n level_vr_p level_vr_n level_ibias
-        current_gate_string current_load_string}]
+    set taps [lmap {name - -} [model::tap_vectors] {set name}]
+    set bias [model::point [file join $folder bias.txt] [concat $taps {level_vg_p level_vg_n level_vr_p level_vr_n
+        level_ibias current_gate_string current_load_string}]]
     dict set bias level_supply $env(SIGNOFF_VDD)
     model::simulate $folder model_transconductor [model::transconductor_deck $folder $blocks $bias]
     model::simulate $folder model_transconductor_ac [model::transconductor_ac_deck $folder $blocks $bias]

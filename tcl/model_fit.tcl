@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] figures.tcl]
+source [file join [file dirname [info script]] trim_map.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -20,10 +21,10 @@ namespace eval model {
     variable load_hz   {5e6 10e6 15e6 20e6 25e6 30e6 35e6}
     variable buffer_hz 400e6
 
-    # codes of the block runs
+    # codes of the block runs. The r runs raise vr_p by two magnitudes.
     variable mid       {g 32 r 32 cp 0 cn 0}
     variable gate_low  0
-    variable r_ends    {0 63}
+    variable r_codes   {48 63}
     variable bank_code 15
 
     # load runs: the node that the probe drives (d for both in opposite
@@ -32,7 +33,7 @@ namespace eval model {
         mid_p  {drive p  codes {}}
         mid_n  {drive n  codes {}}
         mid_d  {drive d  codes {}}
-        r0_p   {drive p  codes {r 0}}
+        r48_p  {drive p  codes {r 48}}
         r63_p  {drive p  codes {r 63}}
         cp_p   {drive p  codes {cp 15}}
         cn_n   {drive n  codes {cn 15}}
@@ -135,6 +136,51 @@ proc model::subtract {a b} {
 }
 
 # ----------------------------------------------------------------------------
+# Trim DAC levels
+# ----------------------------------------------------------------------------
+
+# Magnitude taps that the bias run reads on each DAC, tap 0 being the base
+proc model::dac_taps {dac} {
+    variable gate_low
+    variable r_codes
+    set codes [expr {$dac eq "gate" ? [list $gate_low] : $r_codes}]
+    return [lsort -integer -unique [concat 0 31 [lmap code $codes {trim_map::magnitude $code}]]]
+}
+
+# Levels of the two outputs of a DAC (gate or load) at a code, from the bias
+# run at the mid code: the raised side at its magnitude tap, the other
+# where it sat at the mid code
+proc model::dac_levels {bias dac code} {
+    set output [dict get {gate vg load vr} $dac]
+    set magnitude [trim_map::magnitude $code]
+    set levels {}
+    foreach side {p n} raised [expr {[trim_map::side $code] ? {1 0} : {0 1}}] {
+        if {$raised && $magnitude > 0} {
+            lappend levels [dict get $bias ${dac}_m$magnitude]
+        } else {
+            lappend levels [dict get $bias level_${output}_$side]
+        }
+    }
+    return $levels
+}
+
+# Gate DAC taps: mean step, and the difference vg_p - vg_n at the low code
+proc model::gate_dac {folder} {
+    variable gate_low
+    set magnitude [trim_map::magnitude $gate_low]
+    set bias [model::point [file join $folder bias.txt] [list gate_m0 gate_m31 gate_m$magnitude]]
+    set step [expr {([dict get $bias gate_m31] - [dict get $bias gate_m0]) / 31.0}]
+    set low [expr {([dict get $bias gate_m$magnitude] - [dict get $bias gate_m0]) * ([trim_map::side $gate_low] ? 1 : -1)}]
+    if {!($step > 0.0)} {
+        error "model: gate DAC taps fall with the magnitude (step $step V)"
+    }
+    if {abs($low) < 4.0 * $step} {
+        error "model: the gate DAC's low code moves vg_p - vg_n by only $low V"
+    }
+    return [dict create step $step low $low]
+}
+
+# ----------------------------------------------------------------------------
 # Block terms
 # ----------------------------------------------------------------------------
 
@@ -165,21 +211,6 @@ proc model::iip3_amplitude {input_1 input_2 output product} {
         }
     }
     return [expr {sqrt($input_1 * $input_2 * $output / $product)}]
-}
-
-# Gate DAC taps: mean step, and the difference vg_p - vg_n at the low code
-proc model::gate_dac {folder} {
-    variable gate_low
-    set bias [model::point [file join $folder bias.txt] {gate_tap0 gate_tap32 gate_tap63}]
-    set step [expr {([dict get $bias gate_tap63] - [dict get $bias gate_tap0]) / 63.0}]
-    set low [expr {[dict get $bias gate_tap$gate_low] - [dict get $bias gate_tap32]}]
-    if {!($step > 0.0)} {
-        error "model: gate DAC taps fall with the code (step $step V)"
-    }
-    if {abs($low) < 4.0 * $step} {
-        error "model: the gate DAC's low code moves vg_p by only $low V"
-    }
-    return [dict create step $step low $low]
 }
 
 # Transconductor run with one tone: pins to the current into the
@@ -291,16 +322,22 @@ proc model::buffer_gain {path frequency} {
 proc model::load {folder} {
     variable if_hz
     variable buffer_hz
-    variable r_ends
+    variable r_codes
     variable bank_code
 
     lassign [model::side $folder mid_p p $if_hz] conductance_p capacitance_p
     lassign [model::side $folder mid_n n $if_hz] conductance_n capacitance_n
 
-    # G_p(r) through the three r runs, about r = 32
-    lassign $r_ends low high
-    set x_low [expr {$low - 32.0}]
-    set x_high [expr {$high - 32.0}]
+    # G_p(m) = G_p + g_r1 m + g_r2 m^2 through the mid run and two r runs
+    # that raise vr_p by the magnitudes m
+    lassign $r_codes low high
+    foreach code $r_codes {
+        if {![trim_map::side $code]} {
+            error "model: r code $code raises vr_n, but the r runs read out_p"
+        }
+    }
+    set x_low [expr {double([trim_map::magnitude $low])}]
+    set x_high [expr {double([trim_map::magnitude $high])}]
     set change_low [expr {[lindex [model::side $folder r${low}_p p $if_hz] 0] - $conductance_p}]
     set change_high [expr {[lindex [model::side $folder r${high}_p p $if_hz] 0] - $conductance_p}]
     set determinant [expr {$x_low * $x_high * $x_high - $x_high * $x_low * $x_low}]
@@ -342,10 +379,10 @@ proc model::fit {folder} {
     set switching_low [model::quad [file join $folder quad_low.txt]]
     set load [model::load $folder]
 
-    # g_m(dv) = g_m0 (1 + a dv) and S(dv) = S_0 (1 - k dv^2), through the
+    # g_m(dv) = g_m0 (1 + a |dv|) and S(dv) = S_0 (1 - k dv^2), through the
     # mid-code and low-code runs, all with one tone as the reference has
     set difference [dict get $gate low]
-    set slope [expr {([dict get $front_low transconductance] / [dict get $front transconductance] - 1.0) / $difference}]
+    set slope [expr {([dict get $front_low transconductance] / [dict get $front transconductance] - 1.0) / abs($difference)}]
     set curvature [expr {(1.0 - $switching_low / $switching) / $difference ** 2}]
 
     return [dict create \
@@ -387,7 +424,8 @@ proc model::write_coefficients {path coefficients} {
 # them at one code and IF. Returns a dict of the printed figures.
 proc model::predict {folder path code frequency} {
     variable root
-    set sources [list [file join $root model dobber_quad_model.sv] [file join $root model model_gain.sv]]
+    set sources [list [file join $root rtl trim_map.sv] [file join $root model dobber_quad_model.sv] \
+        [file join $root model model_gain.sv]]
     foreach source $sources {
         if {![file readable $source]} {
             error "model: model source $source is missing"

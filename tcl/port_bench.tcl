@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] port_sim.tcl]
 set cases [file join $port_sim::root tests cases]
 
 port_sim::main port_bench port_bench {
+    rtl/trim_map.sv
     model/dobber_quad_model.sv
     model/trim_search.sv
     model/dobber_quad_rn.sv

@@ -6,6 +6,8 @@
 # shift g, r, cp and cn in at 100 MHz (g first, MSB first) and pulse sle.
 #   tclsh tcl/port_word.tcl G R CP CN FILE
 
+source [file join [file dirname [info script]] trim_map.tcl]
+
 namespace eval port_word {
     variable period 10e-9
     variable edge   200e-12
@@ -93,6 +95,10 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     puts $channel ".param word_r = $r"
     puts $channel ".param word_cp = $cp"
     puts $channel ".param word_cn = $cn"
+    puts $channel ""
+    puts $channel "* DAC pins of g and r, side on bit 5 and magnitude below it"
+    puts $channel ".param pins_g = [trim_map::pins $g]"
+    puts $channel ".param pins_r = [trim_map::pins $r]"
     puts $channel ""
     puts -nonewline $channel $text
     close $channel

@@ -38,7 +38,8 @@ proc search::compile {{folder {}}} {
     }
 
     file mkdir $folder
-    set sources [list [file join $root model dobber_quad_model.sv] [file join $root model trim_search.sv]]
+    set sources [list [file join $root rtl trim_map.sv] [file join $root model dobber_quad_model.sv] \
+        [file join $root model trim_search.sv]]
     foreach source $sources {
         if {![file readable $source]} {
             error "search: model source $source is missing"

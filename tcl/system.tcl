@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] trim_map.tcl]
 
 namespace eval system {
     variable start  300e-9
@@ -37,35 +38,56 @@ proc system::amplitude {record name} {
     return [spectrum::magnitude [spectrum::tone $record $name 10e6 $start $length]]
 }
 
-# The DAC difference in steps of its own string. The deck saves the string
-# taps next to the asked one and tap 32, which the fixed side copies, so a
-# graded string and its corner need no formula.
-proc system::steps {record code word} {
-    foreach offset {-1 0 1} {
-        set tap [expr {$word + $offset}]
-        dict set taps $offset [system::level $record ${code}_tap$tap]
+# Level of a DAC's magnitude tap, tap 0 being its base
+proc system::tap {record code tap} {
+    if {$tap == 0} {
+        return [system::level $record ${code}_base]
     }
-    set reference [system::level $record ${code}_tap32]
-    set step [expr {([dict get $taps 1] - [dict get $taps -1]) / 2.0}]
-    if {$step <= 0} {
-        error "system: the $code string carries no voltage about tap $word"
-    }
-    set difference [system::level $record v${code}_diff]
-    return [expr {$word - 32 + ($difference - ([dict get $taps 0] - $reference)) / $step}]
+    return [system::level $record ${code}_tap$tap]
 }
 
-# Faults between the word and what reached the core. The DAC differences are
+# Each DAC output's distance from where the word puts it, in steps of its
+# own string about the word's magnitude tap: the raised side at that tap,
+# the other at the base. The deck saves the word's tap, its neighbours and
+# the base, so a graded string and its corner need no formula.
+proc system::offsets {record code word} {
+    set magnitude [trim_map::magnitude $word]
+    set below [expr {max($magnitude - 1, 0)}]
+    set above [expr {min($magnitude + 1, 31)}]
+    set step [expr {([system::tap $record $code $above] - [system::tap $record $code $below]) / double($above - $below)}]
+    if {$step <= 0} {
+        error "system: the $code string carries no voltage about magnitude tap $magnitude"
+    }
+    set raised [expr {[trim_map::side $word] ? "p" : "n"}]
+    set offsets [dict create]
+    foreach side {p n} {
+        set tap [expr {$side eq $raised ? $magnitude : 0}]
+        dict set offsets $side [expr {([system::level $record v${code}_$side] - [system::tap $record $code $tap]) / $step}]
+    }
+    return $offsets
+}
+
+# The DAC difference p - n in steps of its own string
+proc system::steps {record code word} {
+    set offsets [system::offsets $record $code $word]
+    return [expr {[trim_map::signed_step $word] + [dict get $offsets p] - [dict get $offsets n]}]
+}
+
+# Faults between the word and what reached the core. The DAC outputs are
 # read in steps of their own strings, the bank bits as logic levels at the
 # core and as the state of each bank switch, which holds its capacitor's
 # plate still when on and lets it follow the output when off.
 proc system::faults {record word high} {
     set faults {}
     foreach code {g r} {
-        set difference v${code}_diff
-        set steps [system::steps $record $code [dict get $word $code]]
-        set expected [expr {[dict get $word $code] - 32}]
-        if {abs($steps - $expected) > 0.3} {
-            lappend faults "$difference is [format %.2f $steps] steps, the word asks for $expected"
+        set value [dict get $word $code]
+        set magnitude [trim_map::magnitude $value]
+        set raised [expr {[trim_map::side $value] ? "p" : "n"}]
+        dict for {side offset} [system::offsets $record $code $value] {
+            if {abs($offset) > 0.3} {
+                set place [expr {$side eq $raised && $magnitude > 0 ? "magnitude tap $magnitude" : "the base"}]
+                lappend faults "v${code}_$side is [format %.2f $offset] steps from $place, where $code $value puts it"
+            }
         }
     }
     foreach side {p n} bank {cp cn} {

@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] trim_map.tcl]
 source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] search.tcl]
 
@@ -338,7 +339,7 @@ proc trim::predicted {coefficients code} {
     set result [dict create]
     set input [dict get $coefficients input_v]
     dict for {frequency terms} [dict get $coefficients frequency] {
-        set imd2 [spectrum::add [dict get $terms v_0] [spectrum::scale [dict get $terms a_g] [expr {[dict get $code g] - 32}]]]
+        set imd2 [spectrum::add [dict get $terms v_0] [spectrum::scale [dict get $terms a_g] [trim_map::signed_step [dict get $code g]]]]
         set imd2 [spectrum::add $imd2 [fit::load_term $terms $code]]
         dict set result $frequency [figures::iip2_dbm [dict get $coefficients input_dbm] [dict get $terms gain] $input [spectrum::magnitude $imd2]]
     }
@@ -377,11 +378,16 @@ proc trim::block_figures {} {
     variable steps
     variable mid
 
+    # r range at 5 MHz. Code 0 raises out_n's trim gate and code 63 out_p's,
+    # so the range is the change of Re(Z_p - Z_n) against out_p's R_out at
+    # the mid code.
     set admittance [trim::admittances]
-    foreach name {rlow rhigh} {
-        set change [expr {100.0 * ([lindex [fit::reciprocal [dict get $admittance $name p 5e6] "Y_p"] 0] \
-            / [lindex [fit::reciprocal [dict get $admittance mid p 5e6] "Y_p"] 0] - 1.0)}]
-        post::print r_range_[expr {$name eq "rlow" ? "code0" : "code63"}]_pct $change
+    set mid_p [lindex [fit::reciprocal [dict get $admittance mid p 5e6] "Y_p of mid"] 0]
+    set mid_n [lindex [fit::reciprocal [dict get $admittance mid n 5e6] "Y_n of mid"] 0]
+    foreach name {rlow rhigh} label {code0 code63} {
+        set run_p [lindex [fit::reciprocal [dict get $admittance $name p 5e6] "Y_p of $name"] 0]
+        set run_n [lindex [fit::reciprocal [dict get $admittance $name n 5e6] "Y_n of $name"] 0]
+        post::print r_range_${label}_pct [expr {100.0 * (($run_p - $mid_p) - ($run_n - $mid_n)) / $mid_p}]
     }
 
     lassign [trim::ac_value tail.txt 10e6 {z_re z_im g_tail}] tail_re tail_im g_tail
@@ -396,13 +402,18 @@ proc trim::block_figures {} {
         post::print gain_[trim::label $frequency]_db [figures::db $value]
     }
 
+    # Mid-code phase pair. The 35 MHz product f3 - f1 turns with the
+    # 2.485 GHz tone, so its bin is taken from the 0 deg run alone, the run
+    # that the steps and the fit's rows are read against. The 90 deg bin,
+    # turned back, shows how far the pair disagrees at 35 MHz.
     set first [post::record imd2_0.txt]
     set second [post::record imd2_90.txt]
     set input [spectrum::magnitude [spectrum::tone $first vrf [lindex $imd2_tones 0]]]
     set split [figures::fifth_order_split [spectrum::tone $first vif 5e6] [spectrum::tone $second vif 5e6]]
     set raw [trim::bins $first]
-    set imd2 [dict create 5e6 [dict get $split imd2] \
-        35e6 [spectrum::scale [spectrum::add [spectrum::tone $first vif 35e6] [spectrum::tone $second vif 35e6]] 0.5]]
+    set imd2 [dict create 5e6 [dict get $split imd2] 35e6 [dict get $raw 35e6]]
+    set turned [fit::multiply [spectrum::tone $second vif 35e6] {0.0 -1.0}]
+    post::print imd2_35mhz_pair_gap_uv [expr {[spectrum::magnitude [fit::subtract [dict get $raw 35e6] $turned]] * 1e6}]
     set untrimmed [trim::iip2 $gain $input $imd2]
     dict for {frequency value} $untrimmed {
         set label [trim::label $frequency]

@@ -129,7 +129,7 @@ test document-model-not-in-run {a pending model bench leaves its columns as not 
     lassign [document $folder] text plots
     list [llength [lines_with $text {^(tt|ss_hot)  .*not in this run  not in this run$}]] \
         [llength [lines_with $text {^Model gain .*not in this run  not in this run .* open$}]] \
-        [string match "*model*" [dict get $plots [file join $folder datasheet_gain.png]]]
+        [regexp -all {title "[^"]*, model"} [dict get $plots [file join $folder datasheet_gain.png]]]
 } -result {2 1 0}
 
 # ----------------------------------------------------------------------------

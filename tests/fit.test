@@ -49,7 +49,7 @@ set mid_runs {
 }
 set mid_steps {
     {g 40 r 32 cp 0 cn 0}
-    {g 32 r 40 cp 0 cn 0}
+    {g 32 r 0  cp 0 cn 0}
     {g 32 r 32 cp 4 cn 0}
 }
 
@@ -73,8 +73,9 @@ proc weighted {args} {
     return $sum
 }
 
+# g and r enter as signed DAC steps
 proc model_y_p {terms codes} {
-    set step [expr {[dict get $codes r] - 32}]
+    set step [trim_map::signed_step [dict get $codes r]]
     weighted [dict get $terms y_p0] 1 [dict get $terms y_r1] $step \
         [dict get $terms y_r2] [expr {$step * $step}] [dict get $terms y_up] [dict get $codes cp]
 }
@@ -86,7 +87,7 @@ proc model_y_n {terms codes} {
 # V_offset + V_load
 proc model_imd2 {terms codes} {
     set z [weighted [complex_inverse [model_y_p $terms $codes]] 1 [complex_inverse [model_y_n $terms $codes]] -1]
-    weighted [dict get $terms v_0] 1 [dict get $terms a_g] [expr {[dict get $codes g] - 32}] \
+    weighted [dict get $terms v_0] 1 [dict get $terms a_g] [trim_map::signed_step [dict get $codes g]] \
         [complex_multiply [dict get $terms i_cm] $z] 1
 }
 
@@ -182,6 +183,31 @@ test fit-codes-given {runs and steps at other codes are fitted from their codes}
     misses [fit::coefficients [sample_of $known $runs $steps]] $known
 } -result {}
 
+# At r 0 the load DAC raises out_n, not out_p. The rlow run here keeps
+# Y_p at its mid value and puts the whole change of Z_p - Z_n on Y_n, so
+# the same terms must come back.
+test fit-r-raises-n {an r run that moves out_n alone is read by its Z_p - Z_n} -body {
+    set sample [sample_of $known]
+    foreach frequency {5e6 35e6} {
+        set y_mid [dict get $sample admittance mid p $frequency]
+        set z_p [complex_inverse [dict get $sample admittance rlow p $frequency]]
+        set z_n [complex_inverse [dict get $sample admittance rlow n $frequency]]
+        dict set sample admittance rlow p $frequency $y_mid
+        dict set sample admittance rlow n $frequency \
+            [complex_inverse [weighted $z_n 1 [complex_inverse $y_mid] 1 $z_p -1]]
+    }
+    misses [fit::coefficients $sample] $known
+} -result {}
+
+test fit-step-sign {a g step down to code 24 and an r step up to 56 are fitted} -body {
+    set steps {
+        {g 24 r 32 cp 0 cn 0}
+        {g 32 r 56 cp 0 cn 0}
+        {g 32 r 32 cp 0 cn 5}
+    }
+    misses [fit::coefficients [sample_of $known {} $steps]] $known
+} -result {}
+
 test fit-frequency-keys {a gain keyed 5000000.0 is found for 5e6} -body {
     set sample [sample_of $known]
     dict set sample gain {5000000.0 3.2 35e6 2.9}
@@ -252,7 +278,11 @@ test fit-garbled-code {a code that is not an integer fails} -body {
 
 test fit-step-moves-nothing {a step at the mid code fails} -body {
     fit::coefficients [sample_of $known {} [concat $mid_steps [list {g 32 r 32 cp 0 cn 0}]]]
-} -returnCodes error -match glob -result {*step 4 moves no code*}
+} -returnCodes error -match glob -result {*step 4 moves no trim*}
+
+test fit-step-31 {a g step to code 31 sets the same step as the mid code 32} -body {
+    fit::coefficients [sample_of $known {} [concat $mid_steps [list {g 31 r 32 cp 0 cn 0}]]]
+} -returnCodes error -match glob -result {*step 4 moves no trim*}
 
 test fit-same-cn {a cn8 run at cn 0 leaves Y_n unfixed} -body {
     set sample [sample_of $known]
@@ -263,6 +293,12 @@ test fit-same-cn {a cn8 run at cn 0 leaves Y_n unfixed} -body {
 test fit-same-r {an rhigh run at r 32 leaves Y_p unfixed} -body {
     set sample [sample_of $known]
     dict set sample admittance rhigh codes r 32
+    fit::coefficients $sample
+} -returnCodes error -match glob -result {*do not fix Y_p*}
+
+test fit-same-r-step {an rhigh run at r 31 has the mid code's step and leaves Y_p unfixed} -body {
+    set sample [sample_of $known]
+    dict set sample admittance rhigh codes r 31
     fit::coefficients $sample
 } -returnCodes error -match glob -result {*do not fix Y_p*}
 
@@ -344,6 +380,6 @@ test fit-then-search {a fitted sample gives the known optimum code} -body {
     fit::write_coefficients $path [fit::coefficients [sample_of $terms]]
     set result [search::run $path 0 $folder]
     lmap name {g r cp cn} {dict get $result $name}
-} -result {41 17 3 0}
+} -result {41 16 3 0}
 
 cleanupTests

@@ -91,15 +91,16 @@ proc write_corner {folder terms} {
     file mkdir $folder
     dict with terms {}
 
-    # bias run
+    # bias run, gate magnitude taps above the base. The low code raises
+    # vg_n by 31 steps.
     set names {index}
     set values {0}
-    foreach tap {0 32 63} {
-        lappend names gate_tap$tap
+    foreach tap {0 31} {
+        lappend names gate_m$tap
         lappend values [expr {$gate_base_v + $gate_step_v * $tap}]
     }
     write_table [file join $folder bias.txt] $names [list $values]
-    set low [expr {-32.0 * $gate_step_v}]
+    set low [expr {-31.0 * $gate_step_v}]
 
     # transconductor runs: pins, and the current into the quad with its
     # third-order products, I_3 = g_m V^3 / A^2
@@ -113,7 +114,7 @@ proc write_corner {folder terms} {
         vrf [list [list $pin_v 2.410e9 10]] irf [list -2e-4 {3e-5 2.4e9 0} [list $current 2.410e9 70]]]
     write_transient [file join $folder transconductor_low.txt] 130e-9 [dict create \
         vrf [list [list $pin_v 2.410e9 10]] \
-        irf [list -2e-4 [list [expr {$current * (1.0 + $transconductance_slope_per_v * $low)}] 2.410e9 75]]]
+        irf [list -2e-4 [list [expr {$current * (1.0 + $transconductance_slope_per_v * abs($low))}] 2.410e9 75]]]
 
     # quad runs: the IF current and, for the two-tone run, the IF outputs
     # with the 2 f1 - f2 product at 5 MHz, V_3 = V_1 I^2 / A^2
@@ -137,7 +138,7 @@ proc write_corner {folder terms} {
         mid_p [list p $load_conductance_p_s $load_capacitance_p_f] \
         mid_n [list n $load_conductance_p_s $load_capacitance_p_f] \
         mid_d [list d $load_conductance_p_s $load_capacitance_p_f] \
-        r0_p  [list p [expr {$load_conductance_p_s - 32 * $r_conductance_slope_s + 1024 * $r_conductance_bend_s}] $load_capacitance_p_f] \
+        r48_p [list p [expr {$load_conductance_p_s + 16 * $r_conductance_slope_s + 256 * $r_conductance_bend_s}] $load_capacitance_p_f] \
         r63_p [list p [expr {$load_conductance_p_s + 31 * $r_conductance_slope_s + 961 * $r_conductance_bend_s}] $load_capacitance_p_f] \
         cp_p  [list p $load_conductance_p_s [expr {$load_capacitance_p_f + 15 * $bank_unit_p_f}]] \
         cn_n  [list n $load_conductance_p_s $load_capacitance_p_f]]
@@ -179,7 +180,7 @@ dict for {corner terms} $known {
                 lappend misses "$name [dict get $fitted $name] against [dict get $terms $name]"
             }
         }
-        foreach {name scale} {r_conductance_slope_s 32 r_conductance_bend_s 1024} {
+        foreach {name scale} {r_conductance_slope_s 31 r_conductance_bend_s 961} {
             if {abs([dict get $fitted $name] - [dict get $terms $name]) * $scale > 1e-4 * [dict get $terms load_conductance_p_s]} {
                 lappend misses "$name [dict get $fitted $name] against [dict get $terms $name]"
             }
@@ -301,30 +302,41 @@ test fit-no-tone {a quad run with no IF tone fails} -setup {
     model::fit $folder
 } -returnCodes error -match glob -result {*IF current has no tone*}
 
-test fit-gate-taps-fall {a gate DAC whose taps fall with the code fails} -setup {
+test fit-gate-taps-fall {a gate DAC whose taps fall with the magnitude fails} -setup {
     set folder [damaged falling_taps bias.txt]
-    write_table [file join $folder bias.txt] {index gate_tap0 gate_tap32 gate_tap63} {{0 1.25 1.20 1.17}}
+    write_table [file join $folder bias.txt] {index gate_m0 gate_m31} {{0 1.25 1.17}}
 } -body {
     model::fit $folder
-} -returnCodes error -match glob -result {*fall with the code*}
+} -returnCodes error -match glob -result {*fall with the magnitude*}
+
+test fit-gate-no-tap {a bias record without the top gate tap fails} -setup {
+    set folder [damaged no_tap bias.txt]
+    write_table [file join $folder bias.txt] {index gate_m0 gate_m30} {{0 1.17 1.21}}
+} -body {
+    model::fit $folder
+} -returnCodes error -match glob -result {*bias.txt has no column gate_m31*}
 
 # ----------------------------------------------------------------------------
 # Model in Icarus
 # ----------------------------------------------------------------------------
 
-# G = g_m S |Z_p + Z_n| |A / (1 + j f / f_b)| from the file's terms
+# G = g_m S |Z_p + Z_n| |A / (1 + j f / f_b)| from the file's terms. Codes
+# from 32 up raise the p side by code - 32 steps, codes below 32 the n side
+# by 31 - code.
 proc equation_gain_db {terms frequency g r c} {
     dict with terms {}
-    set difference [expr {$gate_step_v * ($g - 32)}]
-    set gm [expr {$transconductance_s * (1.0 + $transconductance_slope_per_v * $difference)}]
+    set difference [expr {$gate_step_v * ($g >= 32 ? $g - 32 : $g - 31)}]
+    set gm [expr {$transconductance_s * (1.0 + $transconductance_slope_per_v * abs($difference))}]
     set switching [expr {$switching_factor * (1.0 - $switching_curvature_per_v2 * $difference ** 2)}]
     set omega [expr {2.0 * acos(-1) * $frequency}]
-    set step [expr {$r - 32}]
-    set conductance_p [expr {$load_conductance_p_s + $r_conductance_slope_s * $step + $r_conductance_bend_s * $step ** 2}]
+    set step [expr {$r >= 32 ? $r - 32 : 31 - $r}]
+    set raised [expr {$r_conductance_slope_s * $step + $r_conductance_bend_s * $step ** 2}]
+    set conductance_p [expr {$load_conductance_p_s + ($r >= 32 ? $raised : 0.0)}]
+    set conductance_n [expr {$load_conductance_n_s + ($r >= 32 ? 0.0 : $raised)}]
     set capacitance_p [expr {$load_capacitance_p_f + $bank_unit_p_f * max($c, 0)}]
     set capacitance_n [expr {$load_capacitance_n_f + $bank_unit_n_f * max(-$c, 0)}]
     set z [spectrum::add [model::divide {1.0 0.0} [list $conductance_p [expr {$omega * $capacitance_p}]]] \
-        [model::divide {1.0 0.0} [list $load_conductance_n_s [expr {$omega * $capacitance_n}]]]]
+        [model::divide {1.0 0.0} [list $conductance_n [expr {$omega * $capacitance_n}]]]]
     set buffer [expr {$buffer_gain / sqrt(1.0 + ($frequency / $buffer_pole_hz) ** 2)}]
     return [expr {20.0 * log10($gm * $switching * [spectrum::magnitude $z] * $buffer)}]
 }
@@ -351,6 +363,24 @@ test model-gain-codes {the model's gain follows g, r and c as its equation does}
     list [expr {abs([dict get $figures gain_db] - [equation_gain_db $terms 35e6 3 60 -11]) < 1e-4}] \
         [expr {abs([dict get $figures gain_db] - [equation_gain_db $terms 35e6 32 32 0]) > 0.01}]
 } -result {1 1}
+
+# Raising either side's conductance lowers the gain, so r 2 and r 61 (29
+# steps each way) move it the same way from the mid code
+test model-gain-low-codes {codes below 32 raise the n side of both DACs} -body {
+    lassign [coefficient_file ss_hot] path terms
+    set low [dict get [model::predict $scratch $path {g 50 r 2 c 7} 10e6] gain_db]
+    set high [dict get [model::predict $scratch $path {g 50 r 61 c 7} 10e6] gain_db]
+    set mid [equation_gain_db $terms 10e6 50 32 7]
+    list [expr {abs($low - [equation_gain_db $terms 10e6 50 2 7]) < 1e-4}] \
+        [expr {$low < $mid - 0.01 && $high < $mid - 0.01}]
+} -result {1 1}
+
+test model-gain-middle {codes 31 and 32 give the same gain} -body {
+    lassign [coefficient_file tt] path terms
+    set first [dict get [model::predict $scratch $path {g 31 r 31 c 0} 10e6] gain_db]
+    set second [dict get [model::predict $scratch $path {g 32 r 32 c 0} 10e6] gain_db]
+    expr {$first == $second}
+} -result 1
 
 test model-gate-change {the gate gain change spans g = 0, 32 and 63} -body {
     lassign [coefficient_file ss_cold] path terms
@@ -414,6 +444,51 @@ test blocks-core-mapped {the core's blocks take dobber_quad's node names} -body 
 test blocks-dac-parameters {the load DAC keeps the parameters of its instance} -body {
     dict get [model::blocks] Xdac_r parameters
 } -result {lseg=6.3 grade=0.014 wtree=8}
+
+test blocks-extras {the rest of dobber_quad holds the gate DAC's base resistor and no block} -body {
+    set extras [model::top_extras]
+    list [llength [lsearch -all -regexp $extras {^[Xx]\S*\s+(vgb\s+vgq|vgq\s+vgb)\s}]] \
+        [llength [lsearch -all -regexp -nocase $extras {^x(core|dac_g|dac_r|buf)\s}]]
+} -result {1 0}
+
+test blocks-extras-nodes {the back end takes only the extras on its own nodes} -body {
+    set outside {}
+    foreach line [model::top_extras {out_p out_n if_p if_n}] {
+        foreach node [lrange $line 1 2] {
+            if {$node ni {out_p out_n if_p if_n vdd vss}} {
+                lappend outside $line
+            }
+        }
+    }
+    set outside
+} -result {}
+
+test blocks-bits {g and r reach the bit sources as DAC pins} -body {
+    set levels {}
+    foreach line [model::bit_lines {g 0 r 63 cp 5 cn 0}] {
+        if {[regexp {^V([a-z]+)(\d) \S+ 0 dc \{vdd\*(\d)\}$} $line -> name bit level]} {
+            dict incr levels $name [expr {$level << $bit}]
+        }
+    }
+    set levels
+} -result {g 31 r 63 cp 5 cn 0}
+
+test dac-taps {the bias run reads the taps that the runs need} -body {
+    list [model::dac_taps gate] [model::dac_taps load]
+} -result {{0 31} {0 16 31}}
+
+# The raised side takes its magnitude tap, the other its mid-code level
+set bias_levels {gate_m31 1.2 load_m16 0.9 load_m31 1.1 level_vg_p 1.16 level_vg_n 1.161 level_vr_p 0.7 level_vr_n 0.701}
+
+test dac-levels {DAC output levels at the ends and the middle} -body {
+    list [model::dac_levels $bias_levels gate 0] [model::dac_levels $bias_levels gate 31] \
+        [model::dac_levels $bias_levels gate 32] [model::dac_levels $bias_levels gate 63] \
+        [model::dac_levels $bias_levels load 48] [model::dac_levels $bias_levels load 0]
+} -result {{1.16 1.2} {1.16 1.161} {1.16 1.161} {1.2 1.161} {0.9 0.701} {0.7 1.1}}
+
+test dac-levels-missing {a code whose tap the bias run did not read fails} -body {
+    model::dac_levels $bias_levels load 40
+} -returnCodes error -match glob -result {*key "load_m8" not known*}
 
 test blocks-wiring {the wiring estimates are the drawn core's} -body {
     model::wiring_lines {d_p tail out_n}

@@ -131,6 +131,7 @@ foreach {name patch} [list \
     swapped_banks      [file join $cases port_swapped_banks.patch] \
     missed_load        [file join $cases port_missed_load.patch] \
     transparent_shadow [file join $cases port_transparent_shadow.patch] \
+    no_map             [file join $cases port_no_map.patch] \
     shadow_load        [file join $root tests faults port_shadow_load.patch]] {
     test bench-bug-$name "the bench fails on the $name bug" -body {
         lassign [bench_run [patched_copy $name $patch] port_bench.tcl] status output

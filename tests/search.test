@@ -23,9 +23,9 @@ proc code {result} {
 # ----------------------------------------------------------------------------
 
 # search_optimum.txt has v_0 set from the other terms so that the IMD2 left
-# at g 41, r 17, cp 3, cn 0 is 1.5e-8 - 1.0e-8j V at 5 MHz and
-# -1.2e-8 + 0.8e-8j V at 35 MHz. Every other code is at least 2.6% worse
-# in the worse IMD2-to-gain ratio.
+# at the g step +9, the r step -15, cp 3 and cn 0 is 1.5e-8 - 1.0e-8j V at
+# 5 MHz and -1.2e-8 + 0.8e-8j V at 35 MHz. Every other code is at least
+# 2.6% worse in the worse IMD2-to-gain ratio. The steps are codes 41 and 16.
 test search-optimum {the off-centre optimum is found exactly, with its IIP2} -body {
     set result [search::run [file join $cases search_optimum.txt] 0 $folder]
     set iip2_5mhz [iip2 3.2 [expr {hypot(1.5e-8, 1.0e-8)}]]
@@ -34,7 +34,7 @@ test search-optimum {the off-centre optimum is found exactly, with its IIP2} -bo
          [synthetic::near [dict get $result iip2_5mhz_dbm] $iip2_5mhz 1e-3] \
          [synthetic::near [dict get $result iip2_35mhz_dbm] $iip2_35mhz 1e-3] \
          [synthetic::near [dict get $result iip2_dbm] [expr {min($iip2_5mhz, $iip2_35mhz)}] 1e-3]
-} -result {{41 17 3 0} 1 1 1}
+} -result {{41 16 3 0} 1 1 1}
 
 test search-no-c {holding c at zero finds cp = cn = 0 and a far lower IIP2} -body {
     set result [search::run [file join $cases search_optimum.txt] 1 $folder]
@@ -45,19 +45,20 @@ test search-no-c {holding c at zero finds cp = cn = 0 and a far lower IIP2} -bod
 # Worse of the two IFs
 # ----------------------------------------------------------------------------
 
-# With i_cm = 0 only g matters: the IMD2 is 1 uV per code from g 20 at
-# 5 MHz and from g 44 at 35 MHz. A tenth of the gain at one IF makes its
-# IMD2 weigh ten times as much, so the best worse figure is at g 22 or 42
-# (taking the better figure would give g 20 or 44). r, cp and cn all tie,
-# so the first in the search order, 0, is kept. c is held to keep the run
-# short; it does not enter the load term when i_cm is zero.
-test search-worst-5mhz {a low 5 MHz gain pulls the code to g 22} -body {
+# With i_cm = 0 only g matters: the IMD2 is 1 uV per step from the g step
+# -12 at 5 MHz and from +12 at 35 MHz. A tenth of the gain at one IF makes
+# its IMD2 weigh ten times as much, so the best worse figure is at the step
+# -10 or +10, codes 21 and 42 (taking the better figure would give -12 or
+# +12). r, cp and cn all tie, so the first in the search order, the r step
+# -31 or code 0, is kept. c is held to keep the run short; it does not
+# enter the load term when i_cm is zero.
+test search-worst-5mhz {a low 5 MHz gain pulls the code to g 21} -body {
     set result [search::run [file join $cases search_worst_5mhz.txt] 1 $folder]
     list [code $result] \
          [synthetic::near [dict get $result iip2_5mhz_dbm] [iip2 0.3 2e-6] 1e-3] \
          [synthetic::near [dict get $result iip2_35mhz_dbm] [iip2 3.0 22e-6] 1e-3] \
          [synthetic::near [dict get $result iip2_dbm] [iip2 3.0 22e-6] 1e-3]
-} -result {{22 0 0 0} 1 1 1}
+} -result {{21 0 0 0} 1 1 1}
 
 test search-worst-35mhz {a low 35 MHz gain pulls the code to g 42} -body {
     set result [search::run [file join $cases search_worst_35mhz.txt] 1 $folder]
@@ -66,6 +67,30 @@ test search-worst-35mhz {a low 35 MHz gain pulls the code to g 42} -body {
          [synthetic::near [dict get $result iip2_35mhz_dbm] [iip2 0.3 2e-6] 1e-3] \
          [synthetic::near [dict get $result iip2_dbm] [iip2 3.0 22e-6] 1e-3]
 } -result {{42 0 0 0} 1 1 1}
+
+# The worst-5 MHz case with v_0 moved to 1j uV at both IFs, so that the
+# best g is the step 0, which both 31 and 32 give. The search names the mid
+# code. The imaginary part keeps the IIP2 finite.
+proc case_with {path changes} {
+    set channel [open [file join $::cases search_worst_5mhz.txt] r]
+    set text [read $channel]
+    close $channel
+    foreach {name value} $changes {
+        if {![regsub -line "^$name\\s+\\S+$" $text "$name $value" text]} {
+            error "search.test: no $name in the case"
+        }
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test search-zero-step {an optimum at the g step 0 is given as code 32} -body {
+    set path [case_with [file join $folder zero_step.txt] {f5_v_0_re 0.0 f35_v_0_re 0.0 f5_v_0_im 1e-6 f35_v_0_im 1e-6}]
+    dict get [search::run $path 1 $folder] g
+} -result 32
 
 # ----------------------------------------------------------------------------
 # Refused inputs
@@ -111,10 +136,33 @@ test search-inside {an optimum inside the ranges gains nothing beyond them} -bod
     expr {abs([dict get $result beyond_gain_db]) < 1e-6}
 } -result 1
 
-# The optimum case with v_0 moved so that the IMD2 vanishes at r = 72,
-# past the end of the r range
+proc multiply {a b} {
+    lassign $a a_re a_im
+    lassign $b b_re b_im
+    list [expr {$a_re * $b_re - $a_im * $b_im}] [expr {$a_re * $b_im + $a_im * $b_re}]
+}
+
+proc reciprocal {a} {
+    lassign $a re im
+    set squared [expr {$re * $re + $im * $im}]
+    list [expr {$re / $squared}] [expr {-$im / $squared}]
+}
+
+# V_load = i_r Z_p(s, 0) + i_cm (Z_p(s, cp) - Z_p(s, 0) - Z_n(cn)) at the
+# signed r step s, which may lie past the DAC's range
+proc load_term {terms step cp cn} {
+    set bare [spectrum::add [dict get $terms y_p0] \
+        [spectrum::add [spectrum::scale [dict get $terms y_r1] $step] [spectrum::scale [dict get $terms y_r2] [expr {$step * $step}]]]]
+    set z_bare [reciprocal $bare]
+    set z_p [reciprocal [spectrum::add $bare [spectrum::scale [dict get $terms y_up] $cp]]]
+    set z_n [reciprocal [spectrum::add [dict get $terms y_n0] [spectrum::scale [dict get $terms y_un] $cn]]]
+    set z_c [spectrum::add [spectrum::add $z_p [spectrum::scale $z_bare -1.0]] [spectrum::scale $z_n -1.0]]
+    spectrum::add [multiply [dict get $terms i_r] $z_bare] [multiply [dict get $terms i_cm] $z_c]
+}
+
+# The optimum case with v_0 moved so that the IMD2 vanishes at the r step
+# +40, past the end of the r range, with g at the step +9
 proc beyond_case {path} {
-    source [file join [file dirname [info script]] .. tcl fit.tcl]
     set channel [open [file join $::cases search_optimum.txt] r]
     set values [dict create]
     foreach line [split [read $channel] "\n"] {
@@ -126,7 +174,7 @@ proc beyond_case {path} {
         foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm a_g i_r} {
             dict set terms $name [list [dict get $values ${label}_${name}_re] [dict get $values ${label}_${name}_im]]
         }
-        set load [fit::load_term $terms {g 41 r 72 cp 3 cn 0}]
+        set load [load_term $terms 40 3 0]
         set v_0 [spectrum::scale [spectrum::add $load [spectrum::scale [dict get $terms a_g] 9]] -1.0]
         dict set values ${label}_v_0_re [lindex $v_0 0]
         dict set values ${label}_v_0_im [lindex $v_0 1]
