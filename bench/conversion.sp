@@ -1,10 +1,11 @@
 * dobber-quad conversion bench
 * ============================================================================
-* conversion.sp  Conversion gain, IIP3 phase pair, supply current
+* conversion.sp  Conversion gain, IIP3 phase pair, supply current, string source
 * ============================================================================
 
 * The second run inverts the 2.410 GHz tone, so the post can cancel the
-* second-order products that share the IM3 bins.
+* second-order products that share the IM3 bins. An operating point before
+* the transients records the load DAC string source's saturation margin.
 
 .include ../circuit/dobber_quad.spice
 .include lo_source.inc
@@ -29,6 +30,11 @@ Xloadp if_p vss baseband_input
 Xloadn if_n vss baseband_input
 
 .control
+* load DAC string source at the operating point
+op
+let string_source_v = v(vdd) - v(xdut.xdac_r.top) - abs(@m.xdut.xdac_r.xpsrc.msky130_fd_pr__pfet_01v8[vdsat])
+print string_source_v > conversion_op.txt
+
 save v(rf_p) v(rf_n) v(if_p) v(if_n) i(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.xcore.d_p) v(xdut.xcore.d_n)
 set wr_singlescale
 set wr_vecnames

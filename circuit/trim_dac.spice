@@ -2,19 +2,19 @@
 * trim_dac.spice  Sign-magnitude resistor-string trim DAC
 * ============================================================================
 
-.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp base out_p out_n vdd vss lseg=0.6725 grade=0 wtree=8
+.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp base out_p out_n vdd vss lseg=0.6725 grade=0 wtree=8 wsrc=6.4 lsrc=0.5
 
 * ----------------------------------------------------------------------------
 * String current
 * ----------------------------------------------------------------------------
-XPsrc    top    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 as=1.86 ad=1.86 ps=13.38 pd=13.38 $ 0.8 of the vbp diode current, 37.5 uA
+XPsrc    top    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w={wsrc} l={lsrc} as={0.29*wsrc} ad={0.29*wsrc} ps={2*wsrc+0.58} pd={2*wsrc+0.58} $ default 0.8 of the vbp diode, 37.5 uA
 Rwtop    top    m31    2 $ wiring estimate, source drain to the string head
 
 * ----------------------------------------------------------------------------
 * String
 * ----------------------------------------------------------------------------
-* Each segment is two units of lseg x 24.8 ohm/um, 0.625 mV each at the
-* string current and the default. With grade above zero the units lengthen
+* Each segment is two units of lseg at 24.8 ohm/um, 0.625 mV a unit with
+* the default lseg and 37.5 uA. With grade above zero the units lengthen
 * towards the top, so that 1/(tap voltage above a threshold) falls
 * linearly with the unit count.
 .func unit(j) {lseg/((1-grade*(j-31))*(1-grade*(j-32)))}
@@ -70,7 +70,7 @@ XIp0     b0n    b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0
 * Magnitude tree
 * ----------------------------------------------------------------------------
 * b0 level
-XP1_0    n1_0   b0   base   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ six in series settle the bypass in 100 ns
+XP1_0    n1_0   b0   base   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ six in series to either output, width set by the instance
 XP1_1    n1_0   b0n  m1     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 XP1_2    n1_1   b0   m2     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 XP1_3    n1_1   b0n  m3     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}

@@ -1,5 +1,5 @@
 .. ============================================================================
-.. crossings.rst  Block benches at the crossing corners
+.. crossings.rst  Block benches at the sign-off and crossing corners
 .. ============================================================================
 
 ===========================
@@ -9,27 +9,41 @@ dobber-quad crossing runs
 1 Design
 ========
 
-The five sign-off corners hold the cases that bind the whole mixer. The
-crossing runs take each block's shortest bench once to the crossings of the
-specification's ranges that those corners leave out, before the corners are
-closed. Every bench builds the mixer from its blocks (transconductor,
-switching_quad, load, the gate and load trim_dac and if_buffer, with the
-baseband filter input on each IF output), so each block is driven by its real
-source and loaded by its real next stage. The benches are plain ngspice decks
-that signoff runs from ``crossings/crossings.toml``, which CI does not run.
-``make crossings`` runs them all, with two simulations at once, and fails on
-any miss. All figures come from the schematics, with the core's wiring
-capacitance taken from the extraction of the drawn core (Section 3).
+The crossing runs take each block's shortest bench to the five sign-off
+corners and to the crossings of the specification's ranges that those
+corners leave out, so that every block row is read the same way at all
+thirteen. Every bench builds the mixer from its blocks (transconductor,
+switching_quad, load, the gate and load trim_dac, the gate DAC's base
+resistor and if_buffer, with the baseband filter input on each IF output),
+so each block is driven by its real source and loaded by its real next
+stage. The benches are plain ngspice decks that signoff runs from
+``crossings/crossings.toml``, which CI does not run. ``make crossings`` runs
+them all, with two simulations at once, and fails on any miss. All figures
+come from the schematics, with the core's wiring capacitance taken from the
+extraction of the drawn core and the top level's own estimates (Section 3).
 
-2 Crossings
-===========
+Both trim DACs are sign-magnitude (architecture, Section 12.1). The benches
+drive their pins as the trim port does, with the map from the offset-binary
+code to a side (bit 5) and a magnitude (bits 4 to 0). The trim DAC bench
+writes the map out in its code loop, and the others take the code include
+that is generated from the Tcl map. Codes 31 and 32 both leave the two
+outputs on the DAC's base, code 63 raises vg_p and vr_p by 31 steps, and
+code 0 raises vg_n and vr_n by 31 steps.
 
-The eight crossings are listed below. Resistors and capacitors are typical
-where no extreme is named.
+2 Corners
+=========
+
+The thirteen corners are listed below. The first five are the sign-off
+corners. Resistors and capacitors are typical where no extreme is named.
 
 ============  =======  ==========  ===============  ======================
 Name          Process  Supply (V)  Temperature (C)  Resistors, capacitors
 ============  =======  ==========  ===============  ======================
+tt            tt       1.80        27               typical
+ss_cold       ss       1.62        -40              high
+ss_hot        ss       1.62        125              low
+ff_hot        ff       1.62        125              high
+ff_cold       ff       1.98        -40              low
 sf_hot_1v62   sf       1.62        125              typical
 sf_cold_1v98  sf       1.98        -40              typical
 fs_hot_1v62   fs       1.62        125              typical
@@ -47,37 +61,53 @@ The six benches are listed below. The bias reference is 50 uA through
 50 ohm, the RF source 25 ohm a leg and the LO source 50 ohm a leg, as in the
 sign-off benches.
 
-==============  =================  ==========================================
-Bench           Analysis           Stimulus
-==============  =================  ==========================================
-transconductor  operating point    LO and RF at rest, mid code
-switching_quad  100 ns transient   LO, -30 dBm at 2.420 GHz, mid code
-load            operating point    AC probe at out_p, r = 0, 32 and 63
-                and AC
-trim_dac        64 operating       both DACs stepped together through
-                points, 420 ns     1 kohm a bit, 0 to 63 at 20 ns
-                transient
-if_buffer       operating point    AC probes at out_p and out_n in opposite
-                and AC             phase, mid code
-port_cosim      250 ns transient   tester word g 50, r 20, cp 5, cn 3
-                                   shifted in at 100 MHz through d_cosim
-==============  =================  ==========================================
+==============  ==================  =========================================
+Bench           Analysis            Stimulus
+==============  ==================  =========================================
+transconductor  operating point     LO and RF at rest, mid code
+switching_quad  100 ns transient    LO, -30 dBm at 2.420 GHz, mid code
+load            operating point     AC probe at out_p, then at out_n,
+                and AC              r = 0, 32 and 63
+trim_dac        64 operating        both DACs on the same code through
+                points, two 420 ns  1 kohm a bit, every code, then 0 to 63
+                transients          and 63 to 0 at 20 ns
+if_buffer       operating point     AC probes at out_p and out_n in opposite
+                and AC              phase, mid code
+port_cosim      250 ns transient    tester word g 50, r 20, cp 5, cn 3
+                                    shifted in at 100 MHz through d_cosim
+==============  ==================  =========================================
 
 The core's schematic carries no wiring, so every bench adds the wiring
 capacitance that the extraction of the drawn core gives at the block pins.
 That is 32 fF on d_p and d_n, 59 fF on the tail and 114 fF on out_p and out_n
-(design notes, Section 7.1, Extracted gain at ss_hot). In the operating-point
-and AC benches the LO sits at rest, and both switches of each pair share their
-side's current. The AC probes are current sources with no DC value, so the
-source impedance that the buffer sees, and the output impedance that is read,
+(design notes, Section 7.1, Extracted gain at ss_hot). The top level's own
+estimates are added beside them: 10 fF more on out_p and out_n, 20 fF on vbp
+and ibias, and 10 fF on vgq and vrq. In the operating-point and AC benches
+the LO sits at rest, and both switches of each pair share their side's
+current. The AC probes are current sources with no DC value, so the source
+impedance that the buffer sees, and the output impedances that are read,
 are those of the real load and quad.
 
 The switching factor is the 20 MHz current out of the quad (the drain
 currents of the four switches) over the 2.420 GHz differential drain current
 of the pair, read over one IF period after 50 ns of settling. It stands for
 (2/pi) times the switching efficiency. The switch Vds at the LO peak and at
-the crossing are read as in the conversion bench. A DAC difference that has
-not come within half a mean step of its DC value by the end of its transient
+the crossing are read as in the conversion bench.
+
+The r range is read from the ratio of the output impedances at 5 MHz
+(out_p over out_n). The range to r = 0 is the ratio's rise from r = 32 to
+r = 0, and the range to r = 63 its fall from r = 32 to r = 63. Each code end
+raises one trim gate, so each range is one branch's full swing.
+
+The DAC figures are taken on the difference of the two outputs
+(vg_p - vg_n, vr_p - vr_n). A step is the span from code 0 to code 63 over
+62, since codes 31 and 32 give the same difference. The least step is that
+31 to 32 step at every corner, a few nV to a few uV from the leakage of the
+tree and copy paths. A source margin is the string source's Vsd less its
+Vdsat, the least over the 64 codes. Each transient changes only bit 5, since
+codes 0 and 63 share their magnitude, and the settling time is the first
+sample after which the difference stays within 1/126 of the span (half the
+mean step over 63 codes). A difference still outside at the end of its run
 reads as 400 ns. The port bench reads every bit at its block pin at 200 ns,
 before the shadow register loads, against the reset code, and at 245 ns
 against the word.
@@ -87,37 +117,44 @@ against the word.
 
 A figure with a clear bound is a row of the configuration. The headroom bounds
 come from the architecture (Section 4, Headroom), the pair gm, switching
-factor, DAC and buffer bounds from its budgets (Section 3, Blocks and
-budgets), and the quad Vds bounds from the sign-off rows quad_peak_vds and
+factor and buffer bounds from its budgets (Section 3, Blocks and budgets),
+and the quad Vds bounds from the sign-off rows quad_peak_vds and
 quad_cross_vds. The tail runs below its knee by design, biased from a replica
 that is one finger of the tail (design notes, Section 1.1, Tail mirror
 headroom), so the architecture's tail condition of Vdsat plus 50 mV is not a
 row. The row tail_current bounds the tail's current to 1.0 to 1.4 mA instead,
-against the 1.20 mA of the architecture's budget. The r range must reach 0.5%
-of R_out each way about the mid code, as the design review's fix for case T4
-asks (the architecture's Section 5 still gives 1.2%). The DAC string sources
-must stay saturated. The rows that the architecture budgets at tt, and the r
-range, which is searched at 27 C, are judged at tt_rc_low and tt_rc_high only.
-The other rows hold at every crossing.
+against the 1.20 mA of the architecture's budget.
+
+The trim nfets must keep Vds at most 0.3 of their overdrive at r = 0, 32 and
+63, the worse of the two branches at each (design review, finding V12). The
+overdrive itself is printed with no bound. The r range must reach 1.0% each
+way at tt and 0.8% each way at the other sign-off corners and at tt_rc_low
+and tt_rc_high (architecture, Section 12.1, and design review, finding V4).
+Each DAC's string source must keep 0.05 V above its Vdsat (design review,
+finding V5), and each DAC must settle within 100 ns both ways (finding V13).
+The rows that the architecture budgets at the typical corner (pair gm,
+switching factor, buffer gain and pole) are judged at tt, tt_rc_low and
+tt_rc_high. The other rows hold at every corner.
 
 5 Run
 =====
 
-The figures below come from one run of ``make crossings`` that ended on
-2026-12-21 at 01:17:54 UTC, on the work tree of commit 25de3f8, with no
-uncommitted change to the circuits or benches while it ran. Its report gives
-665 s of wall time, all of it in the spec group, and records no CPU time.
-The run ended SIGNOFF FAIL with 19 of 28 rows met.
-
-The circuits of this run have RL of 1.85 kohm, the load DAC graded 0.014
-with a tree twice as wide as the gate DAC's, and the pair's gate bias
-resistors at 5.7 kohm and 0.35 um.
+The figures below come from one run of
+``signoff run -j 2 crossings/crossings.toml`` that ended on 2026-12-21 at
+11:38 UTC. It ran on the work tree of commit f89b326, which held the
+sign-magnitude DAC change uncommitted, and its inputs (circuits, benches,
+the code include and the port image) are the files of commit 0c53c54, which
+committed that change while the run went on. It took 694 s of wall time and
+21.5 CPU minutes. The run ended SIGNOFF FAIL with 24 of its 30 rows met. The
+spec group's other four failed items name rows that the pending list still
+holds (trim_overdrive_r0, r_range_low, r_range_high and string_source), under
+which nothing fails now.
 
 6 Results
 =========
 
-Values in bold miss their bound. Rows marked (tt) are judged at tt_rc_low
-and tt_rc_high only.
+Values in bold miss their bound where the row is judged. Each block has one
+table at the sign-off corners and one at the crossings.
 
 6.1 Transconductor
 ------------------
@@ -126,17 +163,33 @@ The transconductor's figures are listed below. Both drains sit at the same
 voltage at the operating point. The tail's Vds less Vdsat carries no bound,
 since the tail runs below its knee by design.
 
+====================  ============  ======  =========  =========  ======  =======
+Figure                Bound         tt      ss_cold    ss_hot     ff_hot  ff_cold
+====================  ============  ======  =========  =========  ======  =======
+Pair Vds - Vdsat (V)  >= 0.10       0.137   **0.095**  **0.063**  0.170   0.220
+Pair gm (mS)          >= 6.5 (tt)   8.19    8.74       6.42       6.62    9.88
+Pair current (mA)                   0.610   0.583      0.587      0.561   0.624
+Tail drain (V)        >= 0.15       0.229   0.180      0.264      0.231   0.204
+Tail Vds - Vdsat (V)                -0.032  -0.034     -0.070     -0.094  -0.003
+Tail current (mA)     1.0 to 1.4    1.219   1.166      1.174      1.122   1.249
+Drain d_p, d_n (V)    0.35 to 0.55  0.475   0.361      0.474      0.534   0.502
+Bleed Vsd (V)         >= 0.30       1.325   1.259      1.146      1.086   1.478
+Bleed current (mA)                  0.411   0.383      0.406      0.406   0.415
+vbp (V)                             0.539   0.263      0.473      0.514   0.650
+vgq (V)                             1.176   1.142      1.162      1.128   1.209
+====================  ============  ======  =========  =========  ======  =======
+
 ====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure                Bound         sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
 ====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Pair Vds - Vdsat (V)  >= 0.10       0.135        0.188         **0.081**    0.137         0.136      0.139       0.122         0.182
+Pair Vds - Vdsat (V)  >= 0.10       0.135        0.188         **0.082**    0.137         0.136      0.140       0.122         0.182
 Pair gm (mS)          >= 6.5 (tt)   6.48         9.47          6.72         9.89          8.18       8.19        9.38          9.17
 Pair current (mA)                   0.552        0.604         0.606        0.666         0.610      0.610       0.639         0.562
 Tail drain (V)        >= 0.15       0.231        0.197         0.272        0.267         0.229      0.229       0.240         0.158
 Tail Vds - Vdsat (V)                -0.096       -0.012        -0.059       0.056         -0.032     -0.032      0.027         -0.050
 Tail current (mA)     1.0 to 1.4    1.104        1.209         1.213        1.333         1.219      1.219       1.278         1.125
-Drain d_p, d_n (V)    0.35 to 0.55  0.504        0.467         0.499        0.491         0.473      0.477       0.451         0.415
-Bleed Vsd (V)         >= 0.30       1.116        1.513         1.121        1.489         1.327      1.323       1.529         1.205
+Drain d_p, d_n (V)    0.35 to 0.55  0.504        0.467         0.499        0.491         0.473      0.477       0.452         0.415
+Bleed Vsd (V)         >= 0.30       1.116        1.513         1.121        1.489         1.327      1.323       1.528         1.205
 Bleed current (mA)                  0.405        0.418         0.407        0.413         0.411      0.411       0.417         0.385
 vbp (V)                             0.445        0.582         0.543        0.680         0.539      0.539       0.613         0.297
 vgq (V)                             1.093        1.169         1.189        1.292         1.176      1.176       1.241         1.119
@@ -148,89 +201,167 @@ vgq (V)                             1.093        1.169         1.189        1.29
 The quad's figures are listed below. The gate margin is the supply plus
 0.1 V less the highest switch gate.
 
+======================  ============  =========  =======  ======  ======  =======
+Figure                  Bound         tt         ss_cold  ss_hot  ff_hot  ff_cold
+======================  ============  =========  =======  ======  ======  =======
+Switching factor        >= 0.56 (tt)  **0.457**  0.475    0.432   0.385   0.506
+Vds at LO peak (V)      >= 0.15       0.431      0.328    0.387   0.258   0.574
+Vds at LO crossing (V)  >= 0.30       0.544      0.454    0.474   0.350   0.710
+Highest gate (V)                      1.470      1.450    1.436   1.442   1.486
+Gate margin (V)         >= 0          0.430      0.270    0.284   0.278   0.594
+Gate bias vg (V)                      1.217      1.182    1.199   1.177   1.243
+Output mean (V)                       1.130      0.940    1.047   1.002   1.315
+======================  ============  =========  =======  ======  ======  =======
+
 ======================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure                  Bound         sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
 ======================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Switching factor        >= 0.56 (tt)  0.410        0.483         0.411        0.488         **0.458**  **0.447**   0.489         0.469
-Vds at LO peak (V)      >= 0.15       0.341        0.574         0.269        0.462         0.495      0.363       0.545         0.357
-Vds at LO crossing (V)  >= 0.30       0.431        0.706         0.363        0.600         0.604      0.481       0.675         0.483
-Highest gate (V)                      1.389        1.466         1.482        1.585         1.452      1.490       1.536         1.410
-Gate margin (V)         >= 0          0.331        0.614         0.238        0.495         0.448      0.410       0.544         0.310
-Gate bias vg (V)                      1.135        1.208         1.231        1.330         1.212      1.222       1.280         1.154
-Output mean (V)                       1.048        1.290         0.968        1.200         1.175      1.080       1.239         1.015
+Switching factor        >= 0.56 (tt)  0.414        0.485         0.416        0.493         **0.463**  **0.452**   0.494         0.473
+Vds at LO peak (V)      >= 0.15       0.345        0.579         0.272        0.466         0.500      0.367       0.550         0.360
+Vds at LO crossing (V)  >= 0.30       0.435        0.711         0.366        0.604         0.609      0.484       0.680         0.487
+Highest gate (V)                      1.389        1.465         1.482        1.585         1.452      1.490       1.536         1.409
+Gate margin (V)         >= 0          0.331        0.615         0.238        0.495         0.448      0.410       0.544         0.310
+Gate bias vg (V)                      1.135        1.207         1.231        1.330         1.212      1.222       1.280         1.154
+Output mean (V)                       1.052        1.295         0.972        1.204         1.180      1.084       1.244         1.019
 ======================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.3 Load
 --------
 
-The load's figures are listed below. The overdrive and the Vds ratio are
-those of the worse trim branch. At r = 63 that is the out_n branch, on the
-fixed DAC output. R_out is the magnitude of the impedance at out_p, in ohm.
+The load's figures are listed below. The overdrive and the Vds ratios at
+each code are those of the worse branch, which is the one whose gate sits on
+the DAC's base, so the three codes read alike. The raised side's ratio is
+given for r = 0 (out_n's branch), and r = 63 gives the same on out_p. R_out
+is the magnitude of the impedance at each output, in ohm.
 
-=====================  ===========  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Figure                 Bound        sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
-=====================  ===========  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Lower output (V)       >= 0.85      1.063        1.302         0.983        1.209         1.185      1.096       1.250         1.034
-Overdrive, r = 0 (V)   >= 0.40      0.552        0.408         0.548        0.423         0.495      0.480       0.430         **0.374**
-Overdrive, r = 63 (V)  >= 0.40      0.662        0.528         0.651        0.544         0.602      0.615       0.550         0.479
-Vds/overdrive, r = 0   <= 0.30      0.224        0.244         0.211        0.208         0.253      0.182       0.216         0.218
-Vds/overdrive, r = 63  <= 0.30      0.154        0.140         0.148        0.123         0.167      0.110       0.129         0.129
-R_out 5 MHz, r = 0                  1388         1225          1346         1195          1111       1411        1236          1214
-R_out 5 MHz, r = 32                 1380         1218          1339         1189          1104       1405        1230          1208
-R_out 5 MHz, r = 63                 1371         1213          1330         1184          1097       1398        1225          1202
-R_out 35 MHz, r = 0                 1236         1116          1194         1069          1026       1217        1109          1092
-R_out 35 MHz, r = 32                1230         1111          1189         1065          1021       1213        1104          1088
-R_out 35 MHz, r = 63                1224         1107          1183         1061          1015       1209        1100          1083
-Rise to r = 0 (%)      >= 0.5 (tt)  0.59         0.54          0.54         0.47          0.62       **0.47**    0.48          0.52
-Fall to r = 63 (%)     >= 0.5 (tt)  0.66         0.47          0.63         0.43          0.64       **0.46**    0.45          0.49
-Span over r (%)                     1.25         1.01          1.17         0.90          1.26       0.93        0.93          1.02
-Pole, r = 32 (MHz)                  72.8         79.6          72.6         78.4          98.7       62.5        78.2          79.2
-=====================  ===========  ===========  ============  ===========  ============  =========  ==========  ============  ============
+===========================  ================  ========  =======  ======  ======  =======
+Figure                       Bound             tt        ss_cold  ss_hot  ff_hot  ff_cold
+===========================  ================  ========  =======  ======  ======  =======
+Lower output (V)             >= 0.85           1.143     0.960    1.060   1.021   1.326
+Least overdrive (V)                            0.493     0.386    0.581   0.537   0.404
+Vds/overdrive, r = 0         <= 0.30           0.206     0.175    0.246   0.192   0.291
+Vds/overdrive, r = 32        <= 0.30           0.206     0.175    0.246   0.192   0.291
+Vds/overdrive, r = 63        <= 0.30           0.206     0.175    0.246   0.192   0.291
+Raised side, r = 0                             0.063     0.045    0.102   0.063   0.079
+R_out p 5 MHz, r = 0                           1272      1385     1220    1495    1064
+R_out p 5 MHz, r = 32                          1272      1385     1220    1495    1064
+R_out p 5 MHz, r = 63                          1260      1374     1204    1479    1051
+R_out n 5 MHz, r = 0                           1260      1374     1204    1479    1051
+R_out n 5 MHz, r = 32                          1272      1385     1220    1495    1064
+R_out n 5 MHz, r = 63                          1272      1385     1220    1495    1064
+Range to r = 0 (%)           >= 0.8, 1.0 (tt)  1.00      0.81     1.36    1.05    1.23
+Range to r = 63 (%)          >= 0.8, 1.0 (tt)  **0.99**  0.81     1.34    1.04    1.21
+Range to r = 0, 35 MHz (%)                     0.80      0.62     1.12    0.76    1.04
+Range to r = 63, 35 MHz (%)                    0.79      0.62     1.11    0.76    1.03
+Pole, r = 32 (MHz)                             75.2      62.2     88.8    58.5    96.9
+===========================  ================  ========  =======  ======  ======  =======
+
+===========================  ================  ===========  ============  ===========  ============  =========  ==========  ============  ============
+Figure                       Bound             sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
+===========================  ================  ===========  ============  ===========  ============  =========  ==========  ============  ============
+Lower output (V)             >= 0.85           1.068        1.308         0.987        1.213         1.190      1.100       1.255         1.038
+Least overdrive (V)                            0.561        0.409         0.558        0.424         0.497      0.486       0.431         0.377
+Vds/overdrive, r = 0         <= 0.30           0.217        0.242         0.204        0.206         0.251      0.178       0.215         0.214
+Vds/overdrive, r = 32        <= 0.30           0.217        0.243         0.204        0.207         0.251      0.178       0.215         0.214
+Vds/overdrive, r = 63        <= 0.30           0.217        0.242         0.204        0.206         0.251      0.178       0.215         0.214
+Raised side, r = 0                             0.079        0.060         0.078        0.055         0.084      0.049       0.058         0.056
+R_out p 5 MHz, r = 0                           1391         1237          1346         1197          1113       1415        1242          1219
+R_out p 5 MHz, r = 32                          1391         1237          1347         1197          1114       1415        1243          1219
+R_out p 5 MHz, r = 63                          1374         1225          1332         1187          1100       1403        1231          1207
+R_out n 5 MHz, r = 0                           1374         1225          1332         1187          1100       1403        1231          1207
+R_out n 5 MHz, r = 32                          1391         1237          1347         1197          1114       1415        1243          1219
+R_out n 5 MHz, r = 63                          1391         1237          1346         1197          1113       1415        1242          1219
+Range to r = 0 (%)           >= 0.8, 1.0 (tt)  1.19         0.99          1.10         0.86          1.22       0.88        0.90          0.97
+Range to r = 63 (%)          >= 0.8, 1.0 (tt)  1.17         0.98          1.09         0.85          1.21       0.87        0.90          0.96
+Range to r = 0, 35 MHz (%)                     0.92         0.82          0.86         0.69          1.03       0.66        0.73          0.78
+Range to r = 63, 35 MHz (%)                    0.91         0.81          0.86         0.68          1.02       0.65        0.73          0.78
+Pole, r = 32 (MHz)                             70.8         77.6          70.8         76.5          95.9       61.0        76.2          77.2
+===========================  ================  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.4 Trim DACs
 -------------
 
-The DAC figures are listed below, taken on the difference of the two outputs
-(vg_p - vg_n, vr_p - vr_n). The load DAC's steps are graded, so its least
-step lies below its mean step by design. The fixed output matched tap 32
-within 2 uV at every crossing.
+The DAC figures are listed below. The gate DAC's base resistor holds its
+base about 32 steps above vgq at every corner. The load DAC's steps are
+graded, so its step is a mean.
 
-========================  ======  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Figure                    Bound   sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
-========================  ======  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Gate DAC mean step (mV)           1.313        1.185         1.311        1.190         1.082      1.425       1.196         1.082
-Gate DAC least step (mV)  >= 0    1.312        1.185         1.311        1.190         1.082      1.424       1.196         1.082
-Load DAC mean step (mV)           6.068        6.612         5.689        6.651         5.923      7.408       6.658         5.778
-Load DAC least step (mV)  >= 0    2.395        2.610         2.246        2.625         2.338      2.924       2.628         2.280
-Source Vsd - Vdsat (V)    >= 0    **-0.106**   0.281         **-0.135**   0.205         0.060      **-0.023**  0.210         0.005
-Gate DAC settling (ns)    <= 100  63           **138**       46           46            53         64          76            72
-Load DAC settling (ns)    <= 100  67           **158**       64           73            57         52          55            44
-========================  ======  ===========  ============  ===========  ============  =========  ==========  ============  ============
+========================  =======  =========  ==========  ==========  ==========  =======
+Figure                    Bound    tt         ss_cold     ss_hot      ff_hot      ff_cold
+========================  =======  =========  ==========  ==========  ==========  =======
+Gate DAC step (mV)                 1.237      1.245       1.152       1.512       1.033
+Gate DAC least step (uV)  >= 0     0.019      0.030       1.857       1.410       0.023
+Gate DAC base (mV)                 39.6       39.8        36.9        48.4        33.1
+Load DAC step (mV)                 13.15      12.27       10.51       13.31       11.38
+Load DAC least step (uV)  >= 0     0.043      0.240       2.511       2.044       0.161
+Gate source margin (V)    >= 0.05  0.277      0.167       0.077       0.095       0.469
+Load source margin (V)    >= 0.05  **0.043**  **-0.042**  **-0.109**  **-0.116**  0.354
+Gate DAC up (ns)                   30         63          26          26          27
+Gate DAC down (ns)                 30         63          25          25          27
+Gate DAC settling (ns)    <= 100   30         63          26          26          27
+Load DAC up (ns)                   50         180         35          40          69
+Load DAC down (ns)                 50         180         35          39          68
+Load DAC settling (ns)    <= 100   50         **180**     35          40          69
+========================  =======  =========  ==========  ==========  ==========  =======
+
+========================  =======  ===========  ============  ===========  ============  =========  ===========  ============  ============
+Figure                    Bound    sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high   ss_cold_1v98  ff_cold_1v62
+========================  =======  ===========  ============  ===========  ============  =========  ===========  ============  ============
+Gate DAC step (mV)                 1.313        1.185         1.312        1.190         1.082      1.425        1.196         1.082
+Gate DAC least step (uV)  >= 0     2.171        0.078         1.331        0.015         0.019      0.018        0.032         0.021
+Gate DAC base (mV)                 42.0         37.9          42.0         38.1          34.6       45.6         38.3          34.6
+Load DAC step (mV)                 12.19        12.96         11.45        13.04         11.65      14.78        13.05         11.46
+Load DAC least step (uV)  >= 0     3.168        2.139         1.796        0.058         0.042      0.045        0.300         0.117
+Gate source margin (V)    >= 0.05  0.140        0.498         **0.042**    0.374         0.286      0.265        0.422         0.203
+Load source margin (V)    >= 0.05  **-0.094**   0.312         **-0.126**   0.236         0.086      **-0.0002**  0.241         **0.025**
+Gate DAC up (ns)                   32           78            22           24            27         33           40            39
+Gate DAC down (ns)                 32           78            22           23            27         33           40            39
+Gate DAC settling (ns)    <= 100   32           78            22           24            27         33           40            39
+Load DAC up (ns)                   43           400           34           52            45         55           125           81
+Load DAC down (ns)                 42           400           33           52            44         55           125           81
+Load DAC settling (ns)    <= 100   43           **400**       34           52            45         55           **125**       81
+========================  =======  ===========  ============  ===========  ============  =========  ===========  ============  ============
 
 6.5 IF buffer
 -------------
 
 The buffer's figures are listed below. The gain is differential, at 1 MHz,
-into the baseband filter input. The gain at tt_rc_low is given to five
-decimals, since it misses its bound by less than three decimals show.
+into the baseband filter input.
 
-======================  ============  ===========  ============  ===========  ============  ===========  ==========  ============  ============
-Figure                  Bound         sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low    tt_rc_high  ss_cold_1v98  ff_cold_1v62
-======================  ============  ===========  ============  ===========  ============  ===========  ==========  ============  ============
-Gain                    >= 0.85 (tt)  0.797        0.875         0.826        0.884         **0.84995**  0.860       0.880         0.864
-Pole (MHz)              >= 400 (tt)   682          1196          621          1127          1043         735         1159          1043
-Output common mode (V)  >= 0.45       1.307        1.352         1.136        1.165         1.260        1.190       1.213         1.086
-Sink Vds (V)            >= 0.20       1.307        1.352         1.136        1.165         1.260        1.190       1.213         1.086
-Sink Vds - Vdsat (V)                  0.980        1.148         0.806        0.960         1.003        0.933       1.006         0.884
-Sink current (mA)                     0.128        0.125         0.128        0.126         0.126        0.126       0.126         0.124
-Input common mode (V)                 1.063        1.302         0.983        1.209         1.185        1.096       1.250         1.034
-======================  ============  ===========  ============  ===========  ============  ===========  ==========  ============  ============
+=====================  ============  =====  =======  ======  ======  =======
+Figure                 Bound         tt     ss_cold  ss_hot  ff_hot  ff_cold
+=====================  ============  =====  =======  ======  ======  =======
+IF common mode (V)     >= 0.45       1.235  0.950    1.209   1.284   1.365
+Sink Vds (V)           >= 0.20       1.235  0.950    1.209   1.284   1.365
+Sink Vds - Vdsat (V)                 0.978  0.743    0.876   0.959   1.163
+Sink current (mA)                    0.126  0.124    0.129   0.128   0.125
+Buffer gain            >= 0.85 (tt)  0.857  0.871    0.814   0.805   0.876
+Buffer pole (MHz)      >= 400 (tt)   879    887      783     575     1431
+Input common mode (V)                1.143  0.960    1.060   1.021   1.326
+=====================  ============  =====  =======  ======  ======  =======
+
+=====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
+Figure                 Bound         sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
+=====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
+IF common mode (V)     >= 0.45       1.320        1.362         1.149        1.174         1.272      1.200       1.223         1.095
+Sink Vds (V)           >= 0.20       1.320        1.362         1.149        1.174         1.272      1.200       1.223         1.095
+Sink Vds - Vdsat (V)                 0.993        1.159         0.818        0.969         1.015      0.944       1.016         0.893
+Sink current (mA)                    0.128        0.125         0.128        0.126         0.126      0.126       0.126         0.124
+Buffer gain            >= 0.85 (tt)  0.796        0.876         0.826        0.885         0.851      0.861       0.880         0.865
+Buffer pole (MHz)      >= 400 (tt)   696          1214          631          1138          1062       746         1174          1057
+Input common mode (V)                1.068        1.308         0.987        1.213         1.190      1.100       1.255         1.038
+=====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.6 Trim port
 -------------
 
-The port's figure is listed below. Icarus has no corner, so the crossing
-only moves the analog bit edges at the block pins.
+The port's figure is listed below. Icarus has no corner, so the corner
+moves only the analog bit edges at the block pins.
+
+==========  =====  ==  =======  ======  ======  =======
+Figure      Bound  tt  ss_cold  ss_hot  ff_hot  ff_cold
+==========  =====  ==  =======  ======  ======  =======
+Wrong bits  0      0   0        0       0       0
+==========  =====  ==  =======  ======  ======  =======
 
 ==========  =====  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure      Bound  sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
@@ -241,40 +372,59 @@ Wrong bits  0      0            0             0            0             0      
 7 Misses
 ========
 
-The misses of the run are listed below. Each row gives the crossings that
+The misses of the run are listed below. Each row gives the corners that
 miss, worst first.
 
-=================  ===========  ============================================
-Row                Bound        Crossings that miss (value)
-=================  ===========  ============================================
-pair_headroom      >= 0.10 V    fs_hot_1v62 (0.081)
-switching_factor   >= 0.56      tt_rc_high (0.447), tt_rc_low (0.458)
-trim_overdrive_r0  >= 0.40 V    ff_cold_1v62 (0.374)
-r_range_low        >= 0.5%      tt_rc_high (0.47)
-r_range_high       >= 0.5%      tt_rc_high (0.46)
-gate_dac_settling  <= 100 ns    sf_cold_1v98 (138)
-load_dac_settling  <= 100 ns    sf_cold_1v98 (158)
-string_source      >= 0 V       fs_hot_1v62 (-0.135), sf_hot_1v62 (-0.106),
-                                tt_rc_high (-0.023)
-buffer_gain        >= 0.85      tt_rc_low (0.84995)
-=================  ===========  ============================================
+==================  ===========  ===========================================
+Row                 Bound        Corners that miss (value)
+==================  ===========  ===========================================
+pair_headroom       >= 0.10 V    ss_hot (0.063), fs_hot_1v62 (0.082),
+                                 ss_cold (0.095)
+switching_factor    >= 0.56      tt_rc_high (0.452), tt (0.457),
+                                 tt_rc_low (0.463)
+r_range_high_tt     >= 1.0%      tt (0.99)
+gate_string_source  >= 0.05 V    fs_hot_1v62 (0.042)
+load_string_source  >= 0.05 V    fs_hot_1v62 (-0.126), ff_hot (-0.116),
+                                 ss_hot (-0.109), sf_hot_1v62 (-0.094),
+                                 ss_cold (-0.042), tt_rc_high (-0.0002),
+                                 ff_cold_1v62 (0.025), tt (0.043)
+load_dac_settling   <= 100 ns    sf_cold_1v98 (over 400), ss_cold (180),
+                                 ss_cold_1v98 (125)
+==================  ===========  ===========================================
 
-The switching factor is also below 0.56 at the six crossings where it is not
-judged (0.410 to 0.489), and the pair gm falls to 6.48 mS at sf_hot_1v62,
-where it is not judged either. The run keeps the settling times but not the DAC waveforms,
-so the cause of the slow settling at sf_cold_1v98 is not traced here.
+The pair headroom at ss_hot and ss_cold is the case of the design review's
+finding V11, which the five sign-off corners now show. The 20 um drain-target
+follower of the design notes (Section 1.6) was run on a copy of the tree. It
+gives 0.090 V at ss_hot, 0.110 V at fs_hot_1v62 and 0.113 V at ss_cold, but
+lifts the drains to 0.569 V at ff_hot against the 0.55 V of drain_high
+(``signoff sim`` of the transconductor bench at all thirteen corners on that
+copy). On the extracted core it gives 0.177 V of quad Vds at the LO peak and
+0.328 V at the crossing at ff_hot, against 0.216 V and 0.366 V with the
+12 um follower, and 8.71 dB of gain at ss_hot against 8.56 dB (``signoff
+sim`` of the conversion bench at ff_hot and ss_hot on the copy and on the
+work tree). Drawn at 20 um, the follower's longer fingers bring the bias
+row's tracks within the MiM spacing of the vb capacitor, and the capacitor
+and gate resistors were moved 2 um down to clear DRC (core 16763 um2
+against 16592 um2). The follower is not taken, since it neither meets the
+row at ss_hot nor keeps drain_high at ff_hot.
 
-After this run the buffer's followers were widened from 200 to 240 um and
-the gate DAC's tree from 4 to 8 um. The whole configuration was run again
-on commit a7732d8 (``make crossings``, ended 2026-12-21 07:40 UTC). Its
-misses are the rows above except buffer_gain and gate_dac_settling, which
-are met: the buffer gain is 0.8513 at tt_rc_low and 0.8613 at tt_rc_high,
-and the gate DAC settles in 33 to 77 ns at every crossing, 77 ns at
-sf_cold_1v98. The switching factor at tt_rc_high reads 0.452, and the other
-misses are unchanged to the digits of the table. The tables of Section 6
-still give the run of 01:17 UTC. Wider load DAC trees did not meet
-load_dac_settling at both ends of the temperature range (dobber-quad design
-notes, Section 3.7).
+The load DAC settles slowly where its output must fall to the base. At the
+base (vrq, about 1.03 V at sf_cold_1v98) the copy and tree pfets have
+1.03 V of Vsg, and with their wells at 1.98 V their threshold is 1.16 V, so
+they pass the last millivolts below threshold (an ``.op`` of the
+sf_cold_1v98 deck, code 63). Both steps read alike, because each takes one
+output down to the base. A copy with low-Vt pfets (pfet_01v8_lvt, 0.35 um
+long) in both DACs' trees, swaps and copy paths settled in at most 60 ns
+(load) and 37 ns (gate) at all thirteen corners (``signoff sim`` of the
+trim_dac bench on that copy). That change was not run through the other
+benches and is not taken here.
+
+The load DAC's string source and the r range at tt were not tried in this
+run. The gate DAC's source had no row of its own before. Its string top
+stands about where the offset-binary DAC's did, 40 mV of base resistor and
+38.75 mV of string above vgq against 80 mV, so its margin of 0.042 V at
+fs_hot_1v62 is not new. The switching factor keeps the three attempts of the
+design notes (Section 2.1).
 
 8 Not run
 =========

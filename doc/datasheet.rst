@@ -250,26 +250,34 @@ Sample  Mid code 5 MHz  Mid code 35 MHz  Trimmed 5 MHz  Trimmed 35 MHz  Code g, 
 5.1 Trim codes
 --------------
 
-The trim codes act as listed below. The model and the search use the signed
-capacitance code c = cp - cn, and switch one bank at a time. The steps and
-ranges are design values of the schematic at tt (segment lengths, string
-current and MIM unit size), not figures of a sign-off run.
+The trim codes act as listed below. The port holds g and r in offset
+binary and drives each DAC with a side and a magnitude: codes 32 to 63 raise
+the p output by code - 32 steps, codes 31 to 0 raise the n output by
+31 - code steps, and the other output stays on the DAC's base tap. Codes 31
+and 32 therefore both give a zero difference. The model and the search use
+that signed step and the signed capacitance code c = cp - cn, and switch one
+bank at a time. The steps and ranges are design values of the schematic at
+tt (segment lengths, string current and MIM unit size), not figures of a
+sign-off run.
 
 ====  ====  =====  =================================  ==============================
 Code  Bits  Reset  Step                               Range
 ====  ====  =====  =================================  ==============================
-g     6     32     1.25 mV of vg_p - vg_n             -40 to +38.75 mV
-r     6     32     graded, about 7.6 mV of vr_p -     load conductance about the
-                   vr_n at the mid code               mid code, in Section 5.2
+g     6     32     1.25 mV of vg_p - vg_n             -38.75 to +38.75 mV
+r     6     32     two graded units of the load       load imbalance about the
+                   string on vr_p or vr_n             mid code, in Section 5.2
 cp    4     0      one 2 x 2 um MIM unit (9.25 fF)    0 to 138.75 fF on out_p
 cn    4     0      one 2 x 2 um MIM unit (9.25 fF)    0 to 138.75 fF on out_n
 ====  ====  =====  =================================  ==============================
 
 vg_p biases the two switches whose drains meet at out_p, and vg_n the other
 two. A change of g therefore moves the duty cycle of the two switching
-pairs in opposite directions. The r code moves the gate of one trim branch
-nfet and so the resistance of that side's branch. The r string is graded so
-that R_out moves about equally for each step.
+pairs in opposite directions. The gate DAC's base tap sits 40 mV above the
+switch replica, where the quad was signed off. The r code raises the gate
+of one trim branch nfet above the trim gate reference and so lowers the
+resistance of that side's branch. At the mid code both trim nfets sit on
+the reference. The load string is graded so that R_out moves about equally
+for each step.
 
 5.2 Resistance trim range
 -------------------------
@@ -352,9 +360,10 @@ rising edge with sle high, and reads the IF after the DACs have settled.
 3. Apply the three IMD2 tones (-25 dBm at 2.450, 2.455 and 2.485 GHz) and
    read the IF bins at 5 and 35 MHz. Read them again with the 2.485 GHz
    tone turned by 90 degrees. This turns the fifth-order product 3f2 - 2f3
-   by 180 degrees and leaves the IMD2 in place, so the mean of the two
-   5 MHz bins is the IMD2 and half their difference is the fifth-order
-   product.
+   by 180 degrees and leaves f2 - f1 in place, so the mean of the two
+   5 MHz bins is the 5 MHz IMD2 and half their difference is the
+   fifth-order product. The 35 MHz product f3 - f1 turns with the tone, so
+   the 35 MHz IMD2 is read from the first word alone.
 4. Step each trim once from the mid code, g to 40, r to 0 and cp to 15,
    and read the IMD2 bins at each of these words.
 5. Fit the load and offset terms of the real-number model to these runs,

@@ -1,8 +1,26 @@
 # ============================================================================
-# conversion.tcl  Gain and IIP3 from the conversion phase pair
+# conversion.tcl  Gain, IIP3 and string source from the conversion bench
 # ============================================================================
 
 source [file join [file dirname [info script]] post.tcl]
+
+namespace eval conversion {}
+
+# One "name = value" line that the deck printed to a file
+proc conversion::printed {file name} {
+    set path [file join [post::folder] $file]
+    if {![file readable $path]} {
+        error "conversion: $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {![regexp "^$name = (\\S+)\$" $text - value] || ![string is double -strict $value]
+            || [catch {expr {abs($value) < 1e30}} finite] || !$finite} {
+        error "conversion: $path holds '$text', not $name = a number"
+    }
+    return $value
+}
 
 post::run {
     set input_dbm -30.0
@@ -24,4 +42,5 @@ post::run {
     post::print iip3_high_dbm [dict get $iip3 high]
     post::print quad_vds_peak_v [dict get $headroom peak]
     post::print quad_vds_cross_v [dict get $headroom cross]
+    post::print string_source_v [conversion::printed conversion_op.txt string_source_v]
 }

@@ -639,7 +639,7 @@ proc datasheet::range_block {run data} {
     set count [dict size $data]
     set ends [expr {$ends == 0 ? "none" : $ends}]
     return [datasheet::block [list \
-        "The change (%) of the load conductance of out_p, the real part of its admittance at 5 MHz, from the mid code to each end of the r code is listed below for each sample. It comes from the trim bench of the [datasheet::label $run], on the core's schematic with mismatch and the extracted wiring." \
+        "The change (%) of the load imbalance at 5 MHz, the real part of Z_p - Z_n over the resistance of out_p at the mid code, from the mid code to each end of the r code is listed below for each sample. It comes from the trim bench of the [datasheet::label $run], on the core's schematic with mismatch and the extracted wiring." \
         [datasheet::simple_table {Sample "r = 0" "r = 63"} $rows] \
         "The search put r at an end of its range (0 or 63) in $ends of the $count samples."]]
 }

@@ -443,7 +443,7 @@ test blocks-core-mapped {the core's blocks take dobber_quad's node names} -body 
 
 test blocks-dac-parameters {the load DAC keeps the parameters of its instance} -body {
     dict get [model::blocks] Xdac_r parameters
-} -result {lseg=6.3 grade=0.014 wtree=8}
+} -result {lseg=6.3 grade=0.014 wtree=16 wsrc=240 lsrc=1}
 
 test blocks-extras {the rest of dobber_quad holds the gate DAC's base resistor and no block} -body {
     set extras [model::top_extras]
