@@ -69,94 +69,97 @@ XIp0     b0n    b0   vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0
 * ----------------------------------------------------------------------------
 * Magnitude tree
 * ----------------------------------------------------------------------------
+* The switches are low-vt pfets. The load DAC's base sits near 1 V, and at
+* 1.98 V and -40 C a standard pfet passing it has less Vsg than its own
+* threshold with body effect, so a step down to the base settled in 333 ns.
 * b0 level
-XP1_0    n1_0   b0   base   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ six in series to either output, width set by the instance
-XP1_1    n1_0   b0n  m1     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_2    n1_1   b0   m2     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_3    n1_1   b0n  m3     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_4    n1_2   b0   m4     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_5    n1_2   b0n  m5     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_6    n1_3   b0   m6     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_7    n1_3   b0n  m7     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_8    n1_4   b0   m8     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_9    n1_4   b0n  m9     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_10   n1_5   b0   m10    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_11   n1_5   b0n  m11    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_12   n1_6   b0   m12    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_13   n1_6   b0n  m13    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_14   n1_7   b0   m14    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_15   n1_7   b0n  m15    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_16   n1_8   b0   m16    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_17   n1_8   b0n  m17    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_18   n1_9   b0   m18    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_19   n1_9   b0n  m19    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_20   n1_10  b0   m20    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_21   n1_10  b0n  m21    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_22   n1_11  b0   m22    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_23   n1_11  b0n  m23    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_24   n1_12  b0   m24    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_25   n1_12  b0n  m25    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_26   n1_13  b0   m26    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_27   n1_13  b0n  m27    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_28   n1_14  b0   m28    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_29   n1_14  b0n  m29    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_30   n1_15  b0   m30    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP1_31   n1_15  b0n  m31    vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_0    n1_0   b0   base   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ low-vt at its minimum length, six in series to either output, width set by the instance
+XP1_1    n1_0   b0n  m1     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_2    n1_1   b0   m2     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_3    n1_1   b0n  m3     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_4    n1_2   b0   m4     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_5    n1_2   b0n  m5     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_6    n1_3   b0   m6     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_7    n1_3   b0n  m7     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_8    n1_4   b0   m8     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_9    n1_4   b0n  m9     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_10   n1_5   b0   m10    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_11   n1_5   b0n  m11    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_12   n1_6   b0   m12    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_13   n1_6   b0n  m13    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_14   n1_7   b0   m14    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_15   n1_7   b0n  m15    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_16   n1_8   b0   m16    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_17   n1_8   b0n  m17    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_18   n1_9   b0   m18    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_19   n1_9   b0n  m19    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_20   n1_10  b0   m20    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_21   n1_10  b0n  m21    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_22   n1_11  b0   m22    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_23   n1_11  b0n  m23    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_24   n1_12  b0   m24    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_25   n1_12  b0n  m25    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_26   n1_13  b0   m26    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_27   n1_13  b0n  m27    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_28   n1_14  b0   m28    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_29   n1_14  b0n  m29    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_30   n1_15  b0   m30    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP1_31   n1_15  b0n  m31    vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b1 level
-XP2_0    n2_0   b1   n1_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_1    n2_0   b1n  n1_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_2    n2_1   b1   n1_2   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_3    n2_1   b1n  n1_3   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_4    n2_2   b1   n1_4   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_5    n2_2   b1n  n1_5   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_6    n2_3   b1   n1_6   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_7    n2_3   b1n  n1_7   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_8    n2_4   b1   n1_8   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_9    n2_4   b1n  n1_9   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_10   n2_5   b1   n1_10  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_11   n2_5   b1n  n1_11  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_12   n2_6   b1   n1_12  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_13   n2_6   b1n  n1_13  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_14   n2_7   b1   n1_14  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP2_15   n2_7   b1n  n1_15  vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_0    n2_0   b1   n1_0   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_1    n2_0   b1n  n1_1   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_2    n2_1   b1   n1_2   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_3    n2_1   b1n  n1_3   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_4    n2_2   b1   n1_4   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_5    n2_2   b1n  n1_5   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_6    n2_3   b1   n1_6   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_7    n2_3   b1n  n1_7   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_8    n2_4   b1   n1_8   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_9    n2_4   b1n  n1_9   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_10   n2_5   b1   n1_10  vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_11   n2_5   b1n  n1_11  vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_12   n2_6   b1   n1_12  vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_13   n2_6   b1n  n1_13  vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_14   n2_7   b1   n1_14  vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP2_15   n2_7   b1n  n1_15  vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b2 level
-XP3_0    n3_0   b2   n2_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP3_1    n3_0   b2n  n2_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP3_2    n3_1   b2   n2_2   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP3_3    n3_1   b2n  n2_3   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP3_4    n3_2   b2   n2_4   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP3_5    n3_2   b2n  n2_5   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP3_6    n3_3   b2   n2_6   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP3_7    n3_3   b2n  n2_7   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_0    n3_0   b2   n2_0   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_1    n3_0   b2n  n2_1   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_2    n3_1   b2   n2_2   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_3    n3_1   b2n  n2_3   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_4    n3_2   b2   n2_4   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_5    n3_2   b2n  n2_5   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_6    n3_3   b2   n2_6   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP3_7    n3_3   b2n  n2_7   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b3 level
-XP4_0    n4_0   b3   n3_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP4_1    n4_0   b3n  n3_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP4_2    n4_1   b3   n3_2   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP4_3    n4_1   b3n  n3_3   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_0    n4_0   b3   n3_0   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_1    n4_0   b3n  n3_1   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_2    n4_1   b3   n3_2   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP4_3    n4_1   b3n  n3_3   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * b4 level
-XP5_0    tree   b4   n4_0   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XP5_1    tree   b4n  n4_1   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP5_0    tree   b4   n4_0   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XP5_1    tree   b4n  n4_1   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * sign swap, b5 = 1 puts the tree on out_p
-XSpt     out_p  b5n  tree   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ same as a tree device
-XSnt     out_n  b5   tree   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XSnc     out_n  b5n  copy   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XSpc     out_p  b5   copy   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XSpt     out_p  b5n  tree   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ same as a tree device
+XSnt     out_n  b5   tree   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XSnc     out_n  b5n  copy   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XSpc     out_p  b5   copy   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * ----------------------------------------------------------------------------
 * Copy path
 * ----------------------------------------------------------------------------
 * Five always-on copies of a tree path from the base, so that with the swap
 * both outputs see six devices in series at every code.
-XPc1     c1     vss  base   vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ same as a tree device
-XPc2     c2     vss  c1     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XPc3     c3     vss  c2     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XPc4     c4     vss  c3     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
-XPc5     copy   vss  c4     vdd  sky130_fd_pr__pfet_01v8 w={wtree} l=0.15 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPc1     c1     vss  base   vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58} $ same as a tree device
+XPc2     c2     vss  c1     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPc3     c3     vss  c2     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPc4     c4     vss  c3     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
+XPc5     copy   vss  c4     vdd  sky130_fd_pr__pfet_01v8_lvt w={wtree} l=0.35 as={0.29*wtree} ad={0.29*wtree} ps={2*wtree+0.58} pd={2*wtree+0.58}
 
 * ----------------------------------------------------------------------------
 * Tree wiring

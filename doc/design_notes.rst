@@ -716,3 +716,90 @@ the model bench prints ``model_if_pole_mhz``, so a trial run on a copy of a
 report with the model bench's records drew no model curve and wrote "not
 printed" in the pole column. The generator and its test case now take the
 bench's own name.
+
+11 Sign-magnitude trim DACs
+===========================
+
+11.1 Place of the code map
+--------------------------
+
+Each DAC now takes a side bit and a five-bit magnitude, while the port's
+word stays offset binary. The map could sit in each DAC's gate lines, so
+that the pins keep offset binary, but that takes an XNOR of every magnitude
+bit with the side bit, about 50 transistors a DAC. ngspice evaluates every
+device at every time point, so those gates would have spent most of the CPU
+that the halved tree saves. The map therefore sits in the port after the
+shadow register (ten xnor2 cells in the port's flow run), and the benches
+that drive the pins from sources take it from ``bench/trim_code.inc``,
+which ``tcl/trim_code.tcl`` writes from the same map.
+
+11.2 Load DAC string source
+---------------------------
+
+The first cut mirrored the load DAC's string source from vbp at the old
+density (6.4/0.5 um). Its Vsd - Vdsat came to +43 mV at tt, -42 mV at
+ss_cold, -109 mV at ss_hot, -116 mV at ff_hot and +354 mV at ff_cold
+(hand ``.op`` runs of the load block with both DACs). The string's top sits
+0.41 to 0.51 V above vrq, and the source's Vdsat is 0.27 V at that density.
+No fixed current works either. With an ideal 35.3 uA source only 27 mV of
+Vsd is left at ff_hot, ff_cold needs at least about 36.5 uA to hold the
+trim nfet's Vds/Vov at 0.3, and ss_cold at most about 32 uA to keep its r
+range. The old source met ss_cold only because it was starved to 30 uA.
+
+A pfet diode with a resistor as the source's reference moved too much with
+temperature and supply (17 uA at ss_cold), and a fixed part mirrored from
+ibias spread by -14% at ss_cold and +15% at ff_hot, which left 39 mV at
+ff_hot. The source is now a 240/1 um pfet on a reference of its own, an
+nfet diode fed by a fifth of the vbp diode plus (vdd - Vgs) through a
+101 kohm res_high_po, so the string current rises with the supply: about
+28 uA at 1.62 V, 33.5 uA at tt and 42 uA at ff_cold. The nfet diode runs
+above its zero-temperature point, which holds the current within a few
+percent from -40 to 125 C. On the extracted core the source keeps 269 mV at
+tt, 175 mV at ss_cold, 121 mV at ss_hot, 94 mV at ff_hot and 455 mV at
+ff_cold (``signoff sim`` of the conversion bench, 2026-12-21, figure
+``string_source_v``). Note that 10 mV on vdd moves a full-scale r difference
+by about a fifth of a step.
+
+11.3 Load DAC settling at ss_cold
+---------------------------------
+
+With the smaller string current at 1.62 V the base side of the load DAC
+settles last, through the copy path to vrq near 1 V, where the pfets are
+weakly on at -40 C. A full-scale step took 237 ns at ss_cold with the 8 um
+tree, 133 ns with 16 um, 111 ns with 24 um and 103 ns with 32 um (hand runs
+of the crossing bench ``bench/trim_dac_tb.sp`` on the schematic). The 16 um
+tree is kept, because it settles in 46 ns at ss_hot and 72 ns at ff_hot and
+wider trees gain little more cold. The 100 ns bound of the crossing row
+load_dac_settling is still missed at ss_cold.
+
+11.4 The 35 MHz mid-code bin
+----------------------------
+
+The mid-code IMD2 was read as the mean of two runs whose 2.485 GHz tone
+differs by 90 degrees, which separates the fifth-order product 3f2 - 2f3 at
+5 MHz. The 35 MHz product f3 - f1 turns with that tone, so the mean of its
+two bins was 1/sqrt(2) of the bin, every untrimmed 35 MHz figure read 3 dB
+high and the fit's anchor was off. The 35 MHz bin is now taken from the
+0 degree run alone, the same run that the step runs are read against. The
+90 degree run's 35 MHz bin, turned back, is printed beside it as
+``imd2_35mhz_pair_gap_uv``, the disagreement of the pair at that IF.
+
+11.5 r range read from one half
+-------------------------------
+
+The trim bench read the r range as the change of out_p's resistance. With
+sign-magnitude codes below 32 raise vr_n and leave out_p alone, so that
+figure read about zero at r = 0. The bench now reads the change of the real
+part of Z_p - Z_n over out_p's resistance at the mid code, and the fit
+takes each r run as the Y_p that gives its measured Z_p - Z_n, so an r run
+that moves out_n is kept. The crossing bench ``bench/load_tb.sp`` probes the
+raised side at each end for the same reason.
+
+11.6 Gain terms of the model
+----------------------------
+
+Either raised gate lifts the quad's sources, so the gate DAC's effect on the
+switching factor now follows the magnitude of the signed step, and the r
+code's change of the load conductance goes on the raised side. A sum of
+impedances does not treat "raise n" as "lower p", and the model bench's r
+fit uses runs at r 48 and 63 for that reason.
