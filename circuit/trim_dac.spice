@@ -2,12 +2,12 @@
 * trim_dac.spice  Sign-magnitude resistor-string trim DAC
 * ============================================================================
 
-.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp base out_p out_n vdd vss lseg=0.6725 grade=0 wtree=8 wsrc=6.4 lsrc=0.5
+.subckt trim_dac b5 b4 b3 b2 b1 b0 vbp base out_p out_n vdd vss lseg=0.6725 grade=0 wtree=8 wsrc=17 lsrc=1
 
 * ----------------------------------------------------------------------------
 * String current
 * ----------------------------------------------------------------------------
-XPsrc    top    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w={wsrc} l={lsrc} as={0.29*wsrc} ad={0.29*wsrc} ps={2*wsrc+0.58} pd={2*wsrc+0.58} $ default 0.8 of the vbp diode, 37.5 uA
+XPsrc    top    vbp  vdd    vdd  sky130_fd_pr__pfet_01v8 w={wsrc} l={lsrc} as={0.29*wsrc} ad={0.29*wsrc} ps={2*wsrc+0.58} pd={2*wsrc+0.58} $ default 1.25 mV a gate step at tt, L = 1 um for its Vdsat at fs, 1.62 V, 125 C
 Rwtop    top    m31    2 $ wiring estimate, source drain to the string head
 
 * ----------------------------------------------------------------------------

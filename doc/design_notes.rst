@@ -105,6 +105,24 @@ and the crossing runs would have to be repeated with it, so pair_headroom
 stays listed after three attempts (12, 16 and 20 um) with the 20 um
 follower as the candidate fix.
 
+1.7 Pair headroom at the locked corners
+---------------------------------------
+
+The crossings configuration now holds the five locked corners as well, and
+its transconductor bench reads the pair's Vds - Vdsat at rest the same way
+at all of them. With the 12 um follower the row misses at ss_hot
+(0.064 V), fs_hot_1v62 (0.081 V) and ss_cold (0.095 V) against 0.10 V, so
+the note of 1.6 held only for the crossings. The 20 um follower reads
+0.090 V at ss_hot, 0.110 V at fs_hot_1v62 and 0.113 V at ss_cold, and it
+raises the upper drain at ff_hot to 0.569 V against the 0.55 V row. Drawn
+into a copy of the core, it first failed DRC (capm.2b_a and capm.11 near the
+vb capacitor) until the gate row moved down by 2 um; that copy then passed
+DRC, LVS and core_gain, gave 0.177 V and 0.328 V of quad Vds at ff_hot on
+the extracted core and 8.71 dB at ss_hot (``signoff sim`` and
+``signoff run`` on the copy, 2026-12-21). It closes neither corner nor the
+drain row, so the 12 um follower stays and the row stays listed with its
+three attempts (12, 16 and 20 um).
+
 2 Switching quad
 ================
 
@@ -760,17 +778,23 @@ ff_cold (``signoff sim`` of the conversion bench, 2026-12-21, figure
 ``string_source_v``). Note that 10 mV on vdd moves a full-scale r difference
 by about a fifth of a step.
 
-11.3 Load DAC settling at ss_cold
----------------------------------
+11.3 Load DAC settling when cold
+--------------------------------
 
 With the smaller string current at 1.62 V the base side of the load DAC
 settles last, through the copy path to vrq near 1 V, where the pfets are
 weakly on at -40 C. A full-scale step took 237 ns at ss_cold with the 8 um
 tree, 133 ns with 16 um, 111 ns with 24 um and 103 ns with 32 um (hand runs
-of the crossing bench ``bench/trim_dac_tb.sp`` on the schematic). The 16 um
-tree is kept, because it settles in 46 ns at ss_hot and 72 ns at ff_hot and
-wider trees gain little more cold. The 100 ns bound of the crossing row
-load_dac_settling is still missed at ss_cold.
+of the crossing bench ``bench/trim_dac_tb.sp`` on the schematic). With the
+step now read both ways (0 to 63 and 63 to 0), sf_cold_1v98 took 333 ns:
+the base is at 1.04 V there, so the switches have 1.04 V of Vsg against a
+threshold of 1.16 V with the body at 1.98 V, and the output falling to the
+base settles below threshold. The trees, the swaps and the copy paths are
+now low-vt pfets (pfet_01v8_lvt at its 0.35 um minimum length) of the same
+widths, 16 um in the load DAC and 8 um in the gate DAC. On a copy of the
+tree the load DAC then settled within 81 ns and the gate DAC within 37 ns at
+all 13 corners of the crossings configuration, with the load rows
+unchanged (``signoff sim`` of the trim_dac bench, 2026-12-21).
 
 11.4 The 35 MHz mid-code bin
 ----------------------------

@@ -30,6 +30,12 @@ buffer and the serial trim port complete the IP.
 The drawn core is shown in doc/mixer_core_layout.png, which `make
 layout-png` draws from the GDS that `make` builds.
 
+Both DACs are sign-magnitude. The port holds g and r in offset binary and
+drives each DAC with a side and a five-bit magnitude, so a code above the
+middle raises the p output and a code below it the n output, while the other
+output stays on the DAC's base tap. The gate DAC's base sits 40 mV above the
+switch replica vgq, and the load DAC's base is the trim gate reference vrq.
+
 The tester trims each part once. It shifts words through the port, takes
 the block runs of the trim bench (load impedances over r and c, the gain at
 5 and 35 MHz, and IMD2 at the mid code and with g, r and c each stepped),
@@ -137,12 +143,12 @@ The repository is laid out as follows.
 | Folder | Holds |
 |---|---|
 | circuit/ | One SPICE subcircuit a block: transconductor, switching_quad, load, mixer_core, trim_dac, if_buffer, dobber_quad |
-| rtl/ | trim_port.sv |
+| rtl/ | trim_port.sv and trim_map.sv, the map from an offset-binary code to a DAC side and magnitude |
 | layout/ | The core's layout script in Magic Tcl, its make fragment and plot generator |
 | model/ | The real-number model (gain, IF pole, IIP3 and the IMD2 terms) and the exhaustive trim search, in SystemVerilog for Icarus |
 | flow/ | The port's flow configuration and timing constraints |
 | bench/ | ngspice decks, their shared sources and the port's cosimulation wrapper |
-| tcl/ | Measurements, bench post scripts, the model fit, the trim bench and the README table generator |
+| tcl/ | Measurements, bench post scripts, the model fit, the trim bench, the code map and the generator of bench/trim_code.inc, and the README table generator |
 | signoff/ | The locked limits, the configurations and the list of open items |
 | crossings/ | The configuration of the crossing runs, outside CI |
 | skew/ | The configuration of the known-skew transistor run, outside CI |
