@@ -141,17 +141,14 @@ tt_rc_high. The other rows hold at every corner.
 =====
 
 The figures below come from one run of
-``signoff run -j 2 crossings/crossings.toml`` that ended on 2026-12-21 at
-12:05 UTC. It started on the work tree of commit 0c53c54, the
-sign-magnitude DACs, which held the load DAC's own string reference, its
-16 um tree and the matching bench include uncommitted. Its inputs (circuits,
-benches, the code include and the port image) are the files of commit
-4449849, which committed that change while the run went on, and the circuit
-files took only comment edits during the run. It took 542 s of wall time
-and 17.3 CPU minutes. The run ended SIGNOFF FAIL with 26 of its 30 rows met.
-The spec group's other four failed items name rows that the pending list
-still holds (trim_overdrive_r0, r_range_low, r_range_high and
-string_source), under which nothing fails now.
+``signoff run -j 3 crossings/crossings.toml`` that ended on 2026-12-21 at
+12:30 UTC, on the work tree of commit c9f127d (the sign-magnitude DACs with
+low-vt switches) with the gate DAC's string source at L = 1 um uncommitted,
+which commit ae3646b then committed unchanged. The spec group took 332 s of
+wall time. The run ended SIGNOFF FAIL. Its failed items are the misses of
+Section 7 and five rows of the pending list that it held then
+(trim_overdrive_r0, r_range_low, r_range_high, load_dac_settling and
+string_source), under which nothing fails now and which have left the list.
 
 6 Results
 =========
@@ -166,36 +163,36 @@ The transconductor's figures are listed below. Both drains sit at the same
 voltage at the operating point. The tail's Vds less Vdsat carries no bound,
 since the tail runs below its knee by design.
 
-====================  ============  ======  =========  =========  ======  =======
-Figure                Bound         tt      ss_cold    ss_hot     ff_hot  ff_cold
-====================  ============  ======  =========  =========  ======  =======
-Pair Vds - Vdsat (V)  >= 0.10       0.137   **0.095**  **0.064**  0.169   0.220
-Pair gm (mS)          >= 6.5 (tt)   8.19    8.75       6.43       6.62    9.88
-Pair current (mA)                   0.610   0.583      0.587      0.561   0.624
-Tail drain (V)        >= 0.15       0.229   0.180      0.264      0.231   0.204
-Tail Vds - Vdsat (V)                -0.032  -0.034     -0.070     -0.094  -0.003
-Tail current (mA)     1.0 to 1.4    1.219   1.166      1.174      1.122   1.249
-Drain d_p, d_n (V)    0.35 to 0.55  0.475   0.362      0.475      0.533   0.502
-Bleed Vsd (V)         >= 0.30       1.325   1.258      1.145      1.087   1.478
-Bleed current (mA)                  0.411   0.383      0.406      0.406   0.415
-vbp (V)                             0.539   0.263      0.473      0.514   0.650
-vgq (V)                             1.176   1.142      1.162      1.127   1.209
-====================  ============  ======  =========  =========  ======  =======
+====================  ============  ======  =======  =========  ======  =======
+Figure                Bound         tt      ss_cold  ss_hot     ff_hot  ff_cold
+====================  ============  ======  =======  =========  ======  =======
+Pair Vds - Vdsat (V)  >= 0.10       0.138   0.105    **0.061**  0.157   0.222
+Pair gm (mS)          >= 6.5 (tt)   8.19    8.80     6.41       6.60    9.89
+Pair current (mA)                   0.610   0.584    0.587      0.561   0.624
+Tail drain (V)        >= 0.15       0.229   0.180    0.263      0.230   0.204
+Tail Vds - Vdsat (V)                -0.032  -0.033   -0.070     -0.094  -0.003
+Tail current (mA)     1.0 to 1.4    1.219   1.167    1.173      1.121   1.249
+Drain d_p, d_n (V)    0.35 to 0.55  0.476   0.372    0.472      0.522   0.504
+Bleed Vsd (V)         >= 0.30       1.324   1.248    1.148      1.098   1.476
+Bleed current (mA)                  0.411   0.382    0.406      0.406   0.414
+vbp (V)                             0.539   0.263    0.473      0.514   0.650
+vgq (V)                             1.177   1.150    1.160      1.118   1.211
+====================  ============  ======  =======  =========  ======  =======
 
 ====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure                Bound         sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
 ====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Pair Vds - Vdsat (V)  >= 0.10       0.135        0.188         **0.081**    0.137         0.136      0.140       0.123         0.182
-Pair gm (mS)          >= 6.5 (tt)   6.48         9.47          6.72         9.89          8.18       8.19        9.38          9.17
-Pair current (mA)                   0.552        0.604         0.606        0.666         0.610      0.610       0.639         0.562
-Tail drain (V)        >= 0.15       0.231        0.197         0.272        0.267         0.229      0.229       0.240         0.158
-Tail Vds - Vdsat (V)                -0.096       -0.012        -0.059       0.056         -0.032     -0.032      0.027         -0.050
-Tail current (mA)     1.0 to 1.4    1.104        1.209         1.213        1.333         1.219      1.219       1.278         1.125
-Drain d_p, d_n (V)    0.35 to 0.55  0.504        0.467         0.499        0.491         0.473      0.477       0.452         0.415
-Bleed Vsd (V)         >= 0.30       1.116        1.513         1.121        1.489         1.327      1.323       1.528         1.205
+Pair Vds - Vdsat (V)  >= 0.10       0.133        0.200         **0.071**    0.138         0.137      0.141       0.132         0.185
+Pair gm (mS)          >= 6.5 (tt)   6.48         9.49          6.67         9.89          8.19       8.20        9.42          9.18
+Pair current (mA)                   0.552        0.605         0.606        0.666         0.610      0.610       0.639         0.563
+Tail drain (V)        >= 0.15       0.231        0.198         0.272        0.267         0.229      0.229       0.240         0.158
+Tail Vds - Vdsat (V)                -0.096       -0.011        -0.060       0.056         -0.032     -0.032      0.027         -0.050
+Tail current (mA)     1.0 to 1.4    1.103        1.210         1.212        1.333         1.219      1.220       1.279         1.125
+Drain d_p, d_n (V)    0.35 to 0.55  0.501        0.479         0.488        0.492         0.474      0.478       0.462         0.418
+Bleed Vsd (V)         >= 0.30       1.119        1.501         1.132        1.488         1.326      1.322       1.518         1.202
 Bleed current (mA)                  0.405        0.418         0.407        0.413         0.411      0.411       0.417         0.385
 vbp (V)                             0.445        0.582         0.543        0.680         0.539      0.539       0.613         0.297
-vgq (V)                             1.093        1.169         1.189        1.292         1.176      1.176       1.241         1.118
+vgq (V)                             1.090        1.178         1.179        1.293         1.177      1.177       1.249         1.121
 ====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.2 Switching quad
@@ -207,25 +204,25 @@ The quad's figures are listed below. The gate margin is the supply plus
 ======================  ============  =========  =======  ======  ======  =======
 Figure                  Bound         tt         ss_cold  ss_hot  ff_hot  ff_cold
 ======================  ============  =========  =======  ======  ======  =======
-Switching factor        >= 0.56 (tt)  **0.457**  0.475    0.432   0.385   0.506
-Vds at LO peak (V)      >= 0.15       0.431      0.329    0.387   0.259   0.573
-Vds at LO crossing (V)  >= 0.30       0.545      0.454    0.474   0.351   0.709
-Highest gate (V)                      1.470      1.451    1.437   1.441   1.486
-Gate margin (V)         >= 0          0.430      0.269    0.283   0.279   0.594
-Gate bias vg (V)                      1.217      1.183    1.200   1.176   1.243
-Output mean (V)                       1.131      0.940    1.047   1.002   1.314
+Switching factor        >= 0.56 (tt)  **0.458**  0.480    0.431   0.385   0.508
+Vds at LO peak (V)      >= 0.15       0.430      0.316    0.390   0.271   0.570
+Vds at LO crossing (V)  >= 0.30       0.544      0.442    0.477   0.363   0.706
+Highest gate (V)                      1.472      1.463    1.434   1.427   1.489
+Gate margin (V)         >= 0          0.428      0.257    0.286   0.293   0.591
+Gate bias vg (V)                      1.218      1.196    1.196   1.162   1.245
+Output mean (V)                       1.131      0.939    1.047   1.004   1.313
 ======================  ============  =========  =======  ======  ======  =======
 
 ======================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure                  Bound         sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
 ======================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Switching factor        >= 0.56 (tt)  0.414        0.485         0.416        0.493         **0.463**  **0.451**   0.494         0.473
-Vds at LO peak (V)      >= 0.15       0.345        0.579         0.272        0.465         0.500      0.367       0.549         0.361
-Vds at LO crossing (V)  >= 0.30       0.435        0.711         0.366        0.604         0.609      0.485       0.679         0.488
-Highest gate (V)                      1.389        1.465         1.482        1.585         1.452      1.490       1.536         1.409
-Gate margin (V)         >= 0          0.331        0.615         0.238        0.495         0.448      0.410       0.544         0.311
-Gate bias vg (V)                      1.135        1.207         1.231        1.330         1.212      1.222       1.280         1.153
-Output mean (V)                       1.053        1.295         0.972        1.204         1.180      1.085       1.244         1.020
+Switching factor        >= 0.56 (tt)  0.413        0.492         0.415        0.495         **0.464**  **0.453**   0.498         0.477
+Vds at LO peak (V)      >= 0.15       0.348        0.566         0.285        0.463         0.499      0.366       0.538         0.358
+Vds at LO crossing (V)  >= 0.30       0.438        0.698         0.378        0.602         0.608      0.484       0.668         0.484
+Highest gate (V)                      1.386        1.478         1.468        1.586         1.453      1.491       1.548         1.413
+Gate margin (V)         >= 0          0.334        0.602         0.252        0.494         0.447      0.409       0.532         0.307
+Gate bias vg (V)                      1.132        1.221         1.218        1.332         1.213      1.224       1.293         1.157
+Output mean (V)                       1.053        1.294         0.973        1.204         1.180      1.085       1.243         1.020
 ======================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.3 Load
@@ -240,45 +237,45 @@ is the magnitude of the impedance at each output, in ohm.
 ===========================  ================  =====  =======  ======  ======  =======
 Figure                       Bound             tt     ss_cold  ss_hot  ff_hot  ff_cold
 ===========================  ================  =====  =======  ======  ======  =======
-Lower output (V)             >= 0.85           1.144  0.961    1.060   1.021   1.324
+Lower output (V)             >= 0.85           1.144  0.959    1.060   1.023   1.324
 Least overdrive (V)                            0.479  0.370    0.574   0.537   0.429
-Vds/overdrive, r = 0         <= 0.30           0.219  0.192    0.251   0.192   0.254
-Vds/overdrive, r = 32        <= 0.30           0.220  0.192    0.252   0.192   0.254
-Vds/overdrive, r = 63        <= 0.30           0.219  0.192    0.251   0.192   0.254
-Raised side, r = 0                             0.068  0.050    0.105   0.063   0.068
-R_out p 5 MHz, r = 0                           1273   1386     1221    1495    1062
-R_out p 5 MHz, r = 32                          1274   1386     1221    1496    1062
-R_out p 5 MHz, r = 63                          1260   1374     1204    1480    1050
-R_out n 5 MHz, r = 0                           1260   1374     1204    1480    1050
-R_out n 5 MHz, r = 32                          1274   1386     1221    1496    1062
-R_out n 5 MHz, r = 63                          1273   1386     1221    1495    1062
-Range to r = 0 (%)           >= 0.8, 1.0 (tt)  1.05   0.87     1.39    1.05    1.10
-Range to r = 63 (%)          >= 0.8, 1.0 (tt)  1.04   0.86     1.37    1.04    1.08
-Range to r = 0, 35 MHz (%)                     0.84   0.66     1.15    0.77    0.92
-Range to r = 63, 35 MHz (%)                    0.83   0.66     1.14    0.76    0.91
-Pole, r = 32 (MHz)                             75.2   62.1     88.8    58.5    97.2
+Vds/overdrive, r = 0         <= 0.30           0.219  0.191    0.252   0.192   0.254
+Vds/overdrive, r = 32        <= 0.30           0.220  0.192    0.252   0.193   0.254
+Vds/overdrive, r = 63        <= 0.30           0.219  0.191    0.252   0.192   0.254
+Raised side, r = 0                             0.068  0.050    0.105   0.064   0.068
+R_out p 5 MHz, r = 0                           1274   1391     1221    1499    1062
+R_out p 5 MHz, r = 32                          1274   1391     1221    1499    1062
+R_out p 5 MHz, r = 63                          1260   1379     1204    1483    1050
+R_out n 5 MHz, r = 0                           1260   1379     1204    1483    1050
+R_out n 5 MHz, r = 32                          1274   1391     1221    1499    1062
+R_out n 5 MHz, r = 63                          1274   1391     1221    1499    1062
+Range to r = 0 (%)           >= 0.8, 1.0 (tt)  1.06   0.89     1.39    1.04    1.10
+Range to r = 63 (%)          >= 0.8, 1.0 (tt)  1.05   0.88     1.37    1.03    1.09
+Range to r = 0, 35 MHz (%)                     0.85   0.66     1.16    0.76    0.94
+Range to r = 63, 35 MHz (%)                    0.84   0.66     1.14    0.76    0.93
+Pole, r = 32 (MHz)                             75.1   61.8     88.9    58.4    97.0
 ===========================  ================  =====  =======  ======  ======  =======
 
 ===========================  ================  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure                       Bound             sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
 ===========================  ================  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Lower output (V)             >= 0.85           1.068        1.307         0.986        1.213         1.191      1.101       1.255         1.039
+Lower output (V)             >= 0.85           1.069        1.306         0.988        1.213         1.190      1.101       1.254         1.039
 Least overdrive (V)                            0.547        0.418         0.562        0.434         0.492      0.469       0.438         0.362
-Vds/overdrive, r = 0         <= 0.30           0.229        0.230         0.201        0.196         0.256      0.192       0.208         0.234
-Vds/overdrive, r = 32        <= 0.30           0.229        0.231         0.201        0.197         0.256      0.192       0.208         0.234
-Vds/overdrive, r = 63        <= 0.30           0.229        0.230         0.201        0.196         0.256      0.192       0.208         0.234
-Raised side, r = 0                             0.084        0.057         0.077        0.052         0.086      0.054       0.056         0.062
-R_out p 5 MHz, r = 0                           1392         1236          1346         1196          1114       1416        1242          1221
-R_out p 5 MHz, r = 32                          1392         1236          1346         1196          1114       1417        1242          1221
-R_out p 5 MHz, r = 63                          1375         1224          1332         1186          1100       1403        1231          1208
-R_out n 5 MHz, r = 0                           1375         1224          1332         1186          1100       1403        1231          1208
-R_out n 5 MHz, r = 32                          1392         1236          1346         1196          1114       1417        1242          1221
-R_out n 5 MHz, r = 63                          1392         1236          1346         1196          1114       1416        1242          1221
-Range to r = 0 (%)           >= 0.8, 1.0 (tt)  1.24         0.95          1.09         0.83          1.25       0.93        0.89          1.05
-Range to r = 63 (%)          >= 0.8, 1.0 (tt)  1.23         0.94          1.08         0.82          1.23       0.92        0.88          1.04
-Range to r = 0, 35 MHz (%)                     0.96         0.78          0.86         0.67          1.05       0.69        0.71          0.84
-Range to r = 63, 35 MHz (%)                    0.95         0.78          0.85         0.66          1.04       0.69        0.71          0.83
-Pole, r = 32 (MHz)                             70.7         77.6          70.8         76.6          95.9       61.0        76.3          77.1
+Vds/overdrive, r = 0         <= 0.30           0.229        0.230         0.200        0.196         0.256      0.192       0.207         0.234
+Vds/overdrive, r = 32        <= 0.30           0.229        0.230         0.201        0.197         0.256      0.192       0.208         0.234
+Vds/overdrive, r = 63        <= 0.30           0.229        0.230         0.200        0.196         0.256      0.192       0.207         0.234
+Raised side, r = 0                             0.084        0.057         0.078        0.052         0.086      0.054       0.055         0.062
+R_out p 5 MHz, r = 0                           1392         1243          1348         1196          1114       1417        1243          1222
+R_out p 5 MHz, r = 32                          1392         1244          1348         1197          1114       1417        1243          1222
+R_out p 5 MHz, r = 63                          1375         1231          1334         1186          1100       1403        1232          1209
+R_out n 5 MHz, r = 0                           1375         1231          1334         1186          1100       1404        1232          1209
+R_out n 5 MHz, r = 32                          1392         1244          1348         1197          1114       1417        1243          1222
+R_out n 5 MHz, r = 63                          1392         1243          1348         1196          1114       1417        1243          1222
+Range to r = 0 (%)           >= 0.8, 1.0 (tt)  1.24         0.98          1.07         0.83          1.25       0.93        0.90          1.06
+Range to r = 63 (%)          >= 0.8, 1.0 (tt)  1.23         0.97          1.06         0.82          1.24       0.93        0.89          1.05
+Range to r = 0, 35 MHz (%)                     0.97         0.79          0.84         0.67          1.07       0.70        0.72          0.85
+Range to r = 63, 35 MHz (%)                    0.96         0.78          0.83         0.67          1.05       0.69        0.71          0.85
+Pole, r = 32 (MHz)                             70.8         77.1          70.8         76.6          95.8       60.9        76.1          76.8
 ===========================  ================  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.4 Trim DACs
@@ -291,37 +288,37 @@ graded, so its step is a mean.
 ========================  =======  =====  =======  ======  ======  =======
 Figure                    Bound    tt     ss_cold  ss_hot  ff_hot  ff_cold
 ========================  =======  =====  =======  ======  ======  =======
-Gate DAC step (mV)                 1.237  1.250    1.162   1.499   1.029
-Gate DAC least step (uV)  >= 0     0.019  0.030    1.852   1.413   0.023
-Gate DAC base (mV)                 39.6   40.0     37.2    48.0    32.9
-Load DAC step (mV)                 12.46  11.32    10.30   13.31   12.68
-Load DAC least step (uV)  >= 0     0.025  0.178    2.483   1.986   0.059
-Gate source margin (V)    >= 0.05  0.277  0.165    0.075   0.097   0.470
-Load source margin (V)    >= 0.05  0.269  0.175    0.121   0.094   0.455
-Gate DAC up (ns)                   30     63       26      26      27
-Gate DAC down (ns)                 30     63       25      25      26
-Gate DAC settling (ns)    <= 100   30     63       26      26      27
-Load DAC up (ns)                   58     133      46      72      48
-Load DAC down (ns)                 56     133      42      64      47
-Load DAC settling (ns)    <= 100   58     **133**  46      72      48
+Gate DAC step (mV)                 1.250  1.404    1.129   1.346   1.058
+Gate DAC least step (uV)  >= 0     0.015  0.012    0.407   0.444   0.014
+Gate DAC base (mV)                 40.0   44.9     36.1    43.1    33.9
+Load DAC step (mV)                 12.46  11.32    10.30   13.20   12.68
+Load DAC least step (uV)  >= 0     0.013  0.014    0.463   0.517   0.013
+Gate source margin (V)    >= 0.05  0.312  0.176    0.122   0.163   0.500
+Load source margin (V)    >= 0.05  0.269  0.175    0.121   0.095   0.455
+Gate DAC up (ns)                   27     33       30      32      20
+Gate DAC down (ns)                 26     32       29      31      19
+Gate DAC settling (ns)    <= 100   27     33       30      32      20
+Load DAC up (ns)                   63     79       51      69      49
+Load DAC down (ns)                 53     67       45      59      42
+Load DAC settling (ns)    <= 100   63     79       51      69      49
 ========================  =======  =====  =======  ======  ======  =======
 
 ========================  =======  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure                    Bound    sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
 ========================  =======  ===========  ============  ===========  ============  =========  ==========  ============  ============
-Gate DAC step (mV)                 1.313        1.185         1.312        1.190         1.082      1.425       1.201         1.078
-Gate DAC least step (uV)  >= 0     2.171        0.078         1.331        0.015         0.019      0.018       0.031         0.021
-Gate DAC base (mV)                 42.0         37.9          42.0         38.1          34.6       45.6        38.4          34.5
-Load DAC step (mV)                 11.63        13.50         11.61        13.62         11.46      13.80       13.45         10.61
-Load DAC least step (uV)  >= 0     3.266        0.904         1.726        0.028         0.022      0.027       0.138         0.081
-Gate source margin (V)    >= 0.05  0.140        0.498         **0.042**    0.374         0.286      0.265       0.421         0.205
+Gate DAC step (mV)                 1.281        1.341         1.178        1.208         1.092      1.441       1.337         1.120
+Gate DAC least step (uV)  >= 0     0.462        0.024         1.558        0.011         0.015      0.015       0.017         0.010
+Gate DAC base (mV)                 41.0         42.9          37.7         38.7          35.0       46.1        42.8          35.8
+Load DAC step (mV)                 11.63        13.50         11.30        13.62         11.46      13.80       13.45         10.61
+Load DAC least step (uV)  >= 0     0.549        0.029         1.695        0.010         0.012      0.013       0.018         0.010
+Gate source margin (V)    >= 0.05  0.183        0.505         0.111        0.409         0.322      0.300       0.434         0.232
 Load source margin (V)    >= 0.05  0.150        0.455         0.080        0.379         0.286      0.239       0.394         0.233
-Gate DAC up (ns)                   32           78            22           24            27         33          40            39
-Gate DAC down (ns)                 32           78            22           23            27         33          40            39
-Gate DAC settling (ns)    <= 100   32           78            22           24            27         33          40            39
-Load DAC up (ns)                   59           333           54           55            46         72          78            72
-Load DAC down (ns)                 55           333           47           54            44         70          77            72
-Load DAC settling (ns)    <= 100   59           **333**       54           55            46         72          78            72
+Gate DAC up (ns)                   37           32            28           20            24         30          27            24
+Gate DAC down (ns)                 36           31            27           19            24         30          26            23
+Gate DAC settling (ns)    <= 100   37           32            28           20            24         30          27            24
+Load DAC up (ns)                   65           64            47           63            49         81          64            61
+Load DAC down (ns)                 57           59            42           52            42         68          56            51
+Load DAC settling (ns)    <= 100   65           64            47           63            49         81          64            61
 ========================  =======  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.5 IF buffer
@@ -333,25 +330,25 @@ into the baseband filter input.
 =====================  ============  =====  =======  ======  ======  =======
 Figure                 Bound         tt     ss_cold  ss_hot  ff_hot  ff_cold
 =====================  ============  =====  =======  ======  ======  =======
-IF common mode (V)     >= 0.45       1.235  0.950    1.209   1.284   1.364
-Sink Vds (V)           >= 0.20       1.235  0.950    1.209   1.284   1.364
-Sink Vds - Vdsat (V)                 0.979  0.744    0.876   0.959   1.162
+IF common mode (V)     >= 0.45       1.235  0.949    1.210   1.285   1.363
+Sink Vds (V)           >= 0.20       1.235  0.949    1.210   1.285   1.363
+Sink Vds - Vdsat (V)                 0.979  0.742    0.877   0.961   1.162
 Sink current (mA)                    0.126  0.124    0.129   0.128   0.125
 Buffer gain            >= 0.85 (tt)  0.856  0.871    0.814   0.805   0.876
 Buffer pole (MHz)      >= 400 (tt)   879    887      783     575     1430
-Input common mode (V)                1.144  0.961    1.060   1.021   1.324
+Input common mode (V)                1.144  0.959    1.060   1.023   1.324
 =====================  ============  =====  =======  ======  ======  =======
 
 =====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 Figure                 Bound         sf_hot_1v62  sf_cold_1v98  fs_hot_1v62  fs_cold_1v98  tt_rc_low  tt_rc_high  ss_cold_1v98  ff_cold_1v62
 =====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
-IF common mode (V)     >= 0.45       1.320        1.362         1.149        1.174         1.272      1.201       1.222         1.096
-Sink Vds (V)           >= 0.20       1.320        1.362         1.149        1.174         1.272      1.201       1.222         1.096
-Sink Vds - Vdsat (V)                 0.993        1.158         0.818        0.969         1.015      0.944       1.016         0.894
+IF common mode (V)     >= 0.45       1.321        1.361         1.150        1.174         1.272      1.201       1.222         1.096
+Sink Vds (V)           >= 0.20       1.321        1.361         1.150        1.174         1.272      1.201       1.222         1.096
+Sink Vds - Vdsat (V)                 0.994        1.157         0.820        0.969         1.015      0.944       1.015         0.894
 Sink current (mA)                    0.128        0.125         0.128        0.126         0.126      0.126       0.126         0.124
 Buffer gain            >= 0.85 (tt)  0.796        0.876         0.826        0.885         0.851      0.861       0.880         0.864
-Buffer pole (MHz)      >= 400 (tt)   696          1214          631          1138          1062       746         1174          1057
-Input common mode (V)                1.068        1.307         0.986        1.213         1.191      1.101       1.255         1.039
+Buffer pole (MHz)      >= 400 (tt)   696          1214          632          1138          1062       746         1173          1057
+Input common mode (V)                1.069        1.306         0.988        1.213         1.190      1.101       1.254         1.039
 =====================  ============  ===========  ============  ===========  ============  =========  ==========  ============  ============
 
 6.6 Trim port
@@ -381,53 +378,40 @@ miss, worst first.
 ==================  ===========  ===========================================
 Row                 Bound        Corners that miss (value)
 ==================  ===========  ===========================================
-pair_headroom       >= 0.10 V    ss_hot (0.064), fs_hot_1v62 (0.081),
-                                 ss_cold (0.095)
-switching_factor    >= 0.56      tt_rc_high (0.451), tt (0.457),
-                                 tt_rc_low (0.463)
-gate_string_source  >= 0.05 V    fs_hot_1v62 (0.042)
-load_dac_settling   <= 100 ns    sf_cold_1v98 (333), ss_cold (133)
+pair_headroom       >= 0.10 V    ss_hot (0.061), fs_hot_1v62 (0.071)
+switching_factor    >= 0.56      tt_rc_high (0.453), tt (0.458),
+                                 tt_rc_low (0.464)
 ==================  ===========  ===========================================
 
-An earlier run of this configuration (ended 11:38 UTC, on the work tree of
-commit f89b326 with the sign-magnitude DACs uncommitted, before the load
-DAC's own reference and 16 um tree) also missed load_string_source at eight
-corners (-0.126 V at fs_hot_1v62, 0.043 V at tt) and r_range_high_tt (0.99%
-at tt). Both are met here. Its load DAC took over 400 ns at sf_cold_1v98,
-180 ns at ss_cold and 125 ns at ss_cold_1v98.
+The pair headroom at ss_hot is the case of the design review's finding V11,
+which the five sign-off corners now show. The 20 um drain-target follower of
+the design notes (Sections 1.6 and 1.7) was run on a copy of an earlier tree
+of this change. It gives 0.090 V at ss_hot, 0.110 V at fs_hot_1v62 and
+0.113 V at ss_cold, but lifts the drains to 0.569 V at ff_hot against the
+0.55 V of drain_high (``signoff sim`` of the transconductor bench at all
+thirteen corners on that copy). On the extracted core it gives 0.177 V of
+quad Vds at the LO peak and 0.328 V at the crossing at ff_hot, against
+0.216 V and 0.366 V with the 12 um follower, and 8.71 dB of gain at ss_hot
+against 8.56 dB (``signoff sim`` of the conversion bench at ff_hot and
+ss_hot on the copy and on the work tree). Drawn at 20 um, the follower's
+longer fingers bring the bias row's tracks within the MiM spacing of the vb
+capacitor, and the capacitor and gate resistors were moved 2 um down to
+clear DRC (core 16763 um2 against 16592 um2, DRC and LVS clean). The
+follower is not taken, since it neither meets the row at ss_hot nor keeps
+drain_high at ff_hot. The switching factor keeps the three attempts of the
+design notes (Section 2.1).
 
-The pair headroom at ss_hot and ss_cold is the case of the design review's
-finding V11, which the five sign-off corners now show. The 20 um drain-target
-follower of the design notes (Section 1.6) was run on a copy of the earlier
-run's tree. It gives 0.090 V at ss_hot, 0.110 V at fs_hot_1v62 and 0.113 V
-at ss_cold, but lifts the drains to 0.569 V at ff_hot against the 0.55 V of
-drain_high (``signoff sim`` of the transconductor bench at all thirteen
-corners on that copy). On the extracted core it gives 0.177 V of quad Vds at
-the LO peak and 0.328 V at the crossing at ff_hot, against 0.216 V and
-0.366 V with the 12 um follower, and 8.71 dB of gain at ss_hot against
-8.56 dB (``signoff sim`` of the conversion bench at ff_hot and ss_hot on the
-copy and on the work tree). Drawn at 20 um, the follower's longer fingers
-bring the bias row's tracks within the MiM spacing of the vb capacitor, and
-the capacitor and gate resistors were moved 2 um down to clear DRC (core
-16763 um2 against 16592 um2, DRC and LVS clean). The follower is not taken,
-since it neither meets the row at ss_hot nor keeps drain_high at ff_hot.
-
-The load DAC settles slowly where its output must fall to the base. At the
-base (vrq, 1.04 V at sf_cold_1v98) the copy and tree pfets have 1.04 V of
-Vsg, and with their wells at 1.98 V their threshold is 1.16 V, so they pass
-the last millivolts below threshold (an ``.op`` of the sf_cold_1v98 deck,
-code 63). Both steps read alike, because each takes one output down to the
-base. A copy with low-Vt pfets (pfet_01v8_lvt, 0.35 um long) in both DACs'
-trees, swaps and copy paths settled in at most 81 ns (load, at tt_rc_high)
-and 37 ns (gate) at all thirteen corners, with the load rows unchanged
-(``signoff sim`` of the trim_dac and load benches on that copy). That change
-was not run through the other benches and is not taken here.
-
-The gate DAC's source had no row of its own before. Its string top stands
-about where the offset-binary DAC's did, 40 mV of base resistor and
-38.75 mV of string above vgq against 80 mV, so its margin of 0.042 V at
-fs_hot_1v62 is not new, and it was not tried here. The switching factor
-keeps the three attempts of the design notes (Section 2.1).
+Two rows missed in earlier runs of this change and are met here. The load
+DAC settled slowly where its output must fall to the base: at the base
+(vrq, 1.04 V at sf_cold_1v98) the copy and tree pfets had 1.04 V of Vsg, and
+with their wells at 1.98 V their threshold is 1.16 V, so they passed the
+last millivolts below threshold (an ``.op`` of the sf_cold_1v98 deck, code
+63). With standard pfets the load DAC took 333 ns at sf_cold_1v98 and
+133 ns at ss_cold (run ended 12:05 UTC). The trees, swaps and copy paths of
+both DACs are now low-vt pfets (pfet_01v8_lvt, 0.35 um long), and the load
+DAC settles within 81 ns at every corner. The gate DAC's string source,
+mirrored from vbp at L = 0.5 um, kept 0.042 V at fs_hot_1v62. At L = 1 um
+and 17 um wide it gives the same 1.25 mV step at tt and keeps 0.111 V there.
 
 8 Not run
 =========

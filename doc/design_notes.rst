@@ -240,8 +240,9 @@ The system bench first read the DAC differences in 64ths of the string's
 span, then through the grading formula. At ss_cold that read -11.60 steps
 for a word that asked for -12, because the segments' heads have no
 temperature coefficient while their bodies have, so a graded string's taps
-move with temperature. The bench now saves the taps next to the word's own
-and tap 32 and reads the difference in the local step.
+move with temperature. The bench now saves the magnitude taps next to the
+word's own and the DAC's base, and reads each output against its expected
+tap in the local step.
 
 3.7 Load DAC settling at ss_cold
 --------------------------------
@@ -827,3 +828,19 @@ switching factor now follows the magnitude of the signed step, and the r
 code's change of the load conductance goes on the raised side. A sum of
 impedances does not treat "raise n" as "lower p", and the model bench's r
 fit uses runs at r 48 and 63 for that reason.
+
+11.7 Transient time with the halved trees
+-----------------------------------------
+
+The mixer's schematic fell from 323 to 205 transistors, the two DACs from
+145 to 84 each, with four more in the load DAC's reference.
+One conversion bench at tt, run alone on an idle machine with the core
+extracted (``signoff sim`` with one job), took 68.4 and 68.2 s of CPU for
+its two 250 ns transients with the offset-binary DACs (commit f89b326,
+154 s for the whole command) and 49.0 and 42.5 s with the sign-magnitude
+DACs (commit ae3646b, 104 s for the whole command), about 0.67 of the
+time. The plan expected 0.63, which would hold if the trees carried all of
+the saving, but the extracted core and the rest of the circuit keep
+their share. The sign-off run of ae3646b took 108.4 CPU minutes for
+``make test``, against 168.2 for f89b326 with the same transient count.
+These are benchmarks and gate nothing.

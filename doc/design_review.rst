@@ -228,17 +228,17 @@ The findings and their coverage are listed in the following table.
        quarter range beyond every end.
      - Trim bench figures ``r_range_code0_pct``, ``r_range_code63_pct``,
        ``code_*_from_end`` and ``model_beyond_gain_db``. Crossing rows
-       r_range_low and r_range_high. In the last sign-off run the r code
-       sits at an end in five samples where the model gains 1.5 to 3.8 dB
-       beyond it, so this case is still failing (design notes, 6.7).
+       r_range_low and r_range_high. With the offset-binary DAC the r code
+       sat at an end in five samples where the model gained 1.5 to 3.8 dB
+       beyond it (design notes, 6.7). The sign-magnitude DAC of finding V4
+       leaves one such sample, which is listed.
    * - T5
      - The vbp reference starved at ss_cold, and the load DAC's current
        source left saturation at 1.62 V.
      - medium
      - The vbp pfets run at L = 0.5 um, which closes the first case. The
-       second is only narrowed: at 1.62 V and 125 C the load DAC's source
-       is up to 80 mV inside triode and its current 12% low (design notes,
-       3.2). Listed.
+       second was only narrowed here (design notes, 3.2) and is closed by
+       the load DAC's own string reference of finding V5.
      - Crossing row string_source. ss_cold rows of the sign-off.
    * - T6
      - Six hand benches carried their own model lines and pulse LOs, and
@@ -254,3 +254,140 @@ The findings and their coverage are listed in the following table.
      - The trim bench prints the IF offset at each sample's trimmed code.
        The datasheet will list it.
      - Trim bench figure ``if_offset_mv``.
+
+3 Findings after the first sign-off
+===================================
+
+The signed-off IP (commit f89b326) was run on a clean clone and read as
+netlists, layout, model and measurements, which gave fourteen cases (V1 to
+V14), and a reading of the plan's sign-magnitude DACs, tester trim and
+power-down gave five more (W1 to W5). The table below keeps the cases that
+the sign-magnitude DACs and the measurement repairs answer. Sign-off figures
+come from the run of ``make test`` named in the results table of the project
+overview, crossing figures from the crossing run of 2026-12-21 12:30 UTC
+(dobber-quad crossing runs, Section 5), and the other figures from the hand
+runs named in the design notes, Section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The mid-code 35 MHz IMD2 was the mean of two runs whose 2.485 GHz
+       tone differs by 90 degrees, but f3 - f1 turns with that tone, so the
+       figure read 1/sqrt(2) of the bin and every untrimmed 35 MHz figure
+       3 dB high, and the fit's anchor was wrong.
+     - high
+     - The 35 MHz bin is taken from the 0 degree run, against which the
+       step runs are read, and the fit and search run on it (design notes,
+       11.4). The 90 degree run's bin, turned back, is printed as the
+       pair's disagreement.
+     - ``tests/trim.test``: two synthetic records in which the turned tone
+       turns the 35 MHz product; the old mean fails five cases. Trim bench
+       figures ``imd2_35mhz_uv`` and ``imd2_35mhz_pair_gap_uv``.
+   * - V2
+     - Three one-line mutations of the measurement code passed tcltest: the
+       35 MHz mid mean times 2, the two phase runs swapped, and the 5 and
+       35 MHz gain tones swapped. trim::block_figures and trim::gains had no
+       case, and datasheet.test failed in a clone whose path held the word
+       "model".
+     - high
+     - Known-answer cases for trim::block_figures (a full synthetic sample
+       folder with AC records), trim::gains in both orders, the fifth-order
+       sign and the worst IF in both orders, and missing or garbled records.
+       The datasheet test counts the model curve's titles instead of
+       matching a word in the plot script, which holds the output path.
+     - ``tests/trim.test`` and ``tests/datasheet.test``. On scratch copies
+       the three mutations fail 6, 2 (4 with the records swapped) and 7
+       cases.
+   * - V4
+     - The r code moved R_out by only +-0.5%, and the search put r at an
+       end in 5 of 8 samples with 1.5 to 4.5 dB more beyond it.
+     - high
+     - Sign-magnitude DACs. At the mid code both trim gates sit on vrq and a
+       code raises one side over every second tap of the graded string. The
+       r code moves the load imbalance by +1.06% and -1.05% at tt, and at
+       least +-0.82% at every locked corner and crossing, with Vds/Vov at
+       most 0.256. In the sign-off run the search put r at an end where the
+       model gains 1 dB or more beyond it in one sample of eight (sample 5,
+       r 63, 1.04 dB beyond), which stays listed.
+     - Crossing rows r_range_low, r_range_high (0.8%) and r_range_*_tt
+       (1.0%). Trim bench figures ``r_range_code0_pct``,
+       ``r_range_code63_pct``, ``code_*_from_end`` and
+       ``model_beyond_gain_db``. Pending row trim:r_code_at_end.
+   * - V5
+     - The load DAC's string source was 58 to 128 mV inside triode at
+       ss_cold, ss_hot and ff_hot, with 17 to 21% less current.
+     - high
+     - The source is a 240/1 um pfet on a low-density reference of its own,
+       whose current rises with the supply (design notes, 11.2). In the
+       sign-off run it keeps 269, 175, 121, 95 and 455 mV of Vsd - Vdsat at
+       tt, ss_cold, ss_hot, ff_hot and ff_cold, and 80 mV at fs_hot_1v62 in
+       the crossing run.
+     - Row string_source (``conversion.string_source_v`` at least 0.05 V) at
+       every corner. Crossing row load_string_source.
+   * - V10
+     - dobber_quad had no wiring estimates for the core-to-buffer route,
+       vbp, vgq, vrq and ibias, and the DAC trees' inner nodes had none.
+     - medium
+     - Estimates from the drawn core's size at the top level (10 fF on each
+       output and on vgq and vrq, 20 fF on vbp and ibias) and 1 to 5 fF on
+       each tree and copy-path node, until those blocks are drawn.
+     - Rows gain, bandwidth, function and word_at_core at every corner.
+   * - V11
+     - The pair's Vds - Vdsat at rest read 0.061 V at ss_hot and 0.093 V at
+       ss_cold, while the pending list said the row was met at the five
+       sign-off corners.
+     - medium
+     - The crossings configuration holds the five locked corners, so the
+       row is read the same way everywhere. The 20 um follower gives
+       0.090 V at ss_hot and breaks drain_high at ff_hot, so it is not
+       taken (design notes, 1.7).
+     - Crossing row pair_headroom: 0.061 V at ss_hot and 0.071 V at
+       fs_hot_1v62, listed in signoff/pending.
+   * - V12
+     - The trim nfet's overdrive row missed at ss_cold, a locked corner not
+       listed, while Vds/Vov is what matters.
+     - low
+     - The crossing rows on the overdrive are replaced by Vds/Vov at most
+       0.3 on the worse nfet at r 0, 32 and 63. The ratio peaks at the mid
+       code, 0.256 at tt_rc_low.
+     - Crossing rows trim_triode_r0, trim_triode_r32 and trim_triode_r63.
+   * - V13
+     - The load DAC's settling contradicted its own table (slow pfets faster
+       than fast ones), and the bench stepped only 0 to 63.
+     - low
+     - The bench steps 0 to 63 and 63 to 0 and judges the worse. The cause
+       is the base side: at 1.98 V and -40 C the switches pass vrq with
+       less Vsg than their threshold with body effect. Low-vt switches
+       settle the load DAC within 81 ns at every corner (design notes,
+       11.3).
+     - Crossing rows gate_dac_settling and load_dac_settling.
+   * - W1
+     - With the code map in the port, the benches still wrote plain binary
+       onto the DAC pins, so the r step to code 0 read no step and the word
+       check expected the old taps.
+     - high
+     - The map is written once for the logic (``rtl/trim_map.sv``, used by
+       the port, the model, the search and the port bench) and once for the
+       benches (``tcl/trim_map.tcl``, used by the fit, the word check and
+       the generator of ``bench/trim_code.inc``), and a test holds the two
+       equal over every code.
+     - ``tests/map.test`` (all 64 codes, codes 0, 31, 32 and 63 by known
+       answer, the generated include, an ngspice run of it). The port bench
+       at codes 0, 31, 32 and 63. Row gate_trim_gain at codes 0 and 63. Row
+       word_at_core at every corner.
+   * - W2
+     - With the gate DAC's base at tap 0 the quad gates would sit 40 mV
+       lower and the ss_hot gain fall by about 0.55 dB.
+     - high
+     - The gate DAC's base sits 40 mV above vgq through a res_generic_po
+       base resistor, where the quad was signed off, and the magnitude adds
+       up to 38.75 mV above it.
+     - Rows gain and function at ss_hot: 8.55 and 8.61 dB in the sign-off
+       run.
