@@ -22,25 +22,27 @@ proc conversion::printed {file name} {
     return $value
 }
 
-post::run {
-    set input_dbm -30.0
-    set runs {}
-    foreach phase {0 180} {
-        set record [post::record conversion_$phase.txt]
-        lappend runs [dict create low [spectrum::tone $record vif 5e6] f1 [spectrum::tone $record vif 10e6] \
-            f2 [spectrum::tone $record vif 15e6] high [spectrum::tone $record vif 20e6]]
-        if {$phase == 0} {
-            set gain [post::gain $record 10e6 2.410e9]
-            set headroom [post::quad_headroom $record]
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    post::run {
+        set input_dbm -30.0
+        set runs {}
+        foreach phase {0 180} {
+            set record [post::record conversion_$phase.txt]
+            lappend runs [dict create low [spectrum::tone $record vif 5e6] f1 [spectrum::tone $record vif 10e6] \
+                f2 [spectrum::tone $record vif 15e6] high [spectrum::tone $record vif 20e6]]
+            if {$phase == 0} {
+                set gain [post::gain $record 10e6 2.410e9]
+                set headroom [post::quad_headroom $record]
+            }
         }
-    }
-    set iip3 [figures::iip3_dbm $input_dbm {*}$runs]
+        set iip3 [figures::iip3_dbm $input_dbm {*}$runs]
 
-    post::print gain_db [figures::db $gain]
-    post::print iip3_dbm [dict get $iip3 iip3]
-    post::print iip3_low_dbm [dict get $iip3 low]
-    post::print iip3_high_dbm [dict get $iip3 high]
-    post::print quad_vds_peak_v [dict get $headroom peak]
-    post::print quad_vds_cross_v [dict get $headroom cross]
-    post::print string_source_v [conversion::printed conversion_op.txt string_source_v]
+        post::print gain_db [figures::db $gain]
+        post::print iip3_dbm [dict get $iip3 iip3]
+        post::print iip3_low_dbm [dict get $iip3 low]
+        post::print iip3_high_dbm [dict get $iip3 high]
+        post::print quad_vds_peak_v [dict get $headroom peak]
+        post::print quad_vds_cross_v [dict get $headroom cross]
+        post::print string_source_v [conversion::printed conversion_op.txt string_source_v]
+    }
 }
