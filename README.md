@@ -130,6 +130,7 @@ On a fresh machine two commands do all the set-up and checking:
 | `make datasheet` | Rewrites the datasheet's tables and plots from the last sign-off runs |
 | `make port-bench`, `make port-reset`, `make port-flow` | Run the port's testbench, its reset test, or its flow to a routed design, alone |
 | `make layout-png` | Draws the core's layout to doc/mixer_core_layout.png |
+| `make bench/trim_code.inc` | Rewrites the benches' code include from the Tcl code map, which tests/map.test holds equal to the port's |
 | `make crossings` | Runs each block's bench at the crossings of the supply, temperature, process and passive ranges (outside CI) |
 | `make skew-run` | Trims the mismatch-free mixer with a known skew on its transistors, with and without the capacitance trim (outside CI) |
 
