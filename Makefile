@@ -29,9 +29,10 @@ $(VVP): rtl/trim_map.sv rtl/trim_port.sv bench/trim_port_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-# The benches' code include is written from the Tcl code map
-bench/trim_code.inc: tcl/trim_code.tcl tcl/trim_map.tcl
-	tclsh tcl/trim_code.tcl $@
+# The benches' code includes are written from the Tcl code map
+.PHONY: code-includes
+code-includes:
+	tclsh tcl/trim_code.tcl bench
 
 # ============================================================================
 # Sign-off and tests

@@ -6,11 +6,11 @@ trim DAC steps and settling in the mixer chain
 
 * Both DACs take the same code from six bit sources, each through 1 kohm as
 * from the port. The sources carry the DAC pins of an offset-binary code as
-* the trim port maps it, bit 5 the side (code >= 32) and bits 4 to 0 the
-* magnitude (code - 32, or 31 - code below the middle). The DC sweep sets
-* the sources' DC values, and each transient steps the pins from code_from
-* to code_to at 20 ns. LO and RF are off.
+* the trim port maps it (trim_map.inc). The DC sweep reads each code at time
+* zero, and each transient steps the pins from code_from to code_to at
+* 20 ns. LO and RF are off.
 
+.include trim_map.inc
 .include baseband_input.inc
 .include lo_source.inc
 .include rf_source.inc
@@ -34,8 +34,8 @@ Rbias  ibias_src  ibias      50
 
 .param code_from = 0
 .param code_to   = 63
-.param pins_from = {code_from >= 32 ? code_from : 31 - code_from}
-.param pins_to   = {code_to >= 32 ? code_to : 31 - code_to}
+.param pins_from = {trim_pins(code_from)}
+.param pins_to   = {trim_pins(code_to)}
 .param b5_from   = {vdd*(floor(pins_from/32) - 2*floor(pins_from/64))}
 .param b4_from   = {vdd*(floor(pins_from/16) - 2*floor(pins_from/32))}
 .param b3_from   = {vdd*(floor(pins_from/8)  - 2*floor(pins_from/16))}
@@ -49,12 +49,12 @@ Rbias  ibias_src  ibias      50
 .param b1_to     = {vdd*(floor(pins_to/2)    - 2*floor(pins_to/4))}
 .param b0_to     = {vdd*(pins_to             - 2*floor(pins_to/2))}
 
-Vb5   b5  0  dc 0  pwl(0 {b5_from} 20n {b5_from} 20.1n {b5_to})
-Vb4   b4  0  dc 0  pwl(0 {b4_from} 20n {b4_from} 20.1n {b4_to})
-Vb3   b3  0  dc 0  pwl(0 {b3_from} 20n {b3_from} 20.1n {b3_to})
-Vb2   b2  0  dc 0  pwl(0 {b2_from} 20n {b2_from} 20.1n {b2_to})
-Vb1   b1  0  dc 0  pwl(0 {b1_from} 20n {b1_from} 20.1n {b1_to})
-Vb0   b0  0  dc 0  pwl(0 {b0_from} 20n {b0_from} 20.1n {b0_to})
+Vb5   b5  0  dc {b5_from}  pwl(0 {b5_from} 20n {b5_from} 20.1n {b5_to})
+Vb4   b4  0  dc {b4_from}  pwl(0 {b4_from} 20n {b4_from} 20.1n {b4_to})
+Vb3   b3  0  dc {b3_from}  pwl(0 {b3_from} 20n {b3_from} 20.1n {b3_to})
+Vb2   b2  0  dc {b2_from}  pwl(0 {b2_from} 20n {b2_from} 20.1n {b2_to})
+Vb1   b1  0  dc {b1_from}  pwl(0 {b1_from} 20n {b1_from} 20.1n {b1_to})
+Vb0   b0  0  dc {b0_from}  pwl(0 {b0_from} 20n {b0_from} 20.1n {b0_to})
 Rg5   b5  g5   1k
 Rg4   b4  g4   1k
 Rg3   b3  g3   1k
@@ -91,26 +91,17 @@ let gate          = vector(64)
 let trim          = vector(64)
 let gate_source   = vector(64)
 let trim_source   = vector(64)
-let supply        = vector(2)
 let gate_base     = vector(2)
 let settle        = vector(4)
 let code          = 0
 
-* 64-code DC sweep through the port's map
+* 64-code DC sweep, each code's pins from the sources at time zero
 op
-let supply[0] = v(vdd)
 let gate_base[0] = v(vgb) - v(vgq)
 destroy
 while code < 64
-  let side      = floor(code/32)
-  let magnitude = side*(code - 32) + (1 - side)*(31 - code)
-  let pins      = 32*side + magnitude
-  alter vb0 dc = supply[0]*(pins - 2*floor(pins/2))
-  alter vb1 dc = supply[0]*(floor(pins/2) - 2*floor(pins/4))
-  alter vb2 dc = supply[0]*(floor(pins/4) - 2*floor(pins/8))
-  alter vb3 dc = supply[0]*(floor(pins/8) - 2*floor(pins/16))
-  alter vb4 dc = supply[0]*(floor(pins/16) - 2*floor(pins/32))
-  alter vb5 dc = supply[0]*side
+  alterparam code_from = $&code
+  reset
   op
   let gate[code] = v(vg_p) - v(vg_n)
   let trim[code] = v(vr_p) - v(vr_n)

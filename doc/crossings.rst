@@ -145,7 +145,9 @@ The figures below come from one run of
 12:30 UTC, on the work tree of commit c9f127d (the sign-magnitude DACs with
 low-vt switches) with the gate DAC's string source at L = 1 um uncommitted,
 which commit ae3646b then committed unchanged. The spec group took 332 s of
-wall time. The run ended SIGNOFF FAIL. Its failed items are the misses of
+wall time. The DAC bench has since taken its code map from
+``bench/trim_map.inc`` instead of writing it out, and gave the same figures
+at tt, fs_hot_1v62, sf_cold_1v98 and ss_cold (design notes, 11.10). The run ended SIGNOFF FAIL. Its failed items are the misses of
 Section 7 and five rows of the pending list that it held then
 (trim_overdrive_r0, r_range_low, r_range_high, load_dac_settling and
 string_source), under which nothing fails now and which have left the list.

@@ -749,8 +749,8 @@ bit with the side bit, about 50 transistors a DAC. ngspice evaluates every
 device at every time point, so those gates would have spent most of the CPU
 that the halved tree saves. The map therefore sits in the port after the
 shadow register (ten xnor2 cells in the port's flow run), and the benches
-that drive the pins from sources take it from ``bench/trim_code.inc``,
-which ``tcl/trim_code.tcl`` writes from the same map.
+that drive the pins from sources take it from ``bench/trim_map.inc``,
+which ``tcl/trim_code.tcl`` writes from the Tcl copy of the map.
 
 11.2 Load DAC string source
 ---------------------------
@@ -844,3 +844,40 @@ the saving, but the extracted core and the rest of the circuit keep
 their share. The sign-off run of ae3646b took 108.4 CPU minutes for
 ``make test``, against 168.2 for f89b326 with the same transient count.
 These are benchmarks and gate nothing.
+
+11.8 Gate DAC string source at fs, 1.62 V, 125 C
+------------------------------------------------
+
+Once the crossing bench read each DAC's source on its own, the gate DAC's
+source, mirrored from vbp at 6.4/0.5 um, kept 0.042 V of Vsd - Vdsat at
+fs_hot_1v62 against 0.05 V. Its string top stands about where the
+offset-binary DAC's did (40 mV of base resistor and 38.75 mV of string
+above vgq), so the case is not new. At 12.8/1 um the margin rose to 0.150 V,
+but the step fell to 0.95 mV at tt, because the longer device carries less
+current at the same gate voltage. At 17/1 um the step is 1.25 mV at tt again
+and the margin 0.111 V at fs_hot_1v62 (``signoff sim`` of the crossing
+bench ``trim_dac`` on copies, 2026-12-21). The step now spreads from 1.18 to
+1.40 mV over the thirteen corners, against 1.16 to 1.50 mV before.
+
+11.9 r code at the end of its range
+-----------------------------------
+
+With the sign-magnitude load DAC the search still put r at an end where the
+model gains 1 dB or more beyond it in one of eight samples (sample 5, r 63,
+1.04 dB beyond in the sign-off run of ae3646b). The r range is +1.06% and
+-1.05% at tt. A wider range needs a longer string, which the load source's
+94 mV at ff_hot does not leave, or a stronger trim branch in the drawn core,
+so the case stays listed in signoff/pending.
+
+11.10 DC sweep of the crossing DAC bench
+----------------------------------------
+
+The crossing DAC bench first set each code's bits by ``alter`` in its
+control loop, which wrote the map a second time in the control language.
+It now takes the pins from ``trim_map.inc`` through ``alterparam`` and a
+reset. Its first run read a zero step at every code, because an operating
+point takes a PWL source's ``dc`` value and not its value at time zero, and
+the sources' ``dc`` was 0. The sources now take the code's levels as their
+``dc`` value too, and the bench gives the same figures as the crossing run
+of 12:30 UTC at tt, fs_hot_1v62, sf_cold_1v98 and ss_cold.
+

@@ -376,10 +376,11 @@ runs named in the design notes, Section 11.
      - The map is written once for the logic (``rtl/trim_map.sv``, used by
        the port, the model, the search and the port bench) and once for the
        benches (``tcl/trim_map.tcl``, used by the fit, the word check and
-       the generator of ``bench/trim_code.inc``), and a test holds the two
-       equal over every code.
+       the generator of ``bench/trim_map.inc``, which ``bench/trim_code.inc``
+       and the crossing DAC bench take), and a test holds the two equal over
+       every code.
      - ``tests/map.test`` (all 64 codes, codes 0, 31, 32 and 63 by known
-       answer, the generated include, an ngspice run of it). The port bench
+       answer, both generated includes, an ngspice run of them). The port bench
        at codes 0, 31, 32 and 63. Row gate_trim_gain at codes 0 and 63. Row
        word_at_core at every corner.
    * - W2

@@ -171,6 +171,10 @@ test code-generated {the committed trim_code.inc is its generator's output} -bod
     expr {[read_file [file join $root bench trim_code.inc]] eq [trim_code::text]}
 } -result 1
 
+test map-generated {the committed trim_map.inc is its generator's output} -body {
+    expr {[read_file [file join $root bench trim_map.inc]] eq [trim_code::map_text]}
+} -result 1
+
 test code-pins {the include drives the pins of codes 0, 31, 32 and 63} -body {
     bench_pins {0 31 32 63}
 } -result {0 {31 31} 31 {0 0} 32 {32 32} 63 {63 63}}

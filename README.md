@@ -130,7 +130,7 @@ On a fresh machine two commands do all the set-up and checking:
 | `make datasheet` | Rewrites the datasheet's tables and plots from the last sign-off runs |
 | `make port-bench`, `make port-reset`, `make port-flow` | Run the port's testbench, its reset test, or its flow to a routed design, alone |
 | `make layout-png` | Draws the core's layout to doc/mixer_core_layout.png |
-| `make bench/trim_code.inc` | Rewrites the benches' code include from the Tcl code map, which tests/map.test holds equal to the port's |
+| `make code-includes` | Rewrites bench/trim_map.inc and bench/trim_code.inc from the Tcl code map, which tests/map.test holds equal to the port's |
 | `make crossings` | Runs each block's bench at the crossings of the supply, temperature, process and passive ranges (outside CI) |
 | `make skew-run` | Trims the mismatch-free mixer with a known skew on its transistors, with and without the capacitance trim (outside CI) |
 
@@ -151,7 +151,7 @@ The repository is laid out as follows.
 | model/ | The real-number model (gain, IF pole, IIP3 and the IMD2 terms) and the exhaustive trim search, in SystemVerilog for Icarus |
 | flow/ | The port's flow configuration and timing constraints |
 | bench/ | ngspice decks, their shared sources and the port's cosimulation wrapper |
-| tcl/ | Measurements, bench post scripts, the model fit, the trim bench, the code map and the generator of bench/trim_code.inc, and the README table generator |
+| tcl/ | Measurements, bench post scripts, the model fit, the trim bench, the code map and the generator of the benches' code includes, and the README table generator |
 | signoff/ | The locked limits, the configurations and the list of open items |
 | crossings/ | The configuration of the crossing runs, outside CI |
 | skew/ | The configuration of the known-skew transistor run, outside CI |
