@@ -17,6 +17,7 @@ all: build signoff
 -include layout/layout.mk
 -include crossings/crossings.mk
 -include skew/skew.mk
+-include probes/probes.mk
 -include doc/datasheet.mk
 
 # ============================================================================

@@ -118,20 +118,19 @@ marker comments by tcl/datasheet.tcl (``make datasheet``), from the report
 folders of the two runs of Section 4.1. The source column names the view
 that each figure comes from, as follows.
 
-=====================  =======================================================
-Source                 View
-=====================  =======================================================
-extracted core         The whole mixer with mixer_core extracted from its
-                       layout, and the DACs and buffer as schematics.
-schematic, mismatch    The trim bench, which keeps the core's schematic so
-                       that mismatch can be drawn, with the wiring capacitance
-                       of the extracted core added at its nodes.
-model                  The real-number model, fitted to block runs at the
-                       same corner.
-layout                 The drawn core itself.
-RTL, routed netlist    The port in Icarus, and the port through the kit's
-                       OpenROAD flow.
-=====================  =======================================================
+========================  =======================================================
+Source                    View
+========================  =======================================================
+extracted core            The whole mixer with mixer_core extracted from its
+                          layout, and the DACs and buffer as schematics.
+extracted core, mismatch  The trim bench, which draws the kit's mismatch on
+                          the extracted core for each sample at tt.
+model                     The real-number model, fitted to block runs at the
+                          same corner.
+layout                    The drawn core itself.
+RTL, routed netlist       The port in Icarus, and the port through the kit's
+                          OpenROAD flow.
+========================  =======================================================
 
 4.1 Sign-off runs
 -----------------
@@ -215,8 +214,10 @@ ff_cold  13.44  13.21   12.60   11.50   93.0         13.21         102.4
 --------------------------------
 
 The IMD2 test uses three tones at 2.450, 2.455 and 2.485 GHz, at -25 dBm
-each, and reads the products at 5 and 35 MHz. The 5 MHz figure has the
-fifth-order product 3f2 - 2f3 taken out, as Section 5.4 describes.
+each, and reads the products at 5 and 35 MHz. Every figure is read from a
+pair of runs, as Section 5.4 describes, so the fifth-order product 3f2 - 2f3
+that shares the 5 MHz bin drops out with the pair and is not taken out
+separately.
 
 .. datasheet:iip2 begin
 
@@ -352,44 +353,78 @@ Routing violations                              at most 0   0        0      coun
 
 Each part is trimmed once, at 27 C, with the LO on. The tester writes every
 code as a word of 20 rising sclk edges with sle low, loads it with one
-rising edge with sle high, and reads the IF after the DACs have settled.
+rising edge with sle high, and reads if_p - if_n after the DACs have
+settled. Every step goes through the port and the IF alone.
 
-1. Hold rst_n low, then release it. The port holds the mid code.
+The IMD2 tones of Section 4.4 put their products f2 - f1 and f3 - f1 at 5
+and 35 MHz. A code is read as a pair, two readings of which the second
+turns the 2.450 GHz tone by 180 degrees. Both products turn with that tone,
+so half the difference of the two IF bins is the IMD2 at 5 and 35 MHz. Half
+their sum is what stays in place, which is settling drift, the IF DC offset
+and the fifth-order product 3f2 - 2f3 in the 5 MHz bin.
+
+1. Hold rst_n low, then release it. The port holds the mid code (g 32,
+   r 32, cp 0, cn 0).
 2. Apply two -35 dBm tones at 2.405 and 2.435 GHz and read the gain at 5
    and 35 MHz.
-3. Apply the three IMD2 tones (-25 dBm at 2.450, 2.455 and 2.485 GHz) and
-   read the IF bins at 5 and 35 MHz. Read them again with the 2.485 GHz
-   tone turned by 90 degrees. This turns the fifth-order product 3f2 - 2f3
-   by 180 degrees and leaves f2 - f1 in place, so the mean of the two
-   5 MHz bins is the 5 MHz IMD2 and half their difference is the
-   fifth-order product. The 35 MHz product f3 - f1 turns with the tone, so
-   the 35 MHz IMD2 is read from the first word alone.
-4. Step each trim once from the mid code, g to 40, r to 0 and cp to 15,
-   and read the IMD2 bins at each of these words.
-5. Fit the load and offset terms of the real-number model to these runs,
-   and search every code on the fitted model. The search returns one code
-   (g, r, cp, cn), the one whose worse IIP2 of 5 and 35 MHz is highest.
-6. Load that code and read the IMD2 bins once more. The fifth-order
-   product of step 3 is taken out of the 5 MHz bin, and the worse of the
-   two IIP2 figures is the part's.
+3. Read the mid code as a pair.
+4. Step each trim once from the mid code, to g 40, r 0, r 63 and cp 15, and
+   read each word once with the IMD2 tones. Each reading is taken less the
+   mid pair's half-sum.
+5. Fit the model's terms v_0, a_g, i_r and i_cm at each IF to the five
+   readings of steps 3 and 4. The load impedances over r and c are not read
+   from the part. They are the corner's, from the block runs of the
+   mismatch-free core that the model holds. Five readings against four
+   unknowns leave a residual, which the trim bench prints.
+6. Search every code on the fitted model. The search returns the code (g,
+   r, cp, cn) whose worse IIP2 of 5 and 35 MHz is highest.
+7. Load that code and read it as a pair. The worse of the two IIP2 figures
+   is the part's.
+8. Where that IIP2 is more than 3 dB below the model's, add the pair to the
+   fit as a sixth reading and search again. A new code is read as a pair,
+   and the better of the two measured codes is shipped.
 
-The trim bench also takes the impedance of each load node at 5 and 35 MHz,
-at the mid code, at r 0 and 63 and at cp 8 and cn 8, for the fit. These are
-AC runs of the sample's own netlist and not IF readings, so a tester cannot
-take them as they are. The IIP2 at 125 C is estimated with the code found at
-27 C.
+The trim bench runs these steps on the extracted core with each sample's
+mismatch at tt. It takes the load impedances from AC runs of the same core
+without mismatch at the same corner, at the mid code, at r 0 and 63 and at
+cp 8 and cn 8, so they are equal in every sample. The transients that it
+runs for each sample are listed below.
+
+==============================================  ==========
+Run                                             Transients
+==============================================  ==========
+Gain tones                                      1
+Mid pair                                        2
+Steps to g 40, r 0, r 63 and cp 15              4
+Trimmed pair                                    2
+IIP2 at 125 C                                   1
+Second pass, where the search finds a new code  2
+Floor check, sample 1 only                      2
+==============================================  ==========
+
+The IIP2 at 125 C is an estimate from one transient at the shipped code.
+Its gain at 5 and 35 MHz is the 27 C gain scaled by the change of the
+2.450 GHz tone's own gain at 50 MHz, and its bins keep what a pair would
+take out.
+
+The floor check reads the shipped code's pair of sample 1 again with all
+three tones 6 dB lower. A real second-order product keeps its IIP2, so the
+change in IIP2 and the IMD2 that departs from the second-order law show the
+floor of the reading. A trimmed figure whose IMD2 is less than twice that
+IMD2 difference at the same IF is a floor reading, and is marked (floor) in
+Section 4.4.
 
 5.5 Known skew
 --------------
 
 The capacitance trim matters where the two load halves differ in
-capacitance, which schematic mismatch hardly draws. On the mismatch-free
-mixer at tt with 40 fF added to out_p and its RL lowered by 0.5%, the three
-trims together gave 60.2 dBm, and the search with cp and cn held at zero
-gave 53.9 dBm, 6.3 dB less at 35 MHz. These figures come from the core's
-schematic with the extracted wiring, in the known-skew run that ended at
-2026-12-21 04:43 UTC (``make skew-run``, outside CI, dobber-quad known-skew
-trim run, Section 2).
+capacitance, which mismatch hardly draws. On the mismatch-free mixer at tt
+with 40 fF added to out_p and its RL lowered by 0.5%, the three trims
+together gave 66.0 dBm, and the search with cp and cn held at zero gave
+53.8 dBm, 12.2 dB less at 35 MHz. Both codes were read as pairs. These
+figures come from the extracted core without mismatch, in the known-skew
+run that ended at 2026-12-21 17:41 UTC (``make skew-run``, outside CI,
+dobber-quad known-skew trim run, Section 2).
 
 6 Layout
 ========

@@ -881,3 +881,105 @@ the sources' ``dc`` was 0. The sources now take the code's levels as their
 ``dc`` value too, and the bench gives the same figures as the crossing run
 of 12:30 UTC at tt, fs_hot_1v62, sf_cold_1v98 and ss_cold.
 
+
+12 The trim as a tester runs it
+===============================
+
+The figures of this section come from ``signoff sim`` of the trim bench at
+tt with mismatch samples 1 and 2 (2026-12-21, 17:31 to 17:40 UTC, work tree
+of commit 416c912 with the changes of this section), and from the hand runs
+named in each note.
+
+12.1 Pairs
+----------
+
+Each step run is a single transient, so it is read less the mid pair's
+half-sum. That half-sum is large at 5 MHz: 53.8 to 54.4 uV, almost all of it
+the fifth-order product 3f2 - 2f3 and the settling drift, against 30.6 to
+65.6 uV of IMD2 there. At 35 MHz it is 1.3 to 1.5 uV. Taken from one run,
+the untrimmed 5 MHz figure would therefore be off by several dB, and a step
+change of 10 uV would be lost in it. The trimmed pairs' half-sums agree with
+the mid pair's within 3 uV at 5 MHz.
+
+12.2 The tester's fit
+---------------------
+
+The fit has five readings against four unknowns at each IF, but the g step
+alone moves g and the c step alone moves the banks, so a_g and i_cm always
+fit their readings exactly and only the two r readings can disagree. The
+residual then reads 0.02 to 0.37 uV. The trimmed pair is the first reading
+that tests the whole model. In sample 1 the first search gave g 35, r 63,
+cp 1, where the pair read 59.6 dBm against 63.6 dBm from the model. With
+that pair as a sixth reading the residual rose to 0.022 and 0.028, and the
+second search's code read 65.1 dBm, which was shipped. The model then still
+gave 70.2 dBm there, 5.5 dB above the pair at 35 MHz. In sample 2 the
+first code read 66.5 dBm against 66.5 dBm from the model.
+
+Both samples' codes sit at or next to an end of the r range (r 63 and
+r 1), and at r 63 the model gains 11.5 dB a quarter range beyond. The r range
+of the extracted core is +1.04% and -1.04% at tt. This is the case of note
+11.9, now on the drawn core.
+
+A found code that sets what the mid code sets adds no reading, since the
+fit refuses a second reading at the mid code. The bench then skips the
+second pass and ships the first code.
+
+12.3 Mismatch on the extracted core
+-----------------------------------
+
+The kit draws each device's mismatch in its model (MC_MM_SWITCH and the
+seed of the header), so it reaches the extracted netlist as it reaches the
+schematic. With the same seed and the extracted core, the mid pair read
+10.7 uV at 5 MHz and 14.2 uV at 35 MHz with the mismatch switched off
+(57.8 and 54.3 dBm), and 65.6 and 62.8 uV with it on (42.2 and 41.6 dBm,
+sample 1). The IMD2 left without mismatch is the drawn core's own imbalance
+(hand run of sample 1's mid pair deck with the header's switch at 0,
+2026-12-21).
+
+The extraction splits each switch into four devices of 8 um and each pair
+half into four of 14 um, where the schematic has one device of 32 or 56 um
+with nf = 4. The kit scales the threshold draw by 1/sqrt(W L m) of each
+instance, so four fingers of a quarter width draw twice the sigma each and
+average to the sigma of the whole device. Forty seeds of an .op run at
+0.7 V of Vgs and 0.1 V of Vds gave a current spread of 4.13% for the
+32 um switch and 4.17% for its four fingers, and 3.20% for the 56 um pair
+half and 2.94% for its fingers (hand runs on the kit's tt_mm models,
+2026-12-21). With forty seeds the sigma itself is known to about 11%, so
+the statistics agree. Only the samples' identities change, because the
+draw follows the device order.
+
+12.4 Probes of the schematic
+----------------------------
+
+The trim bench read the tail impedance and the common-mode IMD2 current at
+the quad's sources through ammeters and a probe inside the opened core
+schematic. The extracted core keeps neither the node names nor the
+device names, so those probes moved to ``make core-probes``, which opens
+the schematic with the extraction's wiring estimates, at tt on samples 1
+and 2. Its run of 2026-12-21 17:37 UTC gave 54.6 and 53.9 ohm at the tail
+node at 10 MHz, 779 and 481 ohm of tail output resistance (the tail runs
+below its knee, so its conductance follows the draw), and 1.31 to 2.15 uA
+of common-mode IMD2 current into the quad, from a pair. The trim bench
+still prints the fitted currents (``icm_model_*_ua``, ``ir_model_*_ua``),
+2.1 and 1.1 uA at 5 and 35 MHz.
+
+12.5 Floor check
+----------------
+
+Sample 1's shipped code was read again with the three tones 6 dB lower. The
+IIP2 moved by -0.8 dB, and the IMD2 departed from the second-order law by
+1.60 uV at 5 MHz and 0.92 uV at 35 MHz. The 5 MHz reading of that code,
+1.17 uV (77.2 dBm), is below twice the first and so is a floor reading,
+while the 35 MHz reading of 4.2 uV (65.1 dBm) is a real one. The datasheet
+and the results table mark such figures.
+
+12.6 Transient count and time
+-----------------------------
+
+A sample takes ten transients (gain, the mid pair, four steps, the trimmed
+pair and the 125 C estimate), twelve where the second pass finds a new
+code, and sample 1 two more for the floor check. Sample 1 ran all
+fourteen in 428 s of transient time, sample 2 its ten in 301 s, 21 to
+37 s each on the extracted core. The plan priced an extracted trim
+transient at 72 s. The runs of this section ran at most four simulations
+at once, and the sign-off's own figure is printed by ``.ci/run``.

@@ -193,8 +193,9 @@ The findings and their coverage are listed in the following table.
      - high
      - Transient times are printed as a benchmark and gate nothing. The
        sign-off uses every core, and ``.ci/run`` prints the CPU minutes of
-       the whole ``make test`` against a budget of 180, with nine transients
-       a trim sample at most (design notes, 5.3).
+       the whole ``make test`` against a budget of 180, with ten transients
+       a trim sample, twelve where the second pass finds a new code and two
+       more for the floor check of sample 1 (design notes, 5.3 and 12.6).
      - ``.ci/run`` output: CPU and wall minutes of ``make test``, and the
        transient table of ``tcl/run_times.tcl``.
    * - T2
@@ -206,8 +207,11 @@ The findings and their coverage are listed in the following table.
        0.37 V that the quad's LO-peak headroom at ff_hot does not have. The
        load term stays as large as it is, about 1 to 1.5 uA of common-mode
        IMD2 current (design notes, 1.5).
-     - Trim bench figures ``tail_node_10mhz_ohm``, ``tail_rout_ohm``,
-       ``icm_imd2_5mhz_ua`` and ``icm_imd2_35mhz_ua`` for every sample.
+     - Figures ``tail_node_10mhz_ohm``, ``tail_rout_ohm``,
+       ``icm_imd2_5mhz_ua`` and ``icm_imd2_35mhz_ua`` of ``make
+       core-probes`` on the core's schematic (samples 1 and 2), since the
+       trim bench's extracted core keeps none of those node names (design
+       notes, 12.4). The fitted ``icm_model_*_ua`` of every trim sample.
    * - T3
      - The pair's drain target was a current into a res_high_po resistor,
        so it fell to 0.32 V at ss_hot, the pair left saturation and the gain
@@ -392,3 +396,89 @@ runs named in the design notes, Section 11.
        up to 38.75 mV above it.
      - Rows gain and function at ss_hot: 8.55 and 8.61 dB in the sign-off
        run.
+
+4 Findings on the trim as a tester runs it
+==========================================
+
+The same reading of the signed-off IP gave four cases on how the trim is
+read and fitted (V3, V6, V7, V8), and the reading of the plan gave one on
+its run time (W3). The trim bench now answers them. Its figures come from
+the sign-off run named in the results table of the project overview, and
+the other figures from the hand runs of the design notes, Section 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V3
+     - The fit had three complex unknowns and exactly three step runs, so
+       its residual was about 1e-16 whatever the data, and the r term was
+       fitted from r 32 to 0 and used at r 55 to 63, a side never measured.
+     - high
+     - The fit takes the mid pair and four steps (g 40, r 0, r 63, cp 15)
+       against four unknowns at each IF (v_0, a_g, i_r, i_cm) by least
+       squares and prints its residual. The model's IIP2 at the found code
+       is printed beside the pair read there, with their difference. A
+       trimmed pair more than 3 dB below the model joins the fit for a
+       second search (design notes, 12.2).
+     - ``tests/fit.test`` (known terms from five readings, a sixth that
+       disagrees by a known phasor, i_r and i_cm in place, four readings
+       refused). Trim bench figures ``fit_residual_*``,
+       ``model_iip2_*_dbm``, ``model_error_*_db`` and ``trim_passes``.
+   * - V6
+     - The IMD2 bins were not settled at 50 ns, and at +55 dBm the IMD2 is
+       about 7 uV, the size of a single run's drift, so the floor was the
+       figure.
+     - medium
+     - Every IMD2 reading at the mid and trimmed codes is a pair whose
+       second run turns the 2.450 GHz tone by 180 degrees. Half the
+       difference is the IMD2, and half the sum is the drift, the IF offset
+       and 3f2 - 2f3, which is taken out of each step run. One sample's
+       trimmed pair is read again 6 dB lower, and a figure below twice that
+       check's IMD2 difference is marked as a floor reading (design notes,
+       12.1 and 12.5).
+     - ``tests/trim.test`` and ``tests/figures.test`` (synthetic pairs with
+       drift, DC, a fifth-order product and known IMD2 at both IFs, in both
+       orders; a missing, garbled or unturned run fails). Trim bench figures
+       ``stay_*_uv``, ``stay_trimmed_*_uv`` and ``floor_*``.
+   * - V7
+     - The fit read each sample's load impedances from AC runs of internal
+       nodes, which a tester cannot take.
+     - medium
+     - The load impedances over r and c come from AC runs of the same
+       extracted core without mismatch at the sample's corner, which stand
+       for the corner's block runs that the model holds. Every other input
+       of the fit is an IF reading at a code loaded through the port.
+     - ``tests/trim.test`` (the mismatch switch of the header turned off,
+       a header without it refused). Trim bench figures ``r_range_*``,
+       equal in every sample. Datasheet, Section 5.4.
+   * - V8
+     - The trim bench added wiring only at d_p, d_n, tail, out_p and out_n,
+       while the extraction also puts 12.8 to 14 fF on each quad gate and
+       about 45 fF on each pair gate.
+     - medium
+     - The trim bench lists mixer_core among its cells, so every sample
+       simulates the extracted core with its own mismatch, and the hand
+       wiring estimates left the bench. With the same seed, the extracted
+       core reads 10.7 and 14.2 uV of IMD2 at the mid code without mismatch
+       and 65.6 and 62.8 uV with it, and the kit's draw gives finger
+       instances the spread of one device of their total width (design
+       notes, 12.3).
+     - Source column of the iip2 rows in the results table (extracted core
+       with mismatch). ``tests/trim.test`` (no hand wiring in the deck).
+   * - W3
+     - Pairs at every reading would take 14 transients a sample, about 188
+       CPU-minutes for the sign-off.
+     - medium
+     - Pairs at the mid and trimmed codes only, each step a single run less
+       the mid pair's half-sum: ten transients a sample, twelve where the
+       second pass finds a new code, and two more for the floor check in
+       sample 1. An extracted trim transient took 21 to 37 s of CPU in the
+       hand runs (design notes, 12.6).
+     - ``.ci/run`` CPU figure of ``make test`` and the transient table of
+       ``tcl/run_times.tcl``.

@@ -3,6 +3,7 @@
 # ============================================================================
 
 package require json
+source [file join [file dirname [info script]] trim_table.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,7 +12,7 @@ namespace eval datasheet {
     # Views that a figure can come from
     variable views {
         extracted "extracted core"
-        mismatch  "schematic, mismatch"
+        mismatch  "extracted core, mismatch"
         model     "model"
         layout    "layout"
         rtl       "RTL"
@@ -55,7 +56,8 @@ namespace eval datasheet {
     # Trim bench figures of each sample
     variable sample_figures {
         iip2_untrimmed_5mhz_dbm iip2_untrimmed_35mhz_dbm iip2_5mhz_dbm iip2_35mhz_dbm
-        code_g code_r code_cp code_cn r_range_code0_pct r_range_code63_pct
+        imd2_trimmed_5mhz_uv imd2_trimmed_35mhz_uv code_g code_r code_cp code_cn trim_passes
+        r_range_code0_pct r_range_code63_pct
     }
 
     variable markers {runs electrical gain iip2 range port layout open}
@@ -598,6 +600,11 @@ proc datasheet::sample_data {run} {
         foreach name $sample_figures {
             dict set entry $name [datasheet::figure $figures $name]
         }
+        foreach name $trim_table::floor_figures {
+            if {[datasheet::printed $figures $name]} {
+                dict set entry $name [datasheet::figure $figures $name]
+            }
+        }
         dict set data $sample $entry
     }
     if {![dict size $data]} {
@@ -610,37 +617,55 @@ proc datasheet::iip2_block {run data image limit} {
     if {![dict size $data]} {
         return [datasheet::block [list "The trim bench is not in the [datasheet::label $run], so no IIP2 of a sample is given."]]
     }
+    set floor [trim_table::floor $data]
     set rows {}
     dict for {sample entry} $data {
         set cells [list $sample]
-        foreach name {iip2_untrimmed_5mhz_dbm iip2_untrimmed_35mhz_dbm iip2_5mhz_dbm iip2_35mhz_dbm} {
+        foreach name {iip2_untrimmed_5mhz_dbm iip2_untrimmed_35mhz_dbm} {
             lappend cells [format %.1f [dict get $entry $name]]
         }
+        foreach label {5mhz 35mhz} {
+            set cell [format %.1f [dict get $entry iip2_${label}_dbm]]
+            if {[trim_table::floor_reading $entry $sample $floor $label]} {
+                append cell " (floor)"
+            }
+            lappend cells $cell
+        }
         lappend cells [join [lmap name {code_g code_r code_cp code_cn} {format %.0f [dict get $entry $name]}] ", "]
+        lappend cells [format %.0f [dict get $entry trim_passes]]
         lappend rows $cells
     }
-    set header {Sample "Mid code 5 MHz" "Mid code 35 MHz" "Trimmed 5 MHz" "Trimmed 35 MHz" "Code g, r, cp, cn"}
+    set header {Sample "Mid code 5 MHz" "Mid code 35 MHz" "Trimmed 5 MHz" "Trimmed 35 MHz" "Code g, r, cp, cn" Passes}
     return [datasheet::block [list \
-        "The IIP2 (dBm) of each mismatch sample at tt before and after trim, at both IMD2 frequencies, is listed below with the code that the search found. It comes from the trim bench of the [datasheet::label $run], on the core's schematic with mismatch and the extracted wiring." \
+        "The IIP2 (dBm) of each mismatch sample at tt before and after trim, at both IMD2 frequencies, is listed below with the shipped code and the number of search passes. It comes from the trim bench of the [datasheet::label $run], on the extracted core with mismatch, and each figure is read from a pair of runs. A trimmed figure marked (floor) is a floor reading, as Section 5.4 defines it." \
         [datasheet::simple_table $header $rows] \
-        ".. figure:: $image\n   :alt: IIP2 of each mismatch sample before and after trim, schematic with mismatch, [datasheet::label $run]\n\n   IIP2 at 5 and 35 MHz before and after trim, schematic with mismatch, [datasheet::label $run]. The line is the specification's $limit dBm."]]
+        [trim_table::floor_sentence $floor] \
+        ".. figure:: $image\n   :alt: IIP2 of each mismatch sample before and after trim, extracted core with mismatch, [datasheet::label $run]\n\n   IIP2 at 5 and 35 MHz before and after trim, extracted core with mismatch, [datasheet::label $run]. The line is the specification's $limit dBm."]]
 }
 
+# The load runs of the mismatch-free core are the same in every sample, so
+# the range is given once, and samples that differ in it are refused
 proc datasheet::range_block {run data} {
     if {![dict size $data]} {
         return [datasheet::block [list "The trim bench is not in the [datasheet::label $run], so no measured r range is given."]]
     }
-    set rows {}
+    set range {}
     set ends 0
     dict for {sample entry} $data {
-        lappend rows [list $sample [format %+.3f [dict get $entry r_range_code0_pct]] [format %+.3f [dict get $entry r_range_code63_pct]]]
+        set cells [lmap name {r_range_code0_pct r_range_code63_pct} {format %+.3f [dict get $entry $name]}]
+        if {$range eq {}} {
+            set range $cells
+            set first $sample
+        } elseif {$cells ne $range} {
+            error "datasheet: the r range of sample $sample ([join $cells {, }]) differs from that of sample $first ([join $range {, }]), though both come from the same mismatch-free load runs"
+        }
         if {[dict get $entry code_r] in {0 63}} { incr ends }
     }
     set count [dict size $data]
     set ends [expr {$ends == 0 ? "none" : $ends}]
     return [datasheet::block [list \
-        "The change (%) of the load imbalance at 5 MHz, the real part of Z_p - Z_n over the resistance of out_p at the mid code, from the mid code to each end of the r code is listed below for each sample. It comes from the trim bench of the [datasheet::label $run], on the core's schematic with mismatch and the extracted wiring." \
-        [datasheet::simple_table {Sample "r = 0" "r = 63"} $rows] \
+        "The change (%) of the load imbalance at 5 MHz, the real part of Z_p - Z_n over the resistance of out_p at the mid code, from the mid code to each end of the r code is listed below. It comes from the load runs of the mismatch-free extracted core at tt in the trim bench of the [datasheet::label $run]. These runs stand for the corner's block runs that the model holds, so every sample has the same range." \
+        [datasheet::simple_table {"r = 0" "r = 63"} [list $range]] \
         "The search put r at an end of its range (0 or 63) in $ends of the $count samples."]]
 }
 
@@ -740,7 +765,7 @@ proc datasheet::iip2_plot {run data path limit} {
     set lines [list \
         "set terminal pngcairo size 640,400 noenhanced font 'DejaVu Sans,9'" \
         "set output [datasheet::quote $path]" \
-        "set title [datasheet::quote "IIP2 before and after trim, tt, schematic with mismatch" [datasheet::label $run]]" \
+        "set title [datasheet::quote "IIP2 before and after trim, tt, extracted core with mismatch" [datasheet::label $run]]" \
         "set xlabel 'Mismatch sample'" "set ylabel 'IIP2 (dBm)'" \
         "set xrange \[0.5:[expr {[dict size $data] + 0.5}]\]" "set xtics 1" "set grid ytics" \
         "set key outside right top" \

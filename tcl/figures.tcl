@@ -1,5 +1,5 @@
 # ============================================================================
-# figures.tcl  Gain, IIP3, IIP2, fifth-order split and bandwidth
+# figures.tcl  Gain, IIP3, IIP2, phase pairs and bandwidth
 # ============================================================================
 
 source [file join [file dirname [info script]] spectrum.tcl]
@@ -80,7 +80,7 @@ proc figures::iip3_dbm {input_dbm first second} {
 }
 
 # ----------------------------------------------------------------------------
-# IIP2 and the fifth-order split
+# IIP2 and phase pairs
 # ----------------------------------------------------------------------------
 
 # IIP2 at one IF from the small-signal gain there, the tone amplitude at the
@@ -111,16 +111,29 @@ proc figures::worst {values} {
     return $worst
 }
 
-# The 5 MHz bins of two IMD2 runs whose 2.485 GHz tone differs by 90 degrees.
-# That turns 3f2 - 2f3 by 180 degrees and leaves f2 - f1 in place.
-proc figures::fifth_order_split {first second} {
-    foreach phasor [list $first $second] {
-        if {[llength $phasor] != 2} {
-            error "figures: 5 MHz bin '$phasor' is not a complex pair"
+# A pair of runs whose second turns the 2.450 GHz tone by 180 degrees.
+# IMD2 at 5 and 35 MHz turns with it, while settling drift, DC and the
+# fifth-order product 3f2 - 2f3 stay. Bins are given by IF for each run.
+proc figures::pair {upright turned} {
+    set result [dict create imd2 {} stay {}]
+    dict for {frequency first} $upright {
+        if {![dict exists $turned $frequency]} {
+            error "figures: the turned run of the pair has no bin at $frequency Hz"
         }
-        foreach part $phasor { figures::number "5 MHz bin" $part }
+        set second [dict get $turned $frequency]
+        foreach phasor [list $first $second] {
+            if {[llength $phasor] != 2} {
+                error "figures: bin '$phasor' at $frequency Hz is not a complex pair"
+            }
+            foreach part $phasor { figures::number "bin at $frequency Hz" $part }
+        }
+        dict set result imd2 $frequency [spectrum::half_difference $first $second]
+        dict set result stay $frequency [spectrum::mean $first $second]
     }
-    return [dict create imd2 [spectrum::mean $first $second] fifth [spectrum::half_difference $first $second]]
+    if {[dict size $upright] != [dict size $turned]} {
+        error "figures: the runs of the pair hold different IFs"
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------

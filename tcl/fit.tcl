@@ -224,7 +224,7 @@ proc fit::solve_complex {rows what} {
         set largest 0.0
         foreach line $normal { set largest [expr {max($largest, [spectrum::magnitude [lindex $line $column]])}] }
         if {[spectrum::magnitude [lindex $normal $pivot $column]] <= 1e-12 * $largest || $largest == 0} {
-            error "fit: the steps do not separate the terms of $what"
+            error "fit: the rows do not separate the terms of $what"
         }
         set swap [lindex $normal $pivot]
         lset normal $pivot [lindex $normal $column]
@@ -246,24 +246,106 @@ proc fit::solve_complex {rows what} {
 }
 
 # ----------------------------------------------------------------------------
+# Readings
+# ----------------------------------------------------------------------------
+
+# A code as text, g 32 r 32 cp 0 cn 0
+proc fit::where {codes} {
+    return [join [lmap name {g r cp cn} {list $name [dict get $codes $name]}] { }]
+}
+
+# The readings of a sample by name, each {codes imd2}, checked against the
+# mid code. One is named mid, at the codes of the mid admittance run, and
+# every other moves at least one trim from there.
+proc fit::readings {readings mid_codes} {
+    if {[catch {llength $readings}]} {
+        error "fit: readings '$readings' is not a list"
+    }
+    set checked [dict create]
+    set number 0
+    foreach reading $readings {
+        incr number
+        if {[catch {dict size $reading}]} {
+            error "fit: reading $number '$reading' is not a dict of name, codes and imd2"
+        }
+        set name [fit::field $reading "reading $number" name]
+        if {[string trim $name] eq {}} {
+            error "fit: reading $number has an empty name"
+        }
+        if {[dict exists $checked $name]} {
+            error "fit: two readings are named $name"
+        }
+        set codes [fit::codes "reading $name codes" [fit::field $reading "reading $name" codes]]
+        dict set checked $name [list $codes [fit::field $reading "reading $name" imd2]]
+    }
+
+    # Mid reading
+    if {![dict exists $checked mid]} {
+        error "fit: no reading is named mid, so the readings have no reference code"
+    }
+    set mid [lindex [dict get $checked mid] 0]
+    foreach name {g r cp cn} {
+        if {[fit::setting $mid $name] != [fit::setting $mid_codes $name]} {
+            error "fit: reading mid at [fit::where $mid] is not at the mid admittance run's codes [fit::where $mid_codes]"
+        }
+    }
+
+    # Moved trims
+    set moved {}
+    dict for {name reading} $checked {
+        if {$name eq "mid"} continue
+        set codes [lindex $reading 0]
+        set names [lmap trim {g r cp cn} {
+            if {[fit::setting $codes $trim] == [fit::setting $mid $trim]} continue
+            set trim
+        }]
+        if {![llength $names]} {
+            error "fit: reading $name at [fit::where $codes] moves no trim from the mid code"
+        }
+        lappend moved {*}$names
+    }
+    if {[dict size $checked] < 5} {
+        error "fit: [dict size $checked] readings for the four terms at each IF; the fit needs five or more, so that its residual can show a misfit"
+    }
+    if {"g" ni $moved} {
+        error "fit: no reading moves g, so the offset slope a_g is not fixed"
+    }
+    if {"r" ni $moved} {
+        error "fit: no reading moves r, so the r current i_r is not fixed"
+    }
+    if {"cp" ni $moved && "cn" ni $moved} {
+        error "fit: no reading moves cp or cn, so the c current i_cm is not fixed"
+    }
+    return $checked
+}
+
+# ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
 
-# A sample is a dict of its block runs. Phasors are {re im}, and every
-# by-IF dict is keyed by the frequencies in Hz.
+# A sample is a dict of its block runs and IMD2 readings. Phasors are
+# {re im}, and every by-IF dict is keyed by the frequencies in Hz.
 #   frequencies  the IFs, {5e6 35e6}
 #   input_dbm    tone power; input_v, peak tone amplitude at the pins in V
 #   gain         small-signal conversion gain by IF
 #   admittance   runs mid, rlow, rhigh, cp8 and cn8, each with its codes
 #                {g r cp cn} and the load-node admittances p and n by IF
-#   imd2         mid (IMD2 alone at the mid code, by IF), fifth (the 5 MHz
-#                fifth-order phasor) and raw_mid (phase-0 mid bins by IF)
-#   steps        a list of {codes {g r cp cn} bins {by IF}}, phase 0
-# The mid transients run at the codes of the mid admittance run.
+#   stay         what stays in place in a single run by IF, half the sum
+#                of the mid pair; the 5 MHz value is the model's fifth
+#   readings     a list of {name NAME codes {g r cp cn} imd2 {by IF}}, the
+#                IMD2 alone at each code. One is named mid, at the codes
+#                of the mid admittance run.
+#
+# Each reading k gives one row, taken from the mid reading's code:
+#   v_mid + a_g ds_g + i_r dZ_r + i_cm dZ_c = imd2_k
+# solved by least squares at each IF, so five readings or more leave a
+# residual that shows a misfit.
 #
 # The result holds input_dbm, input_v, fifth and, under frequency, a dict
-# for each IF of gain, the phasors y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r
-# and the relative residual of the step fit.
+# for each IF of gain, the phasors y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r,
+# residual_v (rms of |model - reading| over the readings, V), residual
+# (residual_v over the rms change of the other readings from mid) and
+# readings (their count).
 proc fit::coefficients {sample} {
     set frequencies [fit::field $sample sample frequencies]
     if {[llength $frequencies] == 0} {
@@ -286,37 +368,16 @@ proc fit::coefficients {sample} {
     foreach run {mid rlow rhigh cp8 cn8} {
         dict set codes $run [fit::codes "admittance run $run codes" [fit::field $runs admittance $run codes]]
     }
-    set mid [dict get $codes mid]
 
-    set imd2 [fit::field $sample sample imd2]
-    set fifth [fit::phasor "fifth-order phasor" [fit::field $imd2 imd2 fifth]]
-
-    set steps {}
-    set moved {}
-    set number 0
-    foreach step [fit::field $sample sample steps] {
-        incr number
-        set step_codes [fit::codes "step $number codes" [fit::field $step "step $number" codes]]
-        set names [lmap name {g r cp cn} {
-            if {[fit::setting $step_codes $name] == [fit::setting $mid $name]} continue
-            set name
-        }]
-        if {![llength $names]} {
-            error "fit: step $number moves no trim from the mid code"
-        }
-        lappend moved {*}$names
-        lappend steps [list $number $step_codes [fit::field $step "step $number" bins] \
-            [expr {[llength [lsearch -all -not -exact $names g]] > 0}]]
+    # Stay and readings
+    set stay [fit::field $sample sample stay]
+    set fifth [fit::phasor_at $stay stay 5e6]
+    foreach frequency $frequencies {
+        fit::phasor_at $stay stay $frequency
     }
-    if {"g" ni $moved} {
-        error "fit: no step moves g, so the offset slope a_g is not fixed"
-    }
-    if {"r" ni $moved} {
-        error "fit: no step moves r, so the load term has no r step"
-    }
-    if {"cp" ni $moved && "cn" ni $moved} {
-        error "fit: no step moves cp or cn, so the load term has no c step"
-    }
+    set readings [fit::readings [fit::field $sample sample readings] [dict get $codes mid]]
+    set mid [lindex [dict get $readings mid] 0]
+    set count [dict size $readings]
 
     set result [dict create input_dbm $input_dbm input_v $input_v fifth $fifth frequency {}]
     foreach frequency $frequencies {
@@ -359,52 +420,50 @@ proc fit::coefficients {sample} {
             dict set terms $name $value
         }
 
-        # Step rows, each taken against the phase-0 mid transient so that
-        # the fifth order cancels
-        set raw_mid [fit::phasor_at [fit::field $imd2 imd2 raw_mid] "raw mid bins" $frequency]
+        # Reading rows, each taken from the mid code so that the columns
+        # are of a size: 1, the g step, the r part and the c part
         lassign [fit::load_parts $terms $mid] zr_mid zc_mid
         set rows {}
-        foreach step $steps {
-            lassign $step number step_codes bins moves_load
-            set change [fit::subtract [fit::phasor_at $bins "step $number bins" $frequency] $raw_mid]
-            set moved_g [expr {[fit::setting $step_codes g] - [fit::setting $mid g]}]
-            lassign [fit::load_parts $terms $step_codes] z_r z_c
-            lappend rows [list $change $moved_g [fit::subtract $z_r $zr_mid] [fit::subtract $z_c $zc_mid] $moves_load]
+        dict for {name reading} $readings {
+            lassign $reading reading_codes imd2
+            set value [fit::phasor_at $imd2 "reading $name imd2" $frequency]
+            if {$name eq "mid"} {
+                set value_mid $value
+            }
+            set moved_g [expr {double([fit::setting $reading_codes g] - [fit::setting $mid g])}]
+            lassign [fit::load_parts $terms $reading_codes] z_r z_c
+            lappend rows [list {1.0 0.0} [list $moved_g 0.0] [fit::subtract $z_r $zr_mid] [fit::subtract $z_c $zc_mid] $value]
         }
-
-        # The offset slope, the r current and the c current, one each per
-        # IF, so that the model gives back every step it was fitted to. The
-        # trim nfet's own distortion moves with r, so the r step is not one
-        # common-mode current times its impedance change, as the c step is.
-        set equations [lmap row $rows {
-            lassign $row change moved_g moved_r moved_c
-            list [list $moved_g 0.0] $moved_r $moved_c $change
-        }]
-        lassign [fit::solve_complex $equations "the IMD2 steps at $frequency Hz"] a_g i_r i_cm
+        set unknowns [fit::solve_complex $rows "the IMD2 readings at $frequency Hz"]
+        lassign $unknowns v_mid a_g i_r i_cm
         dict set terms a_g $a_g
         dict set terms i_r $i_r
         dict set terms i_cm $i_cm
 
-        # Residual of the load steps against their measured load change
-        set misfit 0.0
-        set measured 0.0
-        foreach row $rows {
-            lassign $row change moved_g moved_r moved_c moves_load
-            if {!$moves_load} continue
-            set load [fit::subtract $change [spectrum::scale $a_g $moved_g]]
-            set modelled [spectrum::add [fit::multiply $i_r $moved_r] [fit::multiply $i_cm $moved_c]]
-            set measured [expr {$measured + [spectrum::magnitude $load] ** 2}]
-            set misfit [expr {$misfit + [spectrum::magnitude [fit::subtract $load $modelled]] ** 2}]
-        }
-        if {$measured == 0} {
-            error "fit: the r, cp and cn steps change no bin at $frequency Hz"
-        }
-        dict set terms residual [expr {sqrt($misfit / $measured)}]
-
-        # Offset term at the g step 0, the mid IMD2 less its load term
-        set v_mid [fit::phasor_at [fit::field $imd2 imd2 mid] "mid IMD2" $frequency]
+        # Offset term at the g step 0, the mid value less its load term
         set v_0 [fit::subtract $v_mid [spectrum::scale $a_g [fit::setting $mid g]]]
         dict set terms v_0 [fit::subtract $v_0 [fit::load_term $terms $mid]]
+
+        # Misfit of every reading, against the change of the readings
+        # from mid
+        set misfit 0.0
+        set change 0.0
+        foreach row $rows {
+            set value [lindex $row end]
+            set modelled {0.0 0.0}
+            foreach coefficient [lrange $row 0 end-1] unknown $unknowns {
+                set modelled [spectrum::add $modelled [fit::multiply $coefficient $unknown]]
+            }
+            set misfit [expr {$misfit + [spectrum::magnitude [fit::subtract $value $modelled]] ** 2}]
+            set change [expr {$change + [spectrum::magnitude [fit::subtract $value $value_mid]] ** 2}]
+        }
+        if {$change == 0} {
+            error "fit: no reading differs from the mid reading at $frequency Hz, so the residual has no scale"
+        }
+        set residual_v [expr {sqrt($misfit / $count)}]
+        dict set terms residual_v $residual_v
+        dict set terms residual [expr {$residual_v / sqrt($change / ($count - 1))}]
+        dict set terms readings $count
 
         dict set result frequency $frequency $terms
     }

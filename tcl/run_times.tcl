@@ -32,7 +32,7 @@ proc seconds {word} {
 set worst 0.0
 set total 0.0
 set count 0
-foreach log [lsort [glob -nocomplain -directory [file join $folder spec] */*/run.log */*/trim.log */*/trimmed.log]] {
+foreach log [lsort [glob -nocomplain -directory [file join $folder spec] */*/run.log */*/trim.log */*/trimmed.log */*/second.log */*/final.log]] {
     set times [regexp -all -inline {Transient analysis time\s*=\s*[0-9.eE+-]+} [read_text $log]]
     if {[llength $times] == 0} { continue }
     set deck [file join [file dirname $log] [string map {.log .sp} [file tail $log]]]

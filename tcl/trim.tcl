@@ -1,5 +1,5 @@
 # ============================================================================
-# trim.tcl  Trim block runs, model fit, search and trimmed IIP2
+# trim.tcl  Trim readings, model fit, search and trimmed IIP2
 # ============================================================================
 
 source [file join [file dirname [info script]] post.tcl]
@@ -19,16 +19,20 @@ namespace eval trim {
     variable gain_dbm   -35.0
     variable gain_tones {2.405e9 2.435e9}
 
-    # codes of the block runs; r steps to the end of its range
+    # codes of the load runs and of the steps; r steps to both ends
     variable mid         {gcode 32 rcode 32 cpcode 0 cncode 0}
     variable admittances {mid {} rlow {rcode 0} rhigh {rcode 63} cp8 {cpcode 8} cn8 {cncode 8}}
-    variable steps       {g {gcode 40} r {rcode 0} c {cpcode 15}}
+    variable steps       {g {gcode 40} rlow {rcode 0} rhigh {rcode 63} c {cpcode 15}}
+
+    # A trimmed pair this far below the model joins the fit for a second pass
+    variable second_pass_db 3.0
+
+    # The floor check reads one sample's trimmed pair again this much lower
+    variable floor_sample 1
+    variable floor_drop_db 6.0
 
     # the stretch row reads the 27 C code at this temperature
     variable hot_temp 125
-
-    # wiring of the drawn core as its extraction gives it, pF
-    variable wiring {d_p 0.032 d_n 0.032 tail 0.059 out_p 0.114 out_n 0.114}
 
     # known-skew case
     variable skew_case [file join $root tests cases skew_case.txt]
@@ -48,6 +52,12 @@ proc trim::read_text {path} {
     return $text
 }
 
+proc trim::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc trim::body {file name} {
     variable root
     set text [trim::read_text [file join $root circuit $file]]
@@ -57,34 +67,35 @@ proc trim::body {file name} {
     return $body
 }
 
-# dobber_quad at the top level with mixer_core opened in place, so that the
-# load and tail nodes take the AC probes and ammeters read the current from
-# the pair into the quad. Every deck of a sample has exactly this text,
+# dobber_quad opened at the top level, so that the load nodes take the AC
+# probes and the skew case. mixer_core comes from the sign-off's netlist,
+# extracted from its layout. Every deck of a sample has exactly this text,
 # since the mismatch draw follows the device order.
 proc trim::top_body {} {
-    variable wiring
     variable extra
-    set core [trim::body mixer_core.spice mixer_core]
-    set count [regsub -line {^(Xgm\s+\S+\s+\S+\s+\S+\s+)d_p\s+d_n\s} $core {\1gm_p gm_n } core]
-    if {$count != 1} {
-        error "trim: the transconductor of mixer_core does not drive d_p and d_n"
-    }
     set top [trim::body dobber_quad.spice dobber_quad]
-    set count [regsub -line {^Xcore\s[^\n]*(\n\+[^\n]*)*} $top "* mixer_core\n$core" top]
-    if {$count != 1} {
+    if {![regexp -line {^Xcore\s} $top]} {
         error "trim: dobber_quad has no mixer_core instance Xcore"
     }
-    set lines [list $top "" "* pair to quad ammeters" "Vpairp gm_p d_p 0" "Vpairn gm_n d_n 0" "" "* wiring estimates"]
-    dict for {node picofarad} $wiring {
-        lappend lines "Cwire_$node $node vss ${picofarad}p"
-    }
+    set lines [list $top]
     if {$extra ne {}} {
         lappend lines "" [trim::read_text $extra]
     }
     return [join $lines "\n"]
 }
 
-proc trim::deck {analyses} {
+# The sign-off's model header with the kit's mismatch switched off, for the
+# load runs that stand for the corner's block runs
+proc trim::nominal_header {path} {
+    set text [trim::read_text $path]
+    set count [regsub -all -nocase -line {^(\s*\.param\s+mc_mm_switch\s*=\s*)1\s*$} $text {\10} text]
+    if {$count == 0 && ![regexp -nocase -line {^\s*\.param\s+mc_mm_switch\s*=\s*0\s*$} $text]} {
+        error "trim: the model header $path sets no MC_MM_SWITCH, so mismatch cannot be switched off"
+    }
+    return $text
+}
+
+proc trim::deck {analyses {header {}}} {
     variable root
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -92,15 +103,15 @@ proc trim::deck {analyses} {
             error "trim: $name is not set; run this through signoff"
         }
     }
+    if {$header eq {}} {
+        set header $env(SIGNOFF_HEADER)
+    }
     set circuit [file join $root circuit]
     set bench [file join $root bench]
-    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @CIRCUIT@ $circuit @BENCH@ $bench @BODY@ [trim::top_body] @ANALYSES@ $analyses] {* dobber-quad trim block runs
+    return [string map [list @HEADER@ $header @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @BENCH@ $bench @BODY@ [trim::top_body] @ANALYSES@ $analyses] {* dobber-quad trim runs
 .include @HEADER@
 .include @NETLIST@
-.include @CIRCUIT@/transconductor.spice
-.include @CIRCUIT@/switching_quad.spice
-.include @CIRCUIT@/load.spice
 .include @BENCH@/lo_source.inc
 .include @BENCH@/baseband_input.inc
 .include @BENCH@/trim_code.inc
@@ -112,22 +123,20 @@ Vss   vss  0  0
 Ibias 0    ibias_src  50u
 Rbias ibias_src ibias 50
 
-* dobber_quad, core schematic
+* dobber_quad, extracted core
 @BODY@
 
 * AC probe currents, zero in transients
 .param probe_p = 0
 .param probe_n = 0
-.param probe_t = 0
 Iprobep 0 out_p dc 0 ac {probe_p}
 Iproben 0 out_n dc 0 ac {probe_n}
-Iprobet 0 tail  dc 0 ac {probe_t}
 
 Xloadp if_p vss baseband_input
 Xloadn if_n vss baseband_input
 
 .control
-save v(rf_p) v(rf_n) v(if_p) v(if_n) v(out_p) v(out_n) v(tail) i(vpairp) i(vpairn)
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(out_p) v(out_n)
 set wr_singlescale
 set wr_vecnames
 @ANALYSES@
@@ -154,9 +163,9 @@ proc trim::transient {file settings {temperature {}} {step 20p}} {
         lappend lines "option temp = $temperature"
     }
     lappend lines "tran 10p 250n 0 $step" "rusage trantime" \
-        "linearize v(rf_p) v(rf_n) v(if_p) v(if_n) i(vpairp) i(vpairn)" \
-        "let vrf = v(rf_p) - v(rf_n)" "let vif = v(if_p) - v(if_n)" "let icm = i(vpairp) + i(vpairn)" \
-        "wrdata $file vrf vif icm"
+        "linearize v(rf_p) v(rf_n) v(if_p) v(if_n)" \
+        "let vrf = v(rf_p) - v(rf_n)" "let vif = v(if_p) - v(if_n)" \
+        "wrdata $file vrf vif"
     return [join $lines "\n"]
 }
 
@@ -164,24 +173,14 @@ proc trim::transient {file settings {temperature {}} {step 20p}} {
 proc trim::impedance {file settings} {
     set lines [trim::settings $settings]
     foreach side {p n} other {n p} {
-        lappend lines "alterparam probe_$side = 1" "alterparam probe_$other = 0" "alterparam probe_t = 0" reset \
+        lappend lines "alterparam probe_$side = 1" "alterparam probe_$other = 0" reset \
             "ac lin 7 5e6 35e6" "let z_re = real(v(out_$side))" "let z_im = imag(v(out_$side))" \
             "wrdata ${file}_$side.txt z_re z_im"
     }
     return [join $lines "\n"]
 }
 
-# Tail node at 10 MHz, and the tail device's own output resistance
-proc trim::tail {file} {
-    variable mid
-    set lines [trim::settings $mid]
-    lappend lines "alterparam probe_p = 0" "alterparam probe_n = 0" "alterparam probe_t = 1" reset \
-        "ac lin 1 10e6 10e6" "let z_re = real(v(tail))" "let z_im = imag(v(tail))" \
-        "let g_tail = @m.xgm.xmtail.msky130_fd_pr__nfet_01v8\[gds\]" \
-        "wrdata $file z_re z_im g_tail" "alterparam probe_t = 0"
-    return [join $lines "\n"]
-}
-
+# Tones a, b and c of the RF source; a third tone is off when not given
 proc trim::tones {frequencies dbm {phases {0 0 0}}} {
     set settings {}
     foreach name {a b c} frequency [concat $frequencies [lrepeat [expr {3 - [llength $frequencies]}] 1e9]] \
@@ -195,39 +194,65 @@ proc trim::code_settings {code} {
     return [list gcode [dict get $code g] rcode [dict get $code r] cpcode [dict get $code cp] cncode [dict get $code cn]]
 }
 
-# Six transients: gain, the mid-code phase pair and one step of each trim
+proc trim::codes_of {settings} {
+    return [dict create g [dict get $settings gcode] r [dict get $settings rcode] \
+        cp [dict get $settings cpcode] cn [dict get $settings cncode]]
+}
+
+# A pair at one code: the 2.450 GHz tone upright, then turned by 180 deg
+proc trim::pair_analyses {name settings {dbm {}} {temperature {}}} {
+    variable imd2_dbm
+    variable imd2_tones
+    if {$dbm eq {}} {
+        set dbm $imd2_dbm
+    }
+    set parts {}
+    foreach phase {0 180} {
+        lappend parts [trim::transient ${name}_$phase.txt [concat $settings [trim::tones $imd2_tones $dbm [list $phase 0 0]]] $temperature]
+    }
+    return [join $parts "\n\n"]
+}
+
+# Load runs of the mismatch-free core at the sample's corner
+proc trim::load_analyses {} {
+    variable mid
+    variable admittances
+    set parts {}
+    dict for {name settings} $admittances {
+        lappend parts [trim::impedance z_$name [dict merge $mid $settings]]
+    }
+    return [join $parts "\n\n"]
+}
+
+# Seven transients: gain, the mid pair and one run for each step
 proc trim::block_analyses {} {
     variable imd2_dbm
     variable imd2_tones
     variable gain_dbm
     variable gain_tones
     variable mid
-    variable admittances
     variable steps
 
-    set parts {}
-    dict for {name settings} $admittances {
-        lappend parts [trim::impedance z_$name [dict merge $mid $settings]]
-    }
-    lappend parts [trim::tail tail.txt]
-    lappend parts [trim::transient gain.txt [concat $mid [trim::tones $gain_tones $gain_dbm]] {} 30p]
-    lappend parts [trim::transient imd2_0.txt [concat $mid [trim::tones $imd2_tones $imd2_dbm {0 0 0}]]]
-    lappend parts [trim::transient imd2_90.txt [concat $mid [trim::tones $imd2_tones $imd2_dbm {0 0 90}]]]
+    set parts [list [trim::transient gain.txt [concat $mid [trim::tones $gain_tones $gain_dbm]] {} 30p]]
+    lappend parts [trim::pair_analyses mid $mid]
     dict for {name settings} $steps {
-        lappend parts [trim::transient imd2_$name.txt [concat [dict merge $mid $settings] [trim::tones $imd2_tones $imd2_dbm]]]
+        lappend parts [trim::transient step_$name.txt [concat [dict merge $mid $settings] [trim::tones $imd2_tones $imd2_dbm]]]
     }
     return [join $parts "\n\n"]
 }
 
-# Two transients at the found code: 27 C, then 125 C
-proc trim::trimmed_analyses {code} {
+# The 125 C estimate at the shipped code, and the floor pair where asked
+proc trim::final_analyses {code floor} {
     variable imd2_dbm
     variable imd2_tones
     variable hot_temp
+    variable floor_drop_db
     set settings [trim::code_settings $code]
-    return [join [list \
-        [trim::transient trimmed.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]]] \
-        [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp 25p]] "\n\n"]
+    set parts [list [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp 25p]]
+    if {$floor} {
+        lappend parts [trim::pair_analyses floor $settings [expr {$imd2_dbm - $floor_drop_db}]]
+    }
+    return [join $parts "\n\n"]
 }
 
 # Conversion gain of the first IMD2 tone, read at its own IF (50 MHz)
@@ -275,16 +300,14 @@ proc trim::ac_value {file frequency {columns {z_re z_im}}} {
     error "trim: $file has no point at $frequency Hz"
 }
 
-# Load-node admittances of the AC runs, in the fit's shape
+# Load-node admittances of the load runs, in the fit's shape
 proc trim::admittances {} {
     variable imd2_ifs
     variable admittances
     variable mid
     set result [dict create]
     dict for {name settings} $admittances {
-        set codes [dict merge $mid $settings]
-        dict set result $name codes [dict create g [dict get $codes gcode] r [dict get $codes rcode] \
-            cp [dict get $codes cpcode] cn [dict get $codes cncode]]
+        dict set result $name codes [trim::codes_of [dict merge $mid $settings]]
         foreach side {p n} {
             foreach frequency $imd2_ifs {
                 dict set result $name $side $frequency [fit::reciprocal [trim::ac_value z_${name}_$side.txt $frequency] "Z_$side of $name"]
@@ -304,11 +327,34 @@ proc trim::bins {record} {
     return $result
 }
 
-proc trim::iip2 {gain input bins} {
+# Both runs of a pair: IMD2 and what stays by IF, the 2.450 GHz tone's
+# amplitude at the pins, and the IF's mean in V. The turned run must carry
+# the tone turned, so a pair of two upright runs fails.
+proc trim::pair {name} {
+    variable imd2_tones
+    set tone [lindex $imd2_tones 0]
+    set upright [post::record ${name}_0.txt]
+    set turned [post::record ${name}_180.txt]
+    set first [spectrum::tone $upright vrf $tone]
+    set second [spectrum::tone $turned vrf $tone]
+    set input [spectrum::magnitude $first]
+    if {$input <= 0 || [spectrum::magnitude [spectrum::add $first $second]] > 0.05 * $input} {
+        error "trim: the runs of pair $name do not carry the 2.450 GHz tone turned by 180 deg"
+    }
+    set result [figures::pair [trim::bins $upright] [trim::bins $turned]]
+    dict set result input [expr {($input + [spectrum::magnitude $second]) / 2.0}]
+    dict set result mean [expr {([trim::mean $upright vif] + [trim::mean $turned vif]) / 2.0}]
+    return $result
+}
+
+proc trim::iip2 {gain input bins {dbm {}}} {
     variable imd2_dbm
+    if {$dbm eq {}} {
+        set dbm $imd2_dbm
+    }
     set result [dict create]
     dict for {frequency bin} $bins {
-        dict set result $frequency [figures::iip2_dbm $imd2_dbm [dict get $gain $frequency] $input [spectrum::magnitude $bin]]
+        dict set result $frequency [figures::iip2_dbm $dbm [dict get $gain $frequency] $input [spectrum::magnitude $bin]]
     }
     return $result
 }
@@ -369,12 +415,10 @@ proc trim::read_skew {} {
 # Figures
 # ----------------------------------------------------------------------------
 
-# Block-run figures and the fit's input; returns the sample dict
+# Readings of the mid code and the steps; returns the sample for the fit
 proc trim::block_figures {} {
     variable imd2_dbm
-    variable imd2_tones
     variable imd2_ifs
-    variable admittances
     variable steps
     variable mid
 
@@ -390,78 +434,65 @@ proc trim::block_figures {} {
         post::print r_range_${label}_pct [expr {100.0 * (($run_p - $mid_p) - ($run_n - $mid_n)) / $mid_p}]
     }
 
-    lassign [trim::ac_value tail.txt 10e6 {z_re z_im g_tail}] tail_re tail_im g_tail
-    post::print tail_node_10mhz_ohm [spectrum::magnitude [list $tail_re $tail_im]]
-    if {$g_tail <= 0} {
-        error "trim: tail output conductance $g_tail is not positive"
-    }
-    post::print tail_rout_ohm [expr {1.0 / $g_tail}]
-
     set gain [trim::gains [post::record gain.txt]]
     dict for {frequency value} $gain {
         post::print gain_[trim::label $frequency]_db [figures::db $value]
     }
 
-    # Mid-code phase pair. The 35 MHz product f3 - f1 turns with the
-    # 2.485 GHz tone, so its bin is taken from the 0 deg run alone, the run
-    # that the steps and the fit's rows are read against. The 90 deg bin,
-    # turned back, shows how far the pair disagrees at 35 MHz.
-    set first [post::record imd2_0.txt]
-    set second [post::record imd2_90.txt]
-    set input [spectrum::magnitude [spectrum::tone $first vrf [lindex $imd2_tones 0]]]
-    set split [figures::fifth_order_split [spectrum::tone $first vif 5e6] [spectrum::tone $second vif 5e6]]
-    set raw [trim::bins $first]
-    set imd2 [dict create 5e6 [dict get $split imd2] 35e6 [dict get $raw 35e6]]
-    set turned [fit::multiply [spectrum::tone $second vif 35e6] {0.0 -1.0}]
-    post::print imd2_35mhz_pair_gap_uv [expr {[spectrum::magnitude [fit::subtract [dict get $raw 35e6] $turned]] * 1e6}]
-    set untrimmed [trim::iip2 $gain $input $imd2]
+    # mid pair
+    set pair [trim::pair mid]
+    set input [dict get $pair input]
+    set untrimmed [trim::iip2 $gain $input [dict get $pair imd2]]
     dict for {frequency value} $untrimmed {
         set label [trim::label $frequency]
-        post::print imd2_${label}_uv [expr {[spectrum::magnitude [dict get $imd2 $frequency]] * 1e6}]
+        post::print imd2_${label}_uv [expr {[spectrum::magnitude [dict get $pair imd2 $frequency]] * 1e6}]
+        post::print stay_${label}_uv [expr {[spectrum::magnitude [dict get $pair stay $frequency]] * 1e6}]
         post::print iip2_untrimmed_${label}_dbm $value
-        post::print icm_imd2_${label}_ua [expr {[spectrum::magnitude [spectrum::tone $first icm $frequency]] * 1e6}]
     }
-    set fifth [dict get $split fifth]
-    post::print fifth_5mhz_uv [expr {[spectrum::magnitude $fifth] * 1e6}]
-    post::print fifth_5mhz_deg [spectrum::phase_deg $fifth]
-    post::print imd2_5mhz_deg [spectrum::phase_deg [dict get $split imd2]]
     post::print iip2_untrimmed_dbm [lindex [figures::worst $untrimmed] 1]
 
-    set step_list {}
+    # Each step is one run, read less what stays in place at the mid code
+    set readings [list [dict create name mid codes [trim::codes_of $mid] imd2 [dict get $pair imd2]]]
     dict for {name settings} $steps {
-        set codes [dict merge $mid $settings]
-        set bins [trim::bins [post::record imd2_$name.txt]]
+        set bins [trim::bins [post::record step_$name.txt]]
+        set imd2 [dict create]
         foreach frequency $imd2_ifs {
-            set change [spectrum::add [dict get $bins $frequency] [spectrum::scale [dict get $raw $frequency] -1]]
+            set reading [fit::subtract [dict get $bins $frequency] [dict get $pair stay $frequency]]
+            dict set imd2 $frequency $reading
+            set change [fit::subtract $reading [dict get $pair imd2 $frequency]]
             post::print step_${name}_[trim::label $frequency]_uv [expr {[spectrum::magnitude $change] * 1e6}]
         }
-        lappend step_list [dict create codes [dict create g [dict get $codes gcode] r [dict get $codes rcode] \
-            cp [dict get $codes cpcode] cn [dict get $codes cncode]] bins $bins]
+        lappend readings [dict create name $name codes [trim::codes_of [dict merge $mid $settings]] imd2 $imd2]
     }
 
     return [dict create frequencies $imd2_ifs input_dbm $imd2_dbm input_v $input gain $gain \
-        admittance $admittance imd2 [dict create mid $imd2 fifth $fifth raw_mid $raw] steps $step_list]
+        admittance $admittance stay [dict get $pair stay] readings $readings]
 }
 
-# Fit, search, and the known-skew searches on the model
-proc trim::search_figures {sample folder} {
+# Fit and search; returns the code and its model IIP2 by IF
+proc trim::search {sample folder name} {
     set coefficients [fit::coefficients $sample]
-    dict for {frequency terms} [dict get $coefficients frequency] {
-        post::print fit_residual_[trim::label $frequency] [dict get $terms residual]
-        post::print icm_model_[trim::label $frequency]_ua [expr {[spectrum::magnitude [dict get $terms i_cm]] * 1e6}]
-        post::print ir_model_[trim::label $frequency]_ua [expr {[spectrum::magnitude [dict get $terms i_r]] * 1e6}]
-    }
-    set path [file join $folder coefficients.txt]
+    set path [file join $folder coefficients_$name.txt]
     fit::write_coefficients $path $coefficients
     set code [search::run $path 0 [file join $folder model]]
-    foreach {name last} {g 63 r 63 cp 15 cn 15} {
-        post::print code_$name [dict get $code $name]
-        post::print code_${name}_from_end [expr {min([dict get $code $name], $last - [dict get $code $name])}]
-    }
-    post::print model_iip2_dbm [dict get $code iip2_dbm]
-    post::print model_beyond_gain_db [dict get $code beyond_gain_db]
+    set model [trim::predicted $coefficients $code]
+    return [dict create coefficients $coefficients code [dict filter $code key g r cp cn] \
+        model $model found $code]
+}
 
-    # known skew on out_p, searched with and without the capacitance trim
+proc trim::fit_figures {coefficients} {
+    dict for {frequency terms} [dict get $coefficients frequency] {
+        set label [trim::label $frequency]
+        post::print fit_residual_$label [dict get $terms residual]
+        post::print fit_residual_${label}_uv [expr {[dict get $terms residual_v] * 1e6}]
+        post::print icm_model_${label}_ua [expr {[spectrum::magnitude [dict get $terms i_cm]] * 1e6}]
+        post::print ir_model_${label}_ua [expr {[spectrum::magnitude [dict get $terms i_r]] * 1e6}]
+    }
+}
+
+# The known skew on out_p, searched on the fitted model with and without
+# the capacitance trim
+proc trim::skew_figures {coefficients folder} {
     set skew [trim::read_skew]
     set conductance [expr {1.0 / ([dict get $skew load_ohm] * (1.0 + [dict get $skew load_change])) - 1.0 / [dict get $skew load_ohm]}]
     set skewed [fit::inject_skew $coefficients [dict get $skew capacitance_f] $conductance]
@@ -474,53 +505,85 @@ proc trim::search_figures {sample folder} {
     post::print skew_iip2_dbm [dict get $full iip2_dbm]
     post::print skew_no_c_iip2_35mhz_dbm [dict get $held iip2_35mhz_dbm]
     post::print skew_gap_35mhz_db [expr {[dict get $full iip2_35mhz_dbm] - [dict get $held iip2_35mhz_dbm]}]
-    return $code
 }
 
-# Trimmed IIP2 from one transient with the mid-code fifth-order phasor
-# taken out of its 5 MHz bin, and the hot estimate
-proc trim::measured_iip2 {sample record} {
-    variable imd2_tones
-    set input [spectrum::magnitude [spectrum::tone $record vrf [lindex $imd2_tones 0]]]
-    set bins [trim::bins $record]
-    dict set bins 5e6 [spectrum::add [dict get $bins 5e6] [spectrum::scale [dict get $sample imd2 fifth] -1]]
-    return [trim::iip2 [dict get $sample gain] $input $bins]
+# IIP2 by IF of a pair at the sample's gain
+proc trim::pair_iip2 {sample pair {dbm {}}} {
+    return [trim::iip2 [dict get $sample gain] [dict get $pair input] [dict get $pair imd2] $dbm]
 }
 
-proc trim::trimmed_figures {sample} {
-    variable imd2_tones
-    set record [post::record trimmed.txt]
-    set trimmed [trim::measured_iip2 $sample $record]
-    dict for {frequency value} $trimmed {
-        post::print iip2_[trim::label $frequency]_dbm $value
+# Figures of the shipped code: the pair, the model beside it, the hot
+# estimate and, in the floor sample, the pair again at lower tones
+proc trim::shipped_figures {sample found pair passes floor} {
+    variable floor_drop_db
+    variable imd2_dbm
+    set code [dict get $found code]
+    foreach {name last} {g 63 r 63 cp 15 cn 15} {
+        post::print code_$name [dict get $code $name]
+        post::print code_${name}_from_end [expr {min([dict get $code $name], $last - [dict get $code $name])}]
     }
-    post::print iip2_dbm [lindex [figures::worst $trimmed] 1]
-    post::print if_offset_mv [expr {[trim::mean $record vif] * 1e3}]
+    post::print model_beyond_gain_db [dict get $found found beyond_gain_db]
+    post::print trim_passes $passes
+
+    set trimmed [trim::pair_iip2 $sample $pair]
+    set model [dict get $found model]
+    dict for {frequency value} $trimmed {
+        set label [trim::label $frequency]
+        post::print iip2_${label}_dbm $value
+        post::print imd2_trimmed_${label}_uv [expr {[spectrum::magnitude [dict get $pair imd2 $frequency]] * 1e6}]
+        post::print stay_trimmed_${label}_uv [expr {[spectrum::magnitude [dict get $pair stay $frequency]] * 1e6}]
+        post::print model_iip2_${label}_dbm [dict get $model $frequency]
+        post::print model_error_${label}_db [expr {[dict get $model $frequency] - $value}]
+    }
+    set worst [lindex [figures::worst $trimmed] 1]
+    set model_worst [lindex [figures::worst $model] 1]
+    post::print iip2_dbm $worst
+    post::print model_iip2_dbm $model_worst
+    post::print model_error_db [expr {$model_worst - $worst}]
+    post::print if_offset_mv [expr {[dict get $pair mean] * 1e3}]
 
     # 125 C, an estimate: the gain at 5 and 35 MHz is scaled by how the first
-    # tone's own gain at 50 MHz moved from 27 C, and the 5 MHz bin keeps the
-    # fifth-order product
+    # tone's own gain at 50 MHz moved from 27 C, and the single run's bins
+    # keep what a pair would take out
     set hot [post::record hot.txt]
-    set hot_input [spectrum::magnitude [spectrum::tone $hot vrf [lindex $imd2_tones 0]]]
-    set scale [expr {[trim::tone_gain $hot] / [trim::tone_gain $record]}]
+    set hot_input [spectrum::magnitude [spectrum::tone $hot vrf [lindex $trim::imd2_tones 0]]]
+    set scale [expr {[trim::tone_gain $hot] / [trim::tone_gain [post::record [dict get $found run]_0.txt]]}]
     set hot_gain [dict map {frequency gain} [dict get $sample gain] {expr {$gain * $scale}}]
     set hot_iip2 [trim::iip2 $hot_gain $hot_input [trim::bins $hot]]
     dict for {frequency value} $hot_iip2 {
         post::print iip2_hot_[trim::label $frequency]_dbm $value
     }
     post::print iip2_hot_dbm [lindex [figures::worst $hot_iip2] 1]
+
+    # A real second-order product falls 12 dB for 6 dB less in each tone
+    # and keeps its IIP2. What departs from that law is the reading floor.
+    if {$floor} {
+        set low [trim::pair floor]
+        set ratio [expr {([dict get $low input] / [dict get $pair input]) ** 2}]
+        set low_iip2 [trim::pair_iip2 $sample $low [expr {$imd2_dbm - $floor_drop_db}]]
+        dict for {frequency value} $low_iip2 {
+            set label [trim::label $frequency]
+            post::print floor_iip2_${label}_dbm $value
+            set expected [spectrum::scale [dict get $pair imd2 $frequency] $ratio]
+            post::print floor_imd2_${label}_uv [expr {[spectrum::magnitude [fit::subtract [dict get $low imd2 $frequency] $expected]] * 1e6}]
+        }
+        post::print floor_change_db [expr {[lindex [figures::worst $low_iip2] 1] - $worst}]
+    }
 }
 
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
-proc trim::simulate {name analyses} {
+proc trim::simulate {name analyses {header {}}} {
+    trim::run_deck $name [trim::deck $analyses $header]
+}
+
+# Writes a deck into the run folder and runs it, failing on any error line
+proc trim::run_deck {name text} {
     set folder [post::folder]
     set path [file join $folder $name.sp]
-    set channel [open $path w]
-    puts $channel [trim::deck $analyses]
-    close $channel
+    trim::write_text $path $text
 
     set log [file join $folder $name.log]
     if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
@@ -533,14 +596,96 @@ proc trim::simulate {name analyses} {
     }
 }
 
+# Load runs of the mismatch-free core, then the sample's readings
+proc trim::simulate_blocks {folder} {
+    global env
+    set header [file join $folder header_nominal.spice]
+    trim::write_text $header [trim::nominal_header $env(SIGNOFF_HEADER)]
+    trim::simulate load [trim::load_analyses] $header
+    trim::simulate trim [trim::block_analyses]
+}
+
+# The mismatch sample's number, 0 for a run without mismatch
+proc trim::sample_number {} {
+    global env
+    if {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq {}} {
+        return 0
+    }
+    if {![string is integer -strict $env(SIGNOFF_SEED)]} {
+        error "trim: SIGNOFF_SEED '$env(SIGNOFF_SEED)' is not a whole number"
+    }
+    return [expr {$env(SIGNOFF_SEED) % 10000}]
+}
+
+# The trim as a tester runs it. Where the trimmed pair reads more than
+# second_pass_db below the model, that reading joins the fit and the search
+# runs once more; the better of the two measured codes is shipped.
+proc trim::run {folder} {
+    variable second_pass_db
+    variable floor_sample
+
+    trim::simulate_blocks $folder
+    set sample [trim::block_figures]
+
+    set first [trim::search $sample $folder first]
+    trim::fit_figures [dict get $first coefficients]
+    trim::skew_figures [dict get $first coefficients] $folder
+    trim::simulate trimmed [trim::pair_analyses trimmed [trim::code_settings [dict get $first code]]]
+    dict set first run trimmed
+    set first_pair [trim::pair trimmed]
+    set first_worst [lindex [figures::worst [trim::pair_iip2 $sample $first_pair]] 1]
+    set first_model [lindex [figures::worst [dict get $first model]] 1]
+    post::print iip2_first_dbm $first_worst
+    post::print model_iip2_first_dbm $first_model
+
+    set shipped $first
+    set pair $first_pair
+    set passes 1
+    if {$first_worst < $first_model - $second_pass_db && ![trim::at_mid [dict get $first code]]} {
+        dict lappend sample readings [dict create name trimmed codes [dict get $first code] imd2 [dict get $first_pair imd2]]
+        set second [trim::search $sample $folder second]
+        trim::fit_figures_second [dict get $second coefficients]
+        set passes 2
+        if {[dict get $second code] ne [dict get $first code]} {
+            trim::simulate second [trim::pair_analyses second [trim::code_settings [dict get $second code]]]
+            dict set second run second
+            set second_pair [trim::pair second]
+            set second_worst [lindex [figures::worst [trim::pair_iip2 $sample $second_pair]] 1]
+            post::print iip2_second_dbm $second_worst
+            if {$second_worst > $first_worst} {
+                set shipped $second
+                set pair $second_pair
+            }
+        }
+    }
+
+    set floor [expr {[trim::sample_number] == $floor_sample}]
+    trim::simulate final [trim::final_analyses [dict get $shipped code] $floor]
+    trim::shipped_figures $sample $shipped $pair $passes $floor
+}
+
+# A found code that sets what the mid code sets adds no reading to the fit
+proc trim::at_mid {code} {
+    variable mid
+    set codes [trim::codes_of $mid]
+    foreach name {g r} {
+        if {[trim_map::signed_step [dict get $code $name]] != [trim_map::signed_step [dict get $codes $name]]} {
+            return 0
+        }
+    }
+    return [expr {[dict get $code cp] == [dict get $codes cp] && [dict get $code cn] == [dict get $codes cn]}]
+}
+
+proc trim::fit_figures_second {coefficients} {
+    dict for {frequency terms} [dict get $coefficients frequency] {
+        post::print fit_residual_second_[trim::label $frequency] [dict get $terms residual]
+    }
+}
+
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     post::run {
         set folder [file normalize [post::folder]]
         cd $folder
-        trim::simulate trim [trim::block_analyses]
-        set sample [trim::block_figures]
-        set code [trim::search_figures $sample $folder]
-        trim::simulate trimmed [trim::trimmed_analyses $code]
-        trim::trimmed_figures $sample
+        trim::run $folder
     }
 }

@@ -254,6 +254,191 @@ test missing-layout-check {a core run without its LVS check is refused} -setup {
 } -returnCodes error -match glob -result {*has no lvs check}
 
 # ----------------------------------------------------------------------------
+# Trim table and floor readings
+# ----------------------------------------------------------------------------
+
+proc trim_log {folder sample} {
+    return [file join $folder dobber_quad spec trim tt_sample_$sample command.log]
+}
+
+# The floor check's lines taken from sample 1 and printed by sample 2
+proc move_floor {folder} {
+    set lines [split [datasheet::read_text [trim_log $folder 1]] "\n"]
+    set floor [lsearch -all -inline -glob $lines floor_*]
+    set channel [open [trim_log $folder 1] w]
+    puts -nonewline $channel [join [lsearch -all -inline -not -glob $lines floor_*] "\n"]
+    close $channel
+    set channel [open [trim_log $folder 2] a]
+    puts $channel [join $floor "\n"]
+    close $channel
+}
+
+# Trimmed 5 and 35 MHz cells of each sample in the README table
+proc table_trimmed {folder} {
+    set cells {}
+    foreach line [lines_with [trim_table::table [file join $folder dobber_quad]] {^\| \d+ \|}] {
+        lappend cells [lmap cell [lrange [split $line |] 10 11] {string trim $cell}]
+    }
+    return $cells
+}
+
+# The same cells in the datasheet's IIP2 table
+proc datasheet_trimmed {folder} {
+    lassign [document $folder] text plots
+    set cells {}
+    foreach line [lines_with $text {^\d+  +\d+\.\d  +\d+\.\d  }] {
+        lappend cells [lrange [regexp -all -inline {\S+(?: \S+)*} $line] 3 4]
+    }
+    return $cells
+}
+
+test trim-table {the synthetic run gives exactly the expected README table} -setup {
+    set folder [fresh]
+} -body {
+    trim_table::table [file join $folder dobber_quad]
+} -result {| Sample | Untrimmed 5 MHz (dBm) | Untrimmed 35 MHz (dBm) | g | r | cp | cn | Passes | Model (dBm) | Trimmed 5 MHz (dBm) | Trimmed 35 MHz (dBm) | Model - pair (dB) | 125 C estimate (dBm) | IF offset (mV) | Mid half-sum 5 MHz (uV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 38.5 | 41.3 | 29 | 63 | 0 | 12 | 2 | 53.5 | 50.3 | 45.5 (floor) | +8.0 | 44.0 | -8.4 | 48.6 |
+| 2 | 60.0 | 57.1 | 32 | 54 | 0 | 1 | 2 | 66.0 | 63.5 (floor) | 61.3 | +4.7 | 50.6 | 5.7 | 51.2 |
+
+The floor check of sample 1 read its shipped code's pair again with the tones lowered, which moved the IIP2 by +1.4 dB and left 0.50 uV of IMD2 at 5 MHz and 0.30 uV at 35 MHz off the second-order law.
+Above the floor, the model and the pair differ by more than 3 dB at the worse IF in sample 2 at 35 MHz (model 66.0 dBm, pair 61.3 dBm, +4.7 dB).}
+
+# Twice the floor is 1.0 uV at 5 MHz and 0.6 uV at 35 MHz. Sample 1 prints
+# the floor check and sample 2 comes after it, and the floor is then moved
+# to sample 2, so that each sample is read both before and after the one
+# that printed the floor.
+foreach {order move} {floor-first 0 floor-last 1} {
+    test $order-under {an IMD2 just under twice the floor is marked, in both tables} -setup {
+        set folder [fresh]
+        edit [trim_log $folder 1] "imd2_trimmed_5mhz_uv = 1.2\n" "imd2_trimmed_5mhz_uv = 0.999\n"
+        edit [trim_log $folder 2] "imd2_trimmed_35mhz_uv = 2\n" "imd2_trimmed_35mhz_uv = 0.599\n"
+        if {$move} { move_floor $folder }
+    } -body {
+        list [table_trimmed $folder] [datasheet_trimmed $folder]
+    } -result {{{{50.3 (floor)} {45.5 (floor)}} {{63.5 (floor)} {61.3 (floor)}}} {{{50.3 (floor)} {45.5 (floor)}} {{63.5 (floor)} {61.3 (floor)}}}}
+
+    test $order-over {an IMD2 just over twice the floor is not marked, in both tables} -setup {
+        set folder [fresh]
+        edit [trim_log $folder 1] "imd2_trimmed_5mhz_uv = 1.2\n" "imd2_trimmed_5mhz_uv = 1.001\n"
+        edit [trim_log $folder 1] "imd2_trimmed_35mhz_uv = 0.55\n" "imd2_trimmed_35mhz_uv = 0.601\n"
+        edit [trim_log $folder 2] "imd2_trimmed_5mhz_uv = 0.9\n" "imd2_trimmed_5mhz_uv = 1.001\n"
+        edit [trim_log $folder 2] "imd2_trimmed_35mhz_uv = 2\n" "imd2_trimmed_35mhz_uv = 0.601\n"
+        if {$move} { move_floor $folder }
+    } -body {
+        list [table_trimmed $folder] [datasheet_trimmed $folder]
+    } -result {{{50.3 45.5} {63.5 61.3}} {{50.3 45.5} {63.5 61.3}}}
+}
+
+test floor-equal {an IMD2 of exactly twice the floor is not marked} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 1] "imd2_trimmed_5mhz_uv = 1.2\n" "imd2_trimmed_5mhz_uv = 1\n"
+} -body {
+    lindex [table_trimmed $folder] 0
+} -result {50.3 {45.5 (floor)}}
+
+test floor-sentence-sample {the floor sentence names the sample that printed the check} -setup {
+    set folder [fresh]
+    move_floor $folder
+} -body {
+    lines_with [trim_table::table [file join $folder dobber_quad]] {^The floor check}
+} -result {{The floor check of sample 2 read its shipped code's pair again with the tones lowered, which moved the IIP2 by +1.4 dB and left 0.50 uV of IMD2 at 5 MHz and 0.30 uV at 35 MHz off the second-order law.}}
+
+test floor-none {a run where no sample prints the floor check is refused, in both tables} -setup {
+    set folder [fresh]
+    set text [datasheet::read_text [trim_log $folder 1]]
+    set channel [open [trim_log $folder 1] w]
+    puts -nonewline $channel [join [lsearch -all -inline -not -glob [split $text "\n"] floor_*] "\n"]
+    close $channel
+} -body {
+    list [catch {trim_table::table [file join $folder dobber_quad]} message] $message \
+        [catch {document $folder} message] $message
+} -match glob -result {1 {*no sample prints the floor check*} 1 {*no sample prints the floor check*}}
+
+test floor-figure-missing {a floor check without one of its figures is refused, in both tables} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 1] "floor_imd2_35mhz_uv = 0.3\n" ""
+} -body {
+    list [catch {trim_table::table [file join $folder dobber_quad]} message] $message \
+        [catch {document $folder} message] $message
+} -match glob -result {1 {*sample 1 prints the floor check without floor_imd2_35mhz_uv} 1 {*sample 1 prints the floor check without floor_imd2_35mhz_uv}}
+
+test floor-twice {a floor check printed by two samples is refused} -setup {
+    set folder [fresh]
+    set channel [open [trim_log $folder 2] a]
+    puts $channel [join [lsearch -all -inline -glob [split [datasheet::read_text [trim_log $folder 1]] "\n"] floor_*] "\n"]
+    close $channel
+} -body {
+    trim_table::table [file join $folder dobber_quad]
+} -returnCodes error -match glob -result {*samples 1, 2 all print the floor check*}
+
+test gap-none {no sample above the floor more than 3 dB from its model} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 2] "model_error_35mhz_db = 4.7\n" "model_error_35mhz_db = 2.9\n"
+} -body {
+    lindex [split [trim_table::table [file join $folder dobber_quad]] "\n"] end
+} -result {No sample above the floor has its model and pair more than 3 dB apart at the worse IF.}
+
+test gap-two {two samples above the floor, one with the pair above the model} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 1] "imd2_trimmed_35mhz_uv = 0.55\n" "imd2_trimmed_35mhz_uv = 0.7\n"
+    edit [trim_log $folder 2] "model_error_35mhz_db = 4.7\n" "model_error_35mhz_db = -3.2\n"
+} -body {
+    lindex [split [trim_table::table [file join $folder dobber_quad]] "\n"] end
+} -result {Above the floor, the model and the pair differ by more than 3 dB at the worse IF in sample 1 at 35 MHz (model 53.5 dBm, pair 45.5 dBm, +8.0 dB) and sample 2 at 35 MHz (model 66.0 dBm, pair 61.3 dBm, -3.2 dB).}
+
+test gap-worse-if {the difference is read at the IF where the pair is worse} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 2] "iip2_5mhz_dbm = 63.5\n" "iip2_5mhz_dbm = 59.5\n"
+    edit [trim_log $folder 2] "imd2_trimmed_5mhz_uv = 0.9\n" "imd2_trimmed_5mhz_uv = 1.5\n"
+    edit [trim_log $folder 2] "model_error_5mhz_db = 3.5\n" "model_error_5mhz_db = 7.5\n"
+} -body {
+    lindex [split [trim_table::table [file join $folder dobber_quad]] "\n"] end
+} -result {Above the floor, the model and the pair differ by more than 3 dB at the worse IF in sample 2 at 5 MHz (model 67.0 dBm, pair 59.5 dBm, +7.5 dB).}
+
+test trim-table-missing-figure {a sample without a column's figure is refused} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 2] "if_offset_mv = 5.7\n" ""
+} -body {
+    trim_table::table [file join $folder dobber_quad]
+} -returnCodes error -match glob -result {*sample 2 prints no if_offset_mv}
+
+test trim-table-old-names {a log with the fifth-order figures and no pair figures is refused} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 1] "stay_5mhz_uv = 48.6\n" "fifth_5mhz_uv = 48.6\n"
+} -body {
+    trim_table::table [file join $folder dobber_quad]
+} -returnCodes error -match glob -result {*sample 1 prints no stay_5mhz_uv}
+
+test trim-table-garbled {a trim figure that is not a number is refused} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 1] "trim_passes = 2\n" "trim_passes = two\n"
+} -body {
+    trim_table::table [file join $folder dobber_quad]
+} -returnCodes error -match glob -result {*gives 'two' for trim_passes, which is not a number}
+
+test trim-table-half-code {a code that is not whole is refused} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 2] "code_r = 54\n" "code_r = 54.5\n"
+} -body {
+    trim_table::table [file join $folder dobber_quad]
+} -returnCodes error -match glob -result {*sample 2 prints code_r = 54.5, which is not a whole code}
+
+test trim-table-no-log {a sample folder without its command log is refused} -setup {
+    set folder [fresh]
+    file delete [trim_log $folder 2]
+} -body {
+    trim_table::table [file join $folder dobber_quad]
+} -returnCodes error -match glob -result {*tt_sample_2/command.log is missing}
+
+test range-differs {samples whose r range differs are refused} -setup {
+    set folder [fresh]
+    edit [trim_log $folder 2] "r_range_code63_pct = -0.533\n" "r_range_code63_pct = -0.541\n"
+} -body {
+    document $folder
+} -returnCodes error -match glob -result {*r range of sample 2 (+0.513, -0.541) differs from that of sample 1 (+0.513, -0.533)*}
+
+# ----------------------------------------------------------------------------
 # Whole run with plots
 # ----------------------------------------------------------------------------
 

@@ -122,30 +122,36 @@ test worst-garbled {a figure that is not a number is refused} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # ----------------------------------------------------------------------------
-# Fifth-order split
+# Phase pairs
 # ----------------------------------------------------------------------------
 
-test fifth-split {mean and half difference give f2 - f1 and 3f2 - 2f3} -body {
+test pair-split {half the difference turns, half the sum stays} -body {
     set imd2 [synthetic::phasor 10e-6 30]
-    set fifth [synthetic::phasor 4e-6 -60]
-    set split [figures::fifth_order_split [spectrum::add $imd2 $fifth] [spectrum::add $imd2 [spectrum::scale $fifth -1]]]
-    list [synthetic::near [spectrum::magnitude [dict get $split imd2]] 10e-6 1e-15] \
-         [synthetic::near [spectrum::phase_deg [dict get $split fifth]] -60.0 1e-6]
-} -result {1 1}
+    set stay [synthetic::phasor 4e-6 -60]
+    set pair [figures::pair [dict create 5e6 [spectrum::add $stay $imd2]] \
+        [dict create 5e6 [spectrum::add $stay [spectrum::scale $imd2 -1]]]]
+    list [synthetic::near [spectrum::magnitude [dict get $pair imd2 5e6]] 10e-6 1e-15] \
+         [synthetic::near [spectrum::phase_deg [dict get $pair imd2 5e6]] 30.0 1e-6] \
+         [synthetic::near [spectrum::phase_deg [dict get $pair stay 5e6]] -60.0 1e-6]
+} -result {1 1 1}
 
-test fifth-split-records {the split from two records with the f3 tone turned} -body {
+test pair-records {the pair from two records with the f1 tone turned} -body {
     set bins {}
     foreach turn {0 180} {
-        set record [synthetic::record 50e-12 250e-9 [list if [list {10e-6 5e6 30} [list 4e-6 5e6 [expr {-60 + $turn}]]]]]
-        lappend bins [spectrum::tone $record if 5e6]
+        set record [synthetic::record 50e-12 250e-9 [list if [list [list 10e-6 5e6 [expr {30 + $turn}]] {4e-6 5e6 -60}]]]
+        lappend bins [dict create 5e6 [spectrum::tone $record if 5e6]]
     }
-    set split [figures::fifth_order_split {*}$bins]
-    list [synthetic::near [spectrum::magnitude [dict get $split imd2]] 10e-6 1e-12] \
-         [synthetic::near [spectrum::magnitude [dict get $split fifth]] 4e-6 1e-12]
+    set pair [figures::pair {*}$bins]
+    list [synthetic::near [spectrum::magnitude [dict get $pair imd2 5e6]] 10e-6 1e-12] \
+         [synthetic::near [spectrum::magnitude [dict get $pair stay 5e6]] 4e-6 1e-12]
 } -result {1 1}
 
-test fifth-garbled {a bin that is not a pair is refused} -body {
-    figures::fifth_order_split {1e-6} {1e-6 0}
+test pair-missing-if {a turned run without the 35 MHz bin is refused} -body {
+    figures::pair {5e6 {1e-6 0} 35e6 {1e-6 0}} {5e6 {1e-6 0}}
+} -returnCodes error -match glob -result {*no bin at 35e6 Hz*}
+
+test pair-garbled {a bin that is not a pair is refused} -body {
+    figures::pair {5e6 {1e-6}} {5e6 {1e-6 0}}
 } -returnCodes error -match glob -result {*not a complex pair*}
 
 # ----------------------------------------------------------------------------

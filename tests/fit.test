@@ -17,7 +17,8 @@ file mkdir $folder
 # ----------------------------------------------------------------------------
 
 # Known terms of one sample: a 2 kohm, 1.5 pF load, 9.3 fF capacitor units
-# and a few uV of IMD2 that the fifth-order phasor matches in size.
+# and a few uV of IMD2 that the fifth-order phasor matches in size. The r
+# current differs from the c current, so a swap of the two shows.
 set known {
     input_dbm -25.0
     input_v   0.035
@@ -28,17 +29,20 @@ set known {
             y_p0 {5.0e-4 4.712e-5}   y_r1 {-2.0e-7 1.0e-9}  y_r2 {1.5e-10 -2.0e-12}
             y_up {1.0e-9 2.92e-7}    y_n0 {5.0297e-4 4.8e-5} y_un {1.2e-9 2.92e-7}
             i_cm {1.2e-6 0.7e-6}     v_0 {8.0e-6 -5.0e-6}    a_g {-1.1e-6 0.3e-6}
-            i_r  {1.2e-6 0.7e-6}
+            i_r  {0.9e-6 0.4e-6}
         }
         35e6 {
             gain 2.9
             y_p0 {5.0e-4 3.299e-4}   y_r1 {-2.0e-7 7.0e-9}  y_r2 {1.5e-10 -1.4e-11}
             y_up {7.0e-9 2.045e-6}   y_n0 {5.0297e-4 3.36e-4} y_un {8.4e-9 2.045e-6}
             i_cm {1.2e-6 0.7e-6}     v_0 {-6.0e-6 9.0e-6}    a_g {-0.9e-6 0.5e-6}
-            i_r  {1.2e-6 0.7e-6}
+            i_r  {0.8e-6 0.5e-6}
         }
     }
 }
+
+# what stays in place at 35 MHz; at 5 MHz it is the known fifth
+set stay_35 {1.5e-6 2.5e-6}
 
 set mid_runs {
     mid   {g 32 r 32 cp 0 cn 0}
@@ -47,10 +51,14 @@ set mid_runs {
     cp8   {g 32 r 32 cp 8 cn 0}
     cn8   {g 32 r 32 cp 0 cn 8}
 }
-set mid_steps {
-    {g 40 r 32 cp 0 cn 0}
-    {g 32 r 0  cp 0 cn 0}
-    {g 32 r 32 cp 4 cn 0}
+
+# the bench's readings, by name
+set bench_readings {
+    mid   {g 32 r 32 cp 0  cn 0}
+    g     {g 40 r 32 cp 0  cn 0}
+    rlow  {g 32 r 0  cp 0  cn 0}
+    rhigh {g 32 r 63 cp 0  cn 0}
+    c     {g 32 r 32 cp 15 cn 0}
 }
 
 proc complex_multiply {a b} {
@@ -84,46 +92,61 @@ proc model_y_n {terms codes} {
     weighted [dict get $terms y_n0] 1 [dict get $terms y_un] [dict get $codes cn]
 }
 
-# V_offset + V_load
+# V_offset + i_r Z_p(r, 0) + i_cm (Z_p - Z_p(r, 0) - Z_n)
 proc model_imd2 {terms codes} {
-    set z [weighted [complex_inverse [model_y_p $terms $codes]] 1 [complex_inverse [model_y_n $terms $codes]] -1]
+    set z_r [complex_inverse [model_y_p $terms [dict replace $codes cp 0]]]
+    set z_c [weighted [complex_inverse [model_y_p $terms $codes]] 1 $z_r -1 \
+        [complex_inverse [model_y_n $terms $codes]] -1]
     weighted [dict get $terms v_0] 1 [dict get $terms a_g] [trim_map::signed_step [dict get $codes g]] \
-        [complex_multiply [dict get $terms i_cm] $z] 1
+        [complex_multiply [dict get $terms i_r] $z_r] 1 [complex_multiply [dict get $terms i_cm] $z_c] 1
 }
 
-# The block runs of a sample with the known terms. The mid transients run
-# at the mid admittance codes, and the fifth order adds to the 5 MHz bins
-# of every phase-0 transient. scales multiplies the change of each step
-# from the mid IMD2, else 1.
-proc sample_of {known {runs {}} {steps {}} {scales {}}} {
+# The block runs and readings of a sample with the known terms. readings
+# maps each name to its codes; the mid reading is at the mid run's codes.
+proc sample_of {known {runs {}} {readings {}}} {
     if {$runs eq {}} { set runs $::mid_runs }
-    if {$steps eq {}} { set steps $::mid_steps }
-    set fifth [dict get $known fifth]
+    if {$readings eq {}} { set readings $::bench_readings }
     set sample [dict create frequencies [dict keys [dict get $known frequency]] \
         input_dbm [dict get $known input_dbm] input_v [dict get $known input_v]]
 
     dict for {run codes} $runs {
         dict set sample admittance $run codes $codes
     }
-    set padded [lrange [concat $scales [lrepeat [llength $steps] 1.0]] 0 [llength $steps]-1]
-    set step_bins [lrepeat [llength $steps] {}]
+    set values [dict create]
     dict for {frequency terms} [dict get $known frequency] {
-        set bin_fifth [expr {$frequency == 5e6 ? $fifth : {0.0 0.0}}]
         dict set sample gain $frequency [dict get $terms gain]
+        dict set sample stay $frequency [expr {$frequency == 5e6 ? [dict get $known fifth] : $::stay_35}]
         dict for {run codes} $runs {
             dict set sample admittance $run p $frequency [model_y_p $terms $codes]
             dict set sample admittance $run n $frequency [model_y_n $terms $codes]
         }
-        set mid [model_imd2 $terms [dict get $runs mid]]
-        dict set sample imd2 mid $frequency $mid
-        dict set sample imd2 raw_mid $frequency [spectrum::add $mid $bin_fifth]
-        set step_bins [lmap codes $steps scale $padded bins $step_bins {
-            set change [weighted [model_imd2 $terms $codes] $scale $mid [expr {-$scale}]]
-            dict set bins $frequency [weighted $mid 1 $change 1 $bin_fifth 1]
-        }]
+        dict for {name codes} $readings {
+            dict set values $name $frequency [model_imd2 $terms $codes]
+        }
     }
-    dict set sample imd2 fifth $fifth
-    dict set sample steps [lmap codes $steps bins $step_bins {dict create codes $codes bins $bins}]
+    dict set sample readings [lmap {name codes} $readings {
+        dict create name $name codes $codes imd2 [dict get $values $name]
+    }]
+    return $sample
+}
+
+# The IMD2 of a named reading at one IF, and a sample with it replaced
+proc reading_of {sample name frequency} {
+    foreach reading [dict get $sample readings] {
+        if {[dict get $reading name] eq $name} {
+            return [dict get $reading imd2 $frequency]
+        }
+    }
+    error "no reading $name"
+}
+
+proc with_reading {sample name frequency value} {
+    dict set sample readings [lmap reading [dict get $sample readings] {
+        if {[dict get $reading name] eq $name} {
+            dict set reading imd2 $frequency $value
+        }
+        set reading
+    }]
     return $sample
 }
 
@@ -153,20 +176,38 @@ proc misses {fitted known} {
     return $missed
 }
 
+# Largest relative residual over the IFs
+proc worst_residual {fitted} {
+    set worst 0.0
+    dict for {frequency terms} [dict get $fitted frequency] {
+        set worst [expr {max($worst, [dict get $terms residual])}]
+    }
+    return $worst
+}
+
 # ----------------------------------------------------------------------------
 # Recovery
 # ----------------------------------------------------------------------------
 
-test fit-recovers {every term of a synthetic sample comes back} -body {
+test fit-recovers {every term of a synthetic sample comes back from the bench's five readings} -body {
     misses [fit::coefficients [sample_of $known]] $known
 } -result {}
 
-test fit-residual-zero {steps that agree leave no residual} -body {
+test fit-residual-zero {readings that agree leave no residual} -body {
     set fitted [fit::coefficients [sample_of $known]]
-    lmap frequency {5e6 35e6} {expr {[dict get $fitted frequency $frequency residual] < 1e-9}}
-} -result {1 1}
+    lmap frequency {5e6 35e6} {
+        set terms [dict get $fitted frequency $frequency]
+        list [expr {[dict get $terms residual] < 1e-9}] [expr {[dict get $terms residual_v] < 1e-15}] \
+            [dict get $terms readings]
+    }
+} -result {{1 1 5} {1 1 5}}
 
-test fit-codes-given {runs and steps at other codes are fitted from their codes} -body {
+test fit-result-keys {the result holds the terms, the residuals and the count} -body {
+    set fitted [fit::coefficients [sample_of $known]]
+    list [lsort [dict keys $fitted]] [lsort [dict keys [dict get $fitted frequency 35e6]]]
+} -result {{fifth frequency input_dbm input_v} {a_g gain i_cm i_r readings residual residual_v v_0 y_n0 y_p0 y_r1 y_r2 y_un y_up}}
+
+test fit-codes-given {runs and readings at other codes are fitted from their codes} -body {
     set runs {
         mid   {g 30 r 31 cp 1 cn 2}
         rlow  {g 30 r 4  cp 1 cn 2}
@@ -174,14 +215,16 @@ test fit-codes-given {runs and steps at other codes are fitted from their codes}
         cp8   {g 30 r 31 cp 6 cn 2}
         cn8   {g 30 r 31 cp 1 cn 9}
     }
-    set steps {
-        {g 24 r 31 cp 1 cn 2}
-        {g 30 r 20 cp 1 cn 2}
-        {g 30 r 31 cp 1 cn 7}
-        {g 36 r 35 cp 3 cn 2}
+    set readings {
+        mid  {g 30 r 31 cp 1 cn 2}
+        g    {g 24 r 31 cp 1 cn 2}
+        r    {g 30 r 20 cp 1 cn 2}
+        c    {g 30 r 31 cp 1 cn 7}
+        both {g 36 r 35 cp 3 cn 2}
     }
-    misses [fit::coefficients [sample_of $known $runs $steps]] $known
-} -result {}
+    set fitted [fit::coefficients [sample_of $known $runs $readings]]
+    list [misses $fitted $known] [expr {[worst_residual $fitted] < 1e-9}]
+} -result {{} 1}
 
 # At r 0 the load DAC raises out_n, not out_p. The rlow run here keeps
 # Y_p at its mid value and puts the whole change of Z_p - Z_n on Y_n, so
@@ -199,26 +242,132 @@ test fit-r-raises-n {an r run that moves out_n alone is read by its Z_p - Z_n} -
     misses [fit::coefficients $sample] $known
 } -result {}
 
-test fit-step-sign {a g step down to code 24 and an r step up to 56 are fitted} -body {
-    set steps {
-        {g 24 r 32 cp 0 cn 0}
-        {g 32 r 56 cp 0 cn 0}
-        {g 32 r 32 cp 0 cn 5}
+test fit-step-sign {a g reading down at code 24 and an r reading up at 56 are fitted} -body {
+    set readings {
+        mid  {g 32 r 32 cp 0 cn 0}
+        g    {g 24 r 32 cp 0 cn 0}
+        rup  {g 32 r 56 cp 0 cn 0}
+        rlow {g 32 r 0  cp 0 cn 0}
+        c    {g 32 r 32 cp 0 cn 5}
     }
-    misses [fit::coefficients [sample_of $known {} $steps]] $known
-} -result {}
+    set fitted [fit::coefficients [sample_of $known {} $readings]]
+    list [misses $fitted $known] [expr {[worst_residual $fitted] < 1e-9}]
+} -result {{} 1}
 
-test fit-frequency-keys {a gain keyed 5000000.0 is found for 5e6} -body {
+test fit-frequency-keys {a gain and a reading keyed 5000000.0 are found for 5e6} -body {
     set sample [sample_of $known]
     dict set sample gain {5000000.0 3.2 35e6 2.9}
-    dict get [fit::coefficients $sample] frequency 5e6 gain
-} -result 3.2
+    dict set sample readings [lmap reading [dict get $sample readings] {
+        if {[dict get $reading name] eq "g"} {
+            dict set reading imd2 [list 5000000.0 [dict get $reading imd2 5e6] 35e6 [dict get $reading imd2 35e6]]
+        }
+        set reading
+    }]
+    set fitted [fit::coefficients $sample]
+    list [dict get $fitted frequency 5e6 gain] [misses $fitted $known]
+} -result {3.2 {}}
 
-# The c step changes the IMD2 by 1.5 times what the load term says. The c
-# current then comes back 1.5 times larger, the r current as it was, and the
-# model keeps both steps, so no residual is left.
-test fit-steps-kept {a c step 1.5 times its load term moves i_cm alone} -body {
-    set fitted [fit::coefficients [sample_of $known {} {} {1.0 1.0 1.5}]]
+# A sixth reading at the code the search found agrees with the rest, so
+# every term stays and no residual appears.
+test fit-trimmed-kept {a sixth consistent reading changes nothing} -body {
+    set readings [concat $bench_readings {trimmed {g 37 r 56 cp 0 cn 1}}]
+    set fitted [fit::coefficients [sample_of $known {} $readings]]
+    list [misses $fitted $known] [expr {[worst_residual $fitted] < 1e-9}] \
+        [dict get $fitted frequency 5e6 readings]
+} -result {{} 1 6}
+
+# The four codes mid, g, rlow and c fix the four terms alone, so the fit
+# meets every code's mean reading. Two readings at the g code that differ
+# by d each miss that mean by |d| / 2, and the rms misfit over the six
+# readings is sqrt(2 (|d| / 2)^2 / 6) = |d| / sqrt(12).
+test fit-residual-disagree {a sixth reading off by a known phasor leaves the expected residual} -body {
+    set readings {
+        mid     {g 32 r 32 cp 0  cn 0}
+        g       {g 40 r 32 cp 0  cn 0}
+        rlow    {g 32 r 0  cp 0  cn 0}
+        c       {g 32 r 32 cp 15 cn 0}
+        c_again {g 32 r 32 cp 15 cn 0}
+        g_again {g 40 r 32 cp 0  cn 0}
+    }
+    set sample [sample_of $known {} $readings]
+    set offset {2.0e-6 -1.5e-6}
+    foreach frequency {5e6 35e6} {
+        set sample [with_reading $sample g_again $frequency [spectrum::add [reading_of $sample g_again $frequency] $offset]]
+    }
+    set fitted [fit::coefficients $sample]
+    set expected_v [expr {[spectrum::magnitude $offset] / sqrt(12.0)}]
+    lmap frequency {5e6 35e6} {
+        set change 0.0
+        foreach name {g rlow c c_again g_again} {
+            set step [fit::subtract [reading_of $sample $name $frequency] [reading_of $sample mid $frequency]]
+            set change [expr {$change + [spectrum::magnitude $step] ** 2}]
+        }
+        set expected [expr {$expected_v / sqrt($change / 5.0)}]
+        set terms [dict get $fitted frequency $frequency]
+        list [synthetic::near [dict get $terms residual_v] $expected_v [expr {1e-6 * $expected_v}]] \
+            [synthetic::near [dict get $terms residual] $expected [expr {1e-6 * $expected}]] \
+            [expr {[dict get $terms residual] > 1e-3}]
+    }
+} -result {{1 1 1} {1 1 1}}
+
+# Swapped currents change every reading off the r or c code, and each
+# current comes back in its own place.
+test fit-currents-in-place {i_r and i_cm swapped give other readings and come back swapped} -body {
+    set swapped $known
+    foreach frequency {5e6 35e6} {
+        dict set swapped frequency $frequency i_r [dict get $known frequency $frequency i_cm]
+        dict set swapped frequency $frequency i_cm [dict get $known frequency $frequency i_r]
+    }
+    set sample [sample_of $known]
+    set other [sample_of $swapped]
+    set moved [lmap name {mid rlow rhigh c} {
+        set gap [fit::subtract [reading_of $sample $name 5e6] [reading_of $other $name 5e6]]
+        expr {[spectrum::magnitude $gap] > 1e-5}
+    }]
+    list $moved [misses [fit::coefficients $sample] $known] [misses [fit::coefficients $other] $swapped]
+} -result {{1 1 1 1} {} {}}
+
+test fit-order {readings in another order give the same fit} -body {
+    set readings [concat $bench_readings {trimmed {g 37 r 56 cp 0 cn 1}}]
+    set sample [sample_of $known {} $readings]
+    foreach frequency {5e6 35e6} {
+        set sample [with_reading $sample trimmed $frequency [spectrum::add [reading_of $sample trimmed $frequency] {1e-6 1e-6}]]
+    }
+    set forward [fit::coefficients $sample]
+    dict set sample readings [lreverse [dict get $sample readings]]
+    set backward [fit::coefficients $sample]
+    set differ {}
+    foreach frequency {5e6 35e6} {
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r} {
+            set value [dict get $forward frequency $frequency $name]
+            set gap [fit::subtract [dict get $backward frequency $frequency $name] $value]
+            if {[spectrum::magnitude $gap] > 1e-12 * [spectrum::magnitude $value]} {
+                lappend differ $frequency/$name
+            }
+        }
+        foreach name {residual residual_v} {
+            set value [dict get $forward frequency $frequency $name]
+            if {abs([dict get $backward frequency $frequency $name] - $value) > 1e-9 * $value} {
+                lappend differ $frequency/$name
+            }
+        }
+        if {[dict get $forward frequency $frequency residual] < 1e-3} {
+            lappend differ $frequency/misfit
+        }
+    }
+    set differ
+} -result {}
+
+# The c reading is the only one that moves cp, so a c change 1.5 times
+# its load term moves i_cm alone and leaves no residual.
+test fit-c-alone {a c reading 1.5 times its load change moves i_cm alone} -body {
+    set sample [sample_of $known]
+    foreach frequency {5e6 35e6} {
+        set mid [reading_of $sample mid $frequency]
+        set change [fit::subtract [reading_of $sample c $frequency] $mid]
+        set sample [with_reading $sample c $frequency [weighted $mid 1 $change 1.5]]
+    }
+    set fitted [fit::coefficients $sample]
     lmap frequency {5e6 35e6} {
         set terms [dict get $known frequency $frequency]
         set got [dict get $fitted frequency $frequency]
@@ -227,14 +376,6 @@ test fit-steps-kept {a c step 1.5 times its load term moves i_cm alone} -body {
             [expr {[dict get $got residual] < 1e-9}]
     }
 } -result {{1 1 1} {1 1 1}}
-
-# A fourth step that moves the c bank on the other side by 1.5 times its
-# load term cannot agree with the c step, and leaves a residual.
-test fit-residual-extra-step {an extra load step that disagrees leaves a residual} -body {
-    set steps [concat $mid_steps [list {g 32 r 32 cp 0 cn 6}]]
-    set fitted [fit::coefficients [sample_of $known {} $steps {1.0 1.0 1.0 1.5}]]
-    lmap frequency {5e6 35e6} {expr {[dict get $fitted frequency $frequency residual] > 0.01}}
-} -result {1 1}
 
 # ----------------------------------------------------------------------------
 # Refused samples
@@ -246,43 +387,117 @@ test fit-missing-run {a sample without the cn8 run fails} -body {
     fit::coefficients $sample
 } -returnCodes error -match glob -result {*admittance has no cn8*}
 
-test fit-missing-g-step {a sample without the g step fails} -body {
-    fit::coefficients [sample_of $known {} [lrange $mid_steps 1 end]]
-} -returnCodes error -match glob -result {*no step moves g*}
+test fit-four-readings {four readings, as many as the terms, fail} -body {
+    fit::coefficients [sample_of $known {} [dict remove $bench_readings rhigh]]
+} -returnCodes error -match glob -result {*4 readings for the four terms at each IF; the fit needs five or more*}
 
-test fit-missing-c-step {a sample without the c step fails} -body {
-    fit::coefficients [sample_of $known {} [lrange $mid_steps 0 1]]
-} -returnCodes error -match glob -result {*no step moves cp or cn*}
-
-test fit-missing-bin {a step without its 35 MHz bin fails} -body {
+test fit-no-mid {readings without one named mid fail} -body {
     set sample [sample_of $known]
-    set steps [dict get $sample steps]
-    set step [lindex $steps 1]
-    dict set step bins {5e6 {1e-6 0}}
-    lset steps 1 $step
-    dict set sample steps $steps
+    dict set sample readings [lmap reading [dict get $sample readings] {
+        if {[dict get $reading name] eq "mid"} { dict set reading name centre }
+        set reading
+    }]
     fit::coefficients $sample
-} -returnCodes error -match glob -result {*step 2 bins has no value at 35e6 Hz*}
+} -returnCodes error -match glob -result {*no reading is named mid*}
 
-test fit-garbled-number {a garbled phasor part fails} -body {
+test fit-two-mid {two readings named mid fail} -body {
     set sample [sample_of $known]
-    dict set sample imd2 raw_mid 35e6 {1.2e-6x 3e-7}
+    set readings [dict get $sample readings]
+    dict set sample readings [linsert $readings end [dict replace [lindex $readings 1] name mid]]
     fit::coefficients $sample
-} -returnCodes error -match glob -result {*raw mid bins at 35e6 Hz '1.2e-6x' is not a number*}
+} -returnCodes error -match glob -result {*two readings are named mid*}
 
-test fit-garbled-code {a code that is not an integer fails} -body {
+test fit-mid-elsewhere {a mid reading away from the mid run's codes fails} -body {
+    fit::coefficients [sample_of $known {} [dict replace $bench_readings mid {g 32 r 32 cp 1 cn 0}]]
+} -returnCodes error -match glob -result {*reading mid at g 32 r 32 cp 1 cn 0 is not at the mid admittance run's codes g 32 r 32 cp 0 cn 0*}
+
+test fit-missing-g-reading {readings that never move g fail} -body {
+    fit::coefficients [sample_of $known {} [dict replace [dict remove $bench_readings g] cn {g 32 r 32 cp 0 cn 5}]]
+} -returnCodes error -match glob -result {*no reading moves g*}
+
+test fit-missing-r-reading {readings that never move r fail} -body {
+    set readings [dict remove $bench_readings rlow rhigh]
+    fit::coefficients [sample_of $known {} [dict replace $readings g_low {g 24 r 32 cp 0 cn 0} cn {g 32 r 32 cp 0 cn 5}]]
+} -returnCodes error -match glob -result {*no reading moves r*}
+
+test fit-missing-c-reading {readings that never move cp or cn fail} -body {
+    fit::coefficients [sample_of $known {} [dict replace [dict remove $bench_readings c] g_low {g 24 r 32 cp 0 cn 0}]]
+} -returnCodes error -match glob -result {*no reading moves cp or cn*}
+
+# g and r move only together, in two readings at one code
+test fit-not-separated {readings that move g and r only together fail} -body {
+    set readings {
+        mid      {g 32 r 32 cp 0  cn 0}
+        gr       {g 40 r 0  cp 0  cn 0}
+        gr_again {g 40 r 0  cp 0  cn 0}
+        c        {g 32 r 32 cp 15 cn 0}
+        cn       {g 32 r 32 cp 0  cn 5}
+    }
+    fit::coefficients [sample_of $known {} $readings]
+} -returnCodes error -match glob -result {*rows do not separate the terms of the IMD2 readings at 5e6 Hz*}
+
+test fit-missing-if {a reading without its 35 MHz value fails} -body {
+    set sample [sample_of $known]
+    dict set sample readings [lmap reading [dict get $sample readings] {
+        if {[dict get $reading name] eq "c"} { dict set reading imd2 [dict remove [dict get $reading imd2] 35e6] }
+        set reading
+    }]
+    fit::coefficients $sample
+} -returnCodes error -match glob -result {*reading c imd2 has no value at 35e6 Hz*}
+
+test fit-garbled-phasor {a garbled phasor part fails with its reading and IF} -body {
+    fit::coefficients [with_reading [sample_of $known] rlow 35e6 {1.2e-6x 3e-7}]
+} -returnCodes error -match glob -result {*reading rlow imd2 at 35e6 Hz '1.2e-6x' is not a number*}
+
+test fit-short-phasor {a phasor of one part fails} -body {
+    fit::coefficients [with_reading [sample_of $known] g 5e6 {1.2e-6}]
+} -returnCodes error -match glob -result {*reading g imd2 at 5e6 Hz '1.2e-6' is not a complex pair*}
+
+test fit-garbled-code {a run code that is not an integer fails} -body {
     set sample [sample_of $known]
     dict set sample admittance rhigh codes r 6x
     fit::coefficients $sample
 } -returnCodes error -match glob -result {*rhigh codes r '6x' is not a code*}
 
-test fit-step-moves-nothing {a step at the mid code fails} -body {
-    fit::coefficients [sample_of $known {} [concat $mid_steps [list {g 32 r 32 cp 0 cn 0}]]]
-} -returnCodes error -match glob -result {*step 4 moves no trim*}
+test fit-garbled-reading-code {a reading code that is not an integer fails} -body {
+    set sample [sample_of $known]
+    dict set sample readings [lmap reading [dict get $sample readings] {
+        if {[dict get $reading name] eq "g"} { dict set reading codes g 40.0 }
+        set reading
+    }]
+    fit::coefficients $sample
+} -returnCodes error -match glob -result {*reading g codes g '40.0' is not a code from 0 to 63*}
 
-test fit-step-31 {a g step to code 31 sets the same step as the mid code 32} -body {
-    fit::coefficients [sample_of $known {} [concat $mid_steps [list {g 31 r 32 cp 0 cn 0}]]]
-} -returnCodes error -match glob -result {*step 4 moves no trim*}
+test fit-missing-stay {a stay without its 5 MHz value fails} -body {
+    set sample [sample_of $known]
+    dict set sample stay [list 35e6 $stay_35]
+    fit::coefficients $sample
+} -returnCodes error -match glob -result {*stay has no value at 5e6 Hz*}
+
+test fit-garbled-stay {a garbled 35 MHz stay fails} -body {
+    set sample [sample_of $known]
+    dict set sample stay 35e6 {1e-6 nan}
+    fit::coefficients $sample
+} -returnCodes error -match glob -result {*stay at 35e6 Hz 'nan' is not a number*}
+
+test fit-reading-moves-nothing {a reading at the mid code fails} -body {
+    fit::coefficients [sample_of $known {} [concat $bench_readings {extra {g 32 r 32 cp 0 cn 0}}]]
+} -returnCodes error -match glob -result {*reading extra at g 32 r 32 cp 0 cn 0 moves no trim*}
+
+test fit-reading-31 {a g reading at code 31 sets the same step as the mid code 32} -body {
+    fit::coefficients [sample_of $known {} [concat $bench_readings {g_31 {g 31 r 31 cp 0 cn 0}}]]
+} -returnCodes error -match glob -result {*reading g_31 at g 31 r 31 cp 0 cn 0 moves no trim*}
+
+test fit-no-change {readings that all equal the mid reading fail} -body {
+    set sample [sample_of $known]
+    foreach frequency {5e6 35e6} {
+        set mid [reading_of $sample mid $frequency]
+        foreach name {g rlow rhigh c} {
+            set sample [with_reading $sample $name $frequency $mid]
+        }
+    }
+    fit::coefficients $sample
+} -returnCodes error -match glob -result {*no reading differs from the mid reading at 5e6 Hz*}
 
 test fit-same-cn {a cn8 run at cn 0 leaves Y_n unfixed} -body {
     set sample [sample_of $known]
@@ -341,17 +556,56 @@ proc read_coefficients {path} {
     return $values
 }
 
+# The names and values a coefficient dict must give in its file
+proc expected_file {coefficients} {
+    set values [dict create input_dbm [dict get $coefficients input_dbm] input_v [dict get $coefficients input_v]]
+    lassign [dict get $coefficients fifth] re im
+    dict set values f5_fifth_re $re
+    dict set values f5_fifth_im $im
+    dict for {frequency terms} [dict get $coefficients frequency] {
+        set prefix f[expr {round($frequency / 1e6)}]
+        dict set values ${prefix}_gain [dict get $terms gain]
+        foreach name {y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r} {
+            lassign [dict get $terms $name] re im
+            dict set values ${prefix}_${name}_re $re
+            dict set values ${prefix}_${name}_im $im
+        }
+    }
+    return $values
+}
+
+# Names whose value differs from the expected one in any bit, or is missing
+proc file_misses {values expected} {
+    set missed {}
+    foreach name [lsort -unique [concat [dict keys $values] [dict keys $expected]]] {
+        if {![dict exists $values $name] || ![dict exists $expected $name]
+                || [dict get $values $name] != [dict get $expected $name]} {
+            lappend missed $name
+        }
+    }
+    return $missed
+}
+
 test file-names {the file holds every term by name, to the last bit} -body {
     set path [file join $folder fit_names.txt]
     fit::write_coefficients $path $known
     set values [read_coefficients $path]
-    list [dict size $values] \
-        [expr {[dict get $values f35_i_cm_im] == 0.7e-6}] \
-        [expr {[dict get $values f5_y_r2_re] == 1.5e-10}] \
-        [expr {[dict get $values f5_fifth_im] == -4e-6}] \
-        [expr {[dict get $values f35_v_0_re] == -6.0e-6}] \
-        [expr {[dict get $values input_v] == 0.035}]
-} -result {46 1 1 1 1 1}
+    list [dict size $values] [file_misses $values [expected_file $known]] \
+        [expr {[dict get $values f35_i_r_im] == 0.5e-6}] [expr {[dict get $values f35_i_cm_im] == 0.7e-6}]
+} -result {46 {} 1 1}
+
+# The fifth in the file is the 5 MHz stay; the 35 MHz stay has no name
+test file-fitted {a fitted sample's file holds its terms and the 5 MHz stay} -body {
+    set path [file join $folder fit_fitted.txt]
+    set sample [sample_of $known]
+    dict set sample stay 5e6 {1.0000000000000002e-6 -2.9999999999999997e-6}
+    set fitted [fit::coefficients $sample]
+    fit::write_coefficients $path $fitted
+    set values [read_coefficients $path]
+    list [dict size $values] [file_misses $values [expected_file $fitted]] \
+        [expr {[dict get $values f5_fifth_re] == 1.0000000000000002e-6}] \
+        [expr {[dict get $values f5_fifth_im] == -2.9999999999999997e-6}]
+} -result {46 {} 1 1}
 
 test file-whole-mhz {an IF that is not a whole number of MHz has no name} -body {
     set odd $known

@@ -36,11 +36,16 @@ middle raises the p output and a code below it the n output, while the other
 output stays on the DAC's base tap. The gate DAC's base sits 40 mV above the
 switch replica vgq, and the load DAC's base is the trim gate reference vrq.
 
-The tester trims each part once. It shifts words through the port, takes
-the block runs of the trim bench (load impedances over r and c, the gain at
-5 and 35 MHz, and IMD2 at the mid code and with g, r and c each stepped),
-fits the real-number model of `model/` to them, and loads the one code that
-the exhaustive search on the model returns.
+The tester trims each part once, through the port and the IF alone. It
+reads the gain at 5 and 35 MHz, the IMD2 at the mid code as a pair of runs
+whose second turns the 2.450 GHz tone by 180 degrees, and one run each with
+g, r (to both ends) and c stepped. It fits the real-number model of
+`model/` to those five readings, with the load impedances over r and c that
+the model holds for the corner, loads the one code that the exhaustive
+search on the model returns and reads it as a pair. Where that pair falls
+more than 3 dB short of the model, the reading joins the fit and the search
+runs once more. The trim bench does all of this on the extracted core with
+each sample's mismatch.
 
 ## 2 Results
 
@@ -133,6 +138,7 @@ On a fresh machine two commands do all the set-up and checking:
 | `make code-includes` | Rewrites bench/trim_map.inc and bench/trim_code.inc from the Tcl code map, which tests/map.test holds equal to the port's |
 | `make crossings` | Runs each block's bench at the crossings of the supply, temperature, process and passive ranges (outside CI) |
 | `make skew-run` | Trims the mismatch-free mixer with a known skew on its transistors, with and without the capacitance trim (outside CI) |
+| `make core-probes` | Reads the tail impedance, the tail device's output resistance and the common-mode IMD2 current into the quad on the core's schematic, at tt on mismatch samples 1 and 2 (outside CI) |
 
 `.ci/run` prints the CPU and wall minutes of `make test`, whose budget is
 180 CPU minutes so that a 2-core machine finishes inside two hours. While
@@ -155,6 +161,7 @@ The repository is laid out as follows.
 | signoff/ | The locked limits, the configurations and the list of open items |
 | crossings/ | The configuration of the crossing runs, outside CI |
 | skew/ | The configuration of the known-skew transistor run, outside CI |
+| probes/ | The configuration of the schematic-core probes, outside CI |
 | tests/ | tcltest suites, cases/, fixtures/ and faults/ |
 | doc/ | Design review, design notes, crossing runs and the known-skew record |
 
