@@ -381,8 +381,9 @@ and the fifth-order product 3f2 - 2f3 in the 5 MHz bin.
 7. Load that code and read it as a pair. The worse of the two IIP2 figures
    is the part's.
 8. Where that IIP2 is more than 3 dB below the model's, add the pair to the
-   fit as a sixth reading and search again. A new code is read as a pair,
-   and the better of the two measured codes is shipped.
+   fit as a sixth reading, with ten times the weight of the others, and
+   search again. A new code is read as a pair, and the better of the two
+   measured codes is shipped.
 
 The trim bench runs these steps on the extracted core with each sample's
 mismatch at tt. It takes the load impedances from AC runs of the same core

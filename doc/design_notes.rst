@@ -908,17 +908,37 @@ The fit has five readings against four unknowns at each IF, but the g step
 alone moves g and the c step alone moves the banks, so a_g and i_cm always
 fit their readings exactly and only the two r readings can disagree. The
 residual then reads 0.02 to 0.37 uV. The trimmed pair is the first reading
-that tests the whole model. In sample 1 the first search gave g 35, r 63,
-cp 1, where the pair read 59.6 dBm against 63.6 dBm from the model. With
-that pair as a sixth reading the residual rose to 0.022 and 0.028, and the
-second search's code read 65.1 dBm, which was shipped. The model then still
-gave 70.2 dBm there, 5.5 dB above the pair at 35 MHz. In sample 2 the
-first code read 66.5 dBm against 66.5 dBm from the model.
+that tests the whole model.
 
-Both samples' codes sit at or next to an end of the r range (r 63 and
-r 1), and at r 63 the model gains 11.5 dB a quarter range beyond. The r range
-of the extracted core is +1.04% and -1.04% at tt. This is the case of note
-11.9, now on the drawn core.
+In the clean-clone sign-off run of commit 26861bc (ended 2026-12-21
+18:04 UTC), the first code of four samples read 3.9 to 8.5 dB below the
+model (samples 1, 4, 5 and 7). With the trimmed pair as a sixth reading of equal weight,
+the second search moved the codes by a few r steps, and the model still
+stood 4.5 to 6.3 dB above the shipped pairs of samples 1, 4 and 5 at
+35 MHz. That is about 3.5 uV of IMD2 that the model does not carry.
+
+The cause is the gate DAC. Single runs of sample 4 and 5 at g 24, 28 and 36
+(hand runs on that run's sample decks) sat 0.4 to 6.3 uV off the line
+through the mid pair and the g 40 step, which is 26 to 32 uV a step. The
+misses do not grow with the step, so they are the DAC's own step errors,
+up to 0.2 of a step in sample 5, from the mismatch of its string and tree.
+The fitted slopes hold over a few steps, but the offset at the found code
+misses by that error.
+
+The second pass therefore weights the trimmed pair ten times the other
+readings, so the model is pinned to it near the found code and keeps the
+slopes of the steps. Searched again on that run's records, the weighted
+fit gave codes whose pairs read 71.7, 63.0, 61.7 and 68.9 dBm in samples
+1, 4, 5 and 7, against 65.1, 61.0, 61.0 and 73.8 dBm with equal weights,
+and the model stood 2.7, 2.3, 1.5 and 3.1 dB above them. Weights of 3 and
+100 gave the same codes within two r steps. The better of the two measured
+codes is still shipped.
+
+Four samples' codes sat at or next to an end of the r range in that run
+(r 63 in samples 1 and 8, r 1 and 2 in samples 2 and 7), and at r 63 the
+model gained 11.5 and 6.4 dB a quarter range beyond. The r range of the
+extracted core is +1.04% and -1.04% at tt. This is the case of note 11.9,
+now on the drawn core.
 
 A found code that sets what the mid code sets adds no reading, since the
 fit refuses a second reading at the mid code. The bench then skips the

@@ -276,7 +276,14 @@ proc fit::readings {readings mid_codes} {
             error "fit: two readings are named $name"
         }
         set codes [fit::codes "reading $name codes" [fit::field $reading "reading $name" codes]]
-        dict set checked $name [list $codes [fit::field $reading "reading $name" imd2]]
+        set weight 1.0
+        if {[dict exists $reading weight]} {
+            set weight [fit::number "reading $name weight" [dict get $reading weight]]
+            if {$weight <= 0} {
+                error "fit: reading $name has a weight of $weight, which is not positive"
+            }
+        }
+        dict set checked $name [list $codes [fit::field $reading "reading $name" imd2] $weight]
     }
 
     # Mid reading
@@ -333,13 +340,14 @@ proc fit::readings {readings mid_codes} {
 #   stay         what stays in place in a single run by IF, half the sum
 #                of the mid pair; the 5 MHz value is the model's fifth
 #   readings     a list of {name NAME codes {g r cp cn} imd2 {by IF}}, the
-#                IMD2 alone at each code. One is named mid, at the codes
-#                of the mid admittance run.
+#                IMD2 alone at each code, and an optional weight of its
+#                row (1 unless given). One is named mid, at the codes of
+#                the mid admittance run.
 #
 # Each reading k gives one row, taken from the mid reading's code:
 #   v_mid + a_g ds_g + i_r dZ_r + i_cm dZ_c = imd2_k
-# solved by least squares at each IF, so five readings or more leave a
-# residual that shows a misfit.
+# solved by weighted least squares at each IF, so five readings or more
+# leave a residual that shows a misfit. The residual is not weighted.
 #
 # The result holds input_dbm, input_v, fifth and, under frequency, a dict
 # for each IF of gain, the phasors y_p0 y_r1 y_r2 y_up y_n0 y_un i_cm v_0 a_g i_r,
@@ -424,17 +432,20 @@ proc fit::coefficients {sample} {
         # are of a size: 1, the g step, the r part and the c part
         lassign [fit::load_parts $terms $mid] zr_mid zc_mid
         set rows {}
+        set weighted {}
         dict for {name reading} $readings {
-            lassign $reading reading_codes imd2
+            lassign $reading reading_codes imd2 weight
             set value [fit::phasor_at $imd2 "reading $name imd2" $frequency]
             if {$name eq "mid"} {
                 set value_mid $value
             }
             set moved_g [expr {double([fit::setting $reading_codes g] - [fit::setting $mid g])}]
             lassign [fit::load_parts $terms $reading_codes] z_r z_c
-            lappend rows [list {1.0 0.0} [list $moved_g 0.0] [fit::subtract $z_r $zr_mid] [fit::subtract $z_c $zc_mid] $value]
+            set row [list {1.0 0.0} [list $moved_g 0.0] [fit::subtract $z_r $zr_mid] [fit::subtract $z_c $zc_mid] $value]
+            lappend rows $row
+            lappend weighted [lmap entry $row {spectrum::scale $entry $weight}]
         }
-        set unknowns [fit::solve_complex $rows "the IMD2 readings at $frequency Hz"]
+        set unknowns [fit::solve_complex $weighted "the IMD2 readings at $frequency Hz"]
         lassign $unknowns v_mid a_g i_r i_cm
         dict set terms a_g $a_g
         dict set terms i_r $i_r

@@ -24,8 +24,10 @@ namespace eval trim {
     variable admittances {mid {} rlow {rcode 0} rhigh {rcode 63} cp8 {cpcode 8} cn8 {cncode 8}}
     variable steps       {g {gcode 40} rlow {rcode 0} rhigh {rcode 63} c {cpcode 15}}
 
-    # A trimmed pair this far below the model joins the fit for a second pass
-    variable second_pass_db 3.0
+    # A trimmed pair this far below the model joins the fit for a second
+    # pass, with this weight against the other readings' 1
+    variable second_pass_db     3.0
+    variable second_pass_weight 10.0
 
     # The floor check reads one sample's trimmed pair again this much lower
     variable floor_sample 1
@@ -619,9 +621,12 @@ proc trim::sample_number {} {
 
 # The trim as a tester runs it. Where the trimmed pair reads more than
 # second_pass_db below the model, that reading joins the fit and the search
-# runs once more; the better of the two measured codes is shipped.
+# runs once more; the better of the two measured codes is shipped. The
+# pair is weighted, because the model's slopes hold over the steps while
+# its offset at the found code misses by the gate DAC's own step errors.
 proc trim::run {folder} {
     variable second_pass_db
+    variable second_pass_weight
     variable floor_sample
 
     trim::simulate_blocks $folder
@@ -642,7 +647,8 @@ proc trim::run {folder} {
     set pair $first_pair
     set passes 1
     if {$first_worst < $first_model - $second_pass_db && ![trim::at_mid [dict get $first code]]} {
-        dict lappend sample readings [dict create name trimmed codes [dict get $first code] imd2 [dict get $first_pair imd2]]
+        dict lappend sample readings [dict create name trimmed codes [dict get $first code] \
+            imd2 [dict get $first_pair imd2] weight $second_pass_weight]
         set second [trim::search $sample $folder second]
         trim::fit_figures_second [dict get $second coefficients]
         set passes 2

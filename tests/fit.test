@@ -310,6 +310,47 @@ test fit-residual-disagree {a sixth reading off by a known phasor leaves the exp
     }
 } -result {{1 1 1} {1 1 1}}
 
+# Two readings at g 40 that differ by d, the second weighted w: the fit
+# lands w^2 / (1 + w^2) of the way to the second, so the unweighted misfit
+# is d sqrt(w^4 + 1) / (1 + w^2) over the six readings
+proc weighted_sample {weight} {
+    set readings {
+        mid     {g 32 r 32 cp 0  cn 0}
+        g       {g 40 r 32 cp 0  cn 0}
+        rlow    {g 32 r 0  cp 0  cn 0}
+        rhigh   {g 32 r 63 cp 0  cn 0}
+        c       {g 32 r 32 cp 15 cn 0}
+        g_again {g 40 r 32 cp 0  cn 0}
+    }
+    set sample [sample_of $::known {} $readings]
+    foreach frequency {5e6 35e6} {
+        set sample [with_reading $sample g_again $frequency [spectrum::add [reading_of $sample g_again $frequency] {2.0e-6 -1.5e-6}]]
+    }
+    dict set sample readings [lmap reading [dict get $sample readings] {
+        if {[dict get $reading name] eq "g_again"} {
+            dict set reading weight $weight
+        }
+        set reading
+    }]
+    return $sample
+}
+
+test fit-weighted {a weighted reading pulls the fit toward itself by its weight squared} -body {
+    lmap weight {1 10} {
+        set fitted [fit::coefficients [weighted_sample $weight]]
+        set expected [expr {2.5e-6 * sqrt($weight ** 4 + 1.0) / (1.0 + $weight ** 2) / sqrt(6.0)}]
+        synthetic::near [dict get $fitted frequency 35e6 residual_v] $expected [expr {1e-6 * $expected}]
+    }
+} -result {1 1}
+
+test fit-weight-zero {a reading of weight zero fails} -body {
+    fit::coefficients [weighted_sample 0]
+} -returnCodes error -match glob -result {*reading g_again has a weight of 0*}
+
+test fit-weight-garbled {a weight that is not a number fails} -body {
+    fit::coefficients [weighted_sample 10x]
+} -returnCodes error -match glob -result {*reading g_again weight*}
+
 # Swapped currents change every reading off the r or c code, and each
 # current comes back in its own place.
 test fit-currents-in-place {i_r and i_cm swapped give other readings and come back swapped} -body {
