@@ -932,11 +932,18 @@ fit gave codes whose pairs read 71.7, 63.0, 61.7 and 68.9 dBm in samples
 1, 4, 5 and 7, against 65.1, 61.0, 61.0 and 73.8 dBm with equal weights,
 and the model stood 2.7, 2.3, 1.5 and 3.1 dB above them. Weights of 3 and
 100 gave the same codes within two r steps. The better of the two measured
-codes is still shipped.
+codes is still shipped. The sign-off run of commit 9b55450 (ended
+2026-12-21 18:41 UTC) gave the same four codes and figures, and above the
+floor only sample 7 kept more than 3 dB between model and pair (3.6 dB at
+35 MHz). Its first code had read 68.8 dBm, and the unweighted second pass
+had found a code that read 73.8 dBm there, so a weighted pass can ship a
+lower figure than an unweighted one, though both lie far above the row.
 
-Four samples' codes sat at or next to an end of the r range in that run
-(r 63 in samples 1 and 8, r 1 and 2 in samples 2 and 7), and at r 63 the
-model gained 11.5 and 6.4 dB a quarter range beyond. The r range of the
+In the run of 26861bc four samples' codes sat at or next to an end of the
+r range (r 63 in samples 1 and 8, r 1 and 2 in samples 2 and 7), and at
+r 63 the model gained 11.5 and 6.4 dB a quarter range beyond. With the
+weighted pass, samples 8 (r 63, 6.4 dB beyond) and 2 (r 1, 2.4 dB beyond)
+remain. The r range of the
 extracted core is +1.04% and -1.04% at tt. This is the case of note 11.9,
 now on the drawn core.
 
@@ -986,20 +993,29 @@ still prints the fitted currents (``icm_model_*_ua``, ``ir_model_*_ua``),
 12.5 Floor check
 ----------------
 
-Sample 1's shipped code was read again with the three tones 6 dB lower. The
-IIP2 moved by -0.8 dB, and the IMD2 departed from the second-order law by
-1.60 uV at 5 MHz and 0.92 uV at 35 MHz. The 5 MHz reading of that code,
-1.17 uV (77.2 dBm), is below twice the first and so is a floor reading,
-while the 35 MHz reading of 4.2 uV (65.1 dBm) is a real one. The datasheet
-and the results table mark such figures.
+Sample 1's shipped code is read again with the three tones 6 dB lower. In
+the hand run of Section 12 (code g 35, r 63, cp 1) the IIP2 moved by
+-0.8 dB, and the IMD2 departed from the second-order law by 1.60 uV at
+5 MHz and 0.92 uV at 35 MHz. The 5 MHz reading of that code, 1.17 uV
+(77.2 dBm), was below twice the first and so a floor reading, while the
+35 MHz reading of 4.2 uV (65.1 dBm) was a real one. In the sign-off run of
+9b55450 the shipped code (g 35, r 59, cp 0) read 81.0 and 71.7 dBm, the
+check left 1.55 and 0.91 uV off the law, and the worse IIP2 fell by 9.9 dB
+at the lower tones, because the 35 MHz product of about 0.5 uV then lay
+below the floor. Readings of 1.5 to 3 uV are therefore at the simulator's
+floor on this core, about +70 dBm, and the datasheet and the results
+table mark such figures.
 
 12.6 Transient count and time
 -----------------------------
 
 A sample takes ten transients (gain, the mid pair, four steps, the trimmed
 pair and the 125 C estimate), twelve where the second pass finds a new
-code, and sample 1 two more for the floor check. Sample 1 ran all
-fourteen in 428 s of transient time, sample 2 its ten in 301 s, 21 to
-37 s each on the extracted core. The plan priced an extracted trim
-transient at 72 s. The runs of this section ran at most four simulations
-at once, and the sign-off's own figure is printed by ``.ci/run``.
+code, and sample 1 two more for the floor check, so sample 1 can take
+fourteen. In the sign-off run of 9b55450 the trim bench ran 90
+transients, and all 113 transients of the run took 56.4 CPU minutes, 21 to
+44 s per 250 ns on the extracted core with four simulations at once. The
+plan priced an extracted trim transient at 72 s. ``make test`` took 70.6
+CPU minutes and 19.7 wall minutes on 8 cores, against 108.4 CPU minutes
+for the sign-off run of ae3646b with the trim on the core's schematic.
+These are benchmarks and gate nothing.

@@ -424,11 +424,13 @@ the other figures from the hand runs of the design notes, Section 12.
        against four unknowns at each IF (v_0, a_g, i_r, i_cm) by least
        squares and prints its residual. The model's IIP2 at the found code
        is printed beside the pair read there, with their difference. A
-       trimmed pair more than 3 dB below the model joins the fit for a
-       second search (design notes, 12.2).
+       trimmed pair more than 3 dB below the model joins the fit with ten
+       times the weight of the steps for a second search, because the gate
+       DAC's own step errors move the offset at the found code (design
+       notes, 12.2).
      - ``tests/fit.test`` (known terms from five readings, a sixth that
        disagrees by a known phasor, i_r and i_cm in place, four readings
-       refused). Trim bench figures ``fit_residual_*``,
+       refused, a weighted reading). Trim bench figures ``fit_residual_*``,
        ``model_iip2_*_dbm``, ``model_error_*_db`` and ``trim_passes``.
    * - V6
      - The IMD2 bins were not settled at 50 ns, and at +55 dBm the IMD2 is
