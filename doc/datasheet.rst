@@ -393,15 +393,15 @@ Gain tones                                      1
 Mid pair                                        2
 Steps to g 40, r 0, r 63 and cp 15              4
 Trimmed pair                                    2
-IIP2 at 125 C                                   1
+Pair at 125 C                                   2
 Second pass, where the search finds a new code  2
 Floor check, sample 1 only                      2
 ==============================================  ==========
 
-The IIP2 at 125 C is an estimate from one transient at the shipped code.
-Its gain at 5 and 35 MHz is the 27 C gain scaled by the change of the
-2.450 GHz tone's own gain at 50 MHz, and its bins keep what a pair would
-take out.
+The IIP2 at 125 C is read from a pair at the shipped code. The gain tones
+are not run hot, so its gain at 5 and 35 MHz is the 27 C gain scaled by the
+change of the 2.450 GHz tone's own gain at 50 MHz, which the figure's label
+states.
 
 The floor check reads the shipped code's pair of sample 1 again with all
 three tones 6 dB lower. A real second-order product keeps its IIP2, so the

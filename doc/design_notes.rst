@@ -887,8 +887,12 @@ of 12:30 UTC at tt, fs_hot_1v62, sf_cold_1v98 and ss_cold.
 
 The figures of this section come from ``signoff sim`` of the trim bench at
 tt with mismatch samples 1 and 2 (2026-12-21, 17:31 to 17:40 UTC, work tree
-of commit 416c912 with the changes of this section), and from the hand runs
-named in each note.
+of commit 416c912 with the changes of this section), from the sign-off runs
+named in each note and from the hand runs named there. All of them simulate
+the extracted core, with mismatch unless a note says otherwise, except the
+probes of note 12.4, which take the core's schematic. Every IMD2 figure is
+half the difference of a 180 degree pair, or a single run less the mid
+pair's half-sum where a note says so.
 
 12.1 Pairs
 ----------
@@ -917,8 +921,9 @@ the second search moved the codes by a few r steps, and the model still
 stood 4.5 to 6.3 dB above the shipped pairs of samples 1, 4 and 5 at
 35 MHz. That is about 3.5 uV of IMD2 that the model does not carry.
 
-The cause is the gate DAC. Single runs of sample 4 and 5 at g 24, 28 and 36
-(hand runs on that run's sample decks) sat 0.4 to 6.3 uV off the line
+The cause is the gate DAC. Single runs of sample 4 and 5 at g 24, 28 and 36,
+each read less the mid pair's half-sum as the steps are (hand runs on that
+run's sample decks), sat 0.4 to 6.3 uV off the line
 through the mid pair and the g 40 step, which is 26 to 32 uV a step. The
 misses do not grow with the step, so they are the DAC's own step errors,
 up to 0.2 of a step in sample 5, from the mismatch of its string and tree.
@@ -1019,3 +1024,15 @@ plan priced an extracted trim transient at 72 s. ``make test`` took 70.6
 CPU minutes and 19.7 wall minutes on 8 cores, against 108.4 CPU minutes
 for the sign-off run of ae3646b with the trim on the core's schematic.
 These are benchmarks and gate nothing.
+
+12.7 Bench failures met on the way
+----------------------------------
+
+``signoff sim`` refuses a single mismatch sample (it takes 0, or 2 or more),
+so the trim bench was designed on samples 1 and 2 at once, and ``make
+core-probes`` prints both. In a hand run, ``print -i(vd) -i(vd1)`` printed
+one value, because ngspice reads a space between expressions as a
+subtraction there. Each quantity is now named with ``let`` and printed by
+name. The fit refuses a second reading at the mid code, which a second pass
+would have added where the search returns the mid code, so the bench skips
+the second pass there (note 12.2).

@@ -291,9 +291,10 @@ runs named in the design notes, Section 11.
        step runs are read, and the fit and search run on it (design notes,
        11.4). The 90 degree run's bin, turned back, is printed as the
        pair's disagreement.
-     - ``tests/trim.test``: two synthetic records in which the turned tone
-       turns the 35 MHz product; the old mean fails five cases. Trim bench
-       figures ``imd2_35mhz_uv`` and ``imd2_35mhz_pair_gap_uv``.
+     - Replaced by the 180 degree pairs of finding V6, which turn the
+       2.450 GHz tone and so both IMD2 products, and leave the 2.485 GHz
+       tone in place. ``tests/trim.test`` (pairs with unequal products at
+       5 and 35 MHz, in both orders). Trim bench figures ``imd2_*_uv``.
    * - V2
      - Three one-line mutations of the measurement code passed tcltest: the
        35 MHz mid mean times 2, the two phase runs swapped, and the 5 and
@@ -307,8 +308,10 @@ runs named in the design notes, Section 11.
        The datasheet test counts the model curve's titles instead of
        matching a word in the plot script, which holds the output path.
      - ``tests/trim.test`` and ``tests/datasheet.test``. On scratch copies
-       the three mutations fail 6, 2 (4 with the records swapped) and 7
-       cases.
+       of the pair reading, its IMD2 doubled, its two runs swapped and the
+       gain tones swapped fail 9, 5 and 6 cases, a step read without the
+       mid half-sum 2, and the floor check without the square of its tone
+       ratio 1.
    * - V4
      - The r code moved R_out by only +-0.5%, and the search put r at an
        end in 5 of 8 samples with 1.5 to 4.5 dB more beyond it.
@@ -480,7 +483,26 @@ the other figures from the hand runs of the design notes, Section 12.
      - Pairs at the mid and trimmed codes only, each step a single run less
        the mid pair's half-sum: ten transients a sample, twelve where the
        second pass finds a new code, and two more for the floor check in
-       sample 1. An extracted trim transient took 21 to 37 s of CPU in the
-       hand runs (design notes, 12.6).
+       sample 1. An extracted trim transient took 21 to 44 s of CPU in the
+       sign-off run (design notes, 12.6).
      - ``.ci/run`` CPU figure of ``make test`` and the transient table of
        ``tcl/run_times.tcl``.
+   * - X1
+     - The trimmed figures came from one transient each, and read again as
+       pairs at the same codes the 35 MHz figures fell by up to 12.7 dB,
+       since the trimmed IMD2 of 1 to 5 uV lay inside a single run's drift.
+     - high
+     - Every trimmed figure is read from a 180 degree pair, with its
+       half-sum printed, and a figure below twice the floor check's IMD2
+       difference is marked as a floor reading (design notes, 12.5).
+     - Trim bench figures ``iip2_*_dbm``, ``imd2_trimmed_*_uv``,
+       ``stay_trimmed_*_uv`` and ``floor_*``. The (floor) marks of the
+       results table and the datasheet, with ``tests/datasheet.test``.
+   * - Z3
+     - The budget priced an extracted trim transient at the schematic's
+       cost, while the extraction costs about 1.35 to 1.46 times more.
+     - high
+     - One sample was timed on the extracted core before the sign-off ran
+       it, and the trim bench stays on the extracted core: 21 to 44 s a
+       transient, 70.6 CPU minutes for ``make test`` (design notes, 12.6).
+     - ``.ci/run`` CPU figure of ``make test``.

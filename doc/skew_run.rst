@@ -56,6 +56,11 @@ of 6 dB at 35 MHz). The search put cn at 5, about 46 fF on out_n against the
 40 fF on out_p. With c held at zero the search took r to code 63, the end of
 its range, and the 35 MHz figure stayed at 53.8 dBm.
 
+The run has no floor check of its own. With all three trims its pair read
+about 4.1 uV of IMD2 at 5 MHz and 3.7 uV at 35 MHz, above twice the IMD2
+difference of the floor check in the sign-off run of commit 9b55450 (1.55
+and 0.91 uV), so neither figure is a floor reading.
+
 3 Readings
 ==========
 

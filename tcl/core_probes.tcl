@@ -38,50 +38,9 @@ proc probes::top_body {} {
 }
 
 proc probes::deck {analyses} {
-    global env
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            error "probes: $name is not set; run this through signoff"
-        }
-    }
-    set circuit [file join $trim::root circuit]
-    set bench [file join $trim::root bench]
-    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @CIRCUIT@ $circuit @BENCH@ $bench @BODY@ [probes::top_body] @ANALYSES@ $analyses] {* dobber-quad core probes, core schematic
-.include @HEADER@
-.include @NETLIST@
-.include @CIRCUIT@/transconductor.spice
-.include @CIRCUIT@/switching_quad.spice
-.include @CIRCUIT@/load.spice
-.include @BENCH@/lo_source.inc
-.include @BENCH@/baseband_input.inc
-.include @BENCH@/trim_code.inc
-.include @BENCH@/rf_source.inc
-
-* supply and bias reference
-Vdd   vdd  0  {vdd}
-Vss   vss  0  0
-Ibias 0    ibias_src  50u
-Rbias ibias_src ibias 50
-
-* dobber_quad, core schematic
-@BODY@
-
-* AC probe current at the tail, zero in transients
-.param probe_t = 0
-Iprobet 0 tail dc 0 ac {probe_t}
-
-Xloadp if_p vss baseband_input
-Xloadn if_n vss baseband_input
-
-.control
-save v(rf_p) v(rf_n) v(if_p) v(if_n) v(tail) i(vpairp) i(vpairn)
-set wr_singlescale
-set wr_vecnames
-@ANALYSES@
-.endc
-.end
-}]
+    return [trim::deck_text "dobber-quad core probes, core schematic" {} "core schematic" [probes::top_body] \
+        tail {v(rf_p) v(rf_n) v(if_p) v(if_n) v(tail) i(vpairp) i(vpairn)} $analyses \
+        {transconductor.spice switching_quad.spice load.spice}]
 }
 
 # ----------------------------------------------------------------------------
@@ -91,10 +50,10 @@ set wr_vecnames
 # Tail node at 10 MHz, and the tail device's own output resistance
 proc probes::tail {file} {
     set lines [trim::settings $trim::mid]
-    lappend lines "alterparam probe_t = 1" reset "ac lin 1 10e6 10e6" \
+    lappend lines "alterparam probe_tail = 1" reset "ac lin 1 10e6 10e6" \
         "let z_re = real(v(tail))" "let z_im = imag(v(tail))" \
         "let g_tail = @m.xgm.xmtail.msky130_fd_pr__nfet_01v8\[gds\]" \
-        "wrdata $file z_re z_im g_tail" "alterparam probe_t = 0"
+        "wrdata $file z_re z_im g_tail" "alterparam probe_tail = 0"
     return [join $lines "\n"]
 }
 
@@ -131,12 +90,10 @@ proc probes::icm_bins {record} {
     return $result
 }
 
-post::run {
-    set folder [file normalize [post::folder]]
-    cd $folder
-    trim::run_deck probes [probes::deck [probes::analyses]]
-
-    # Tail
+# Tail figures and the common-mode IMD2 current from the run folder's
+# records. trim::pair refuses a pair whose second run does not carry the
+# tone turned.
+proc probes::figures {} {
     lassign [trim::ac_value tail.txt 10e6 {z_re z_im g_tail}] tail_re tail_im g_tail
     post::print tail_node_10mhz_ohm [spectrum::magnitude [list $tail_re $tail_im]]
     if {$g_tail <= 0} {
@@ -144,11 +101,18 @@ post::run {
     }
     post::print tail_rout_ohm [expr {1.0 / $g_tail}]
 
-    # Common-mode IMD2 at the quad's sources. trim::pair refuses a pair
-    # whose second run does not carry the tone turned.
     trim::pair mid
     set icm [figures::pair [probes::icm_bins [post::record mid_0.txt]] [probes::icm_bins [post::record mid_180.txt]]]
     dict for {frequency bin} [dict get $icm imd2] {
         post::print icm_imd2_[trim::label $frequency]_ua [expr {[spectrum::magnitude $bin] * 1e6}]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    post::run {
+        set folder [file normalize [post::folder]]
+        cd $folder
+        trim::run_deck probes [probes::deck [probes::analyses]]
+        probes::figures
     }
 }

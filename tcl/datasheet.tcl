@@ -29,7 +29,7 @@ namespace eval datasheet {
         iip3           dobber_quad "IIP3, tones at 10 and 15 MHz IF"                extracted %.1f low
         iip2_untrimmed dobber_quad "IIP2 at the mid code, worse of 5 and 35 MHz"    mismatch  %.1f low
         iip2           dobber_quad "IIP2 after trim, worse of 5 and 35 MHz"         mismatch  %.1f low
-        iip2_hot       dobber_quad "IIP2 at 125 C with the 27 C code, estimate"     mismatch  %.1f low
+        iip2_hot       dobber_quad "IIP2 at 125 C, 27 C code, gain scaled"          mismatch  %.1f low
         gate_trim_gain dobber_quad "Gain change over the gate-bias trim range"      extracted %.3f high
         current        dobber_quad "Supply current"                                 extracted %.3f high
         model_gain     dobber_quad "Model gain against the transistors"             model     %.2f high

@@ -34,7 +34,7 @@ proc rows_by_about {} {
 # and buffer as schematics
 proc source_of {figure status} {
     if {[string match "*not measured*" $status]} { return "none" }
-    if {$figure eq "trim.iip2_hot_dbm"} { return "extracted core with mismatch, estimate" }
+    if {$figure eq "trim.iip2_hot_dbm"} { return "extracted core with mismatch, gain scaled from 27 C" }
     set bench [lindex [split $figure .] 0]
     switch -- $bench {
         trim                               { return "extracted core with mismatch" }
@@ -93,7 +93,7 @@ foreach folder $folders {
         "" {*}[dict get $result rows] ""
 }
 set main [lindex $folders 0]
-lappend parts "The trim bench of the first run trims each mismatch sample of the extracted core at tt as a tester would, through the port and the IF alone (dobber-quad datasheet, Section 5.4). The IIP2 at the mid code and at the shipped code is read from a pair of runs whose second turns the 2.450 GHz tone by 180 degrees, and the 125 C estimate from one run. The model is fitted to the mid pair and the four steps, with the load impedances of the mismatch-free core at tt, and a second pass follows where the trimmed pair falls short of the model. The table gives for each sample the IIP2 at the mid code, the shipped code, the number of passes, the model's IIP2 at that code, the pair's IIP2 at 5 and 35 MHz, the model less the pair (each the worse of 5 and 35 MHz), the estimate at 125 C, the IF DC offset and the mid pair's half-sum at 5 MHz. A trimmed figure marked (floor) has an IMD2 less than twice the floor check's at that IF, so it gives the reading floor rather than the part." \
+lappend parts "The trim bench of the first run trims each mismatch sample of the extracted core at tt as a tester would, through the port and the IF alone (dobber-quad datasheet, Section 5.4). The IIP2 at the mid code and at the shipped code is read from a pair of runs whose second turns the 2.450 GHz tone by 180 degrees, and so is the IIP2 at 125 C, whose gain is the 27 C gain scaled by the first tone's own gain. The model is fitted to the mid pair and the four steps, with the load impedances of the mismatch-free core at tt, and a second pass follows where the trimmed pair falls short of the model. The table gives for each sample the IIP2 at the mid code, the shipped code, the number of passes, the model's IIP2 at that code, the pair's IIP2 at 5 and 35 MHz, the model less the pair (each the worse of 5 and 35 MHz), the IIP2 at 125 C, the IF DC offset and the mid pair's half-sum at 5 MHz. A trimmed figure marked (floor) has an IMD2 less than twice the floor check's at that IF, so it gives the reading floor rather than the part." \
     "" [trim_table::table $main] "<!-- results:end -->"
 set block [join $parts "\n"]
 

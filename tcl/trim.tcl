@@ -98,6 +98,15 @@ proc trim::nominal_header {path} {
 }
 
 proc trim::deck {analyses {header {}}} {
+    return [trim::deck_text "dobber-quad trim runs" $header "extracted core" [trim::top_body] \
+        {out_p out_n} {v(rf_p) v(rf_n) v(if_p) v(if_n) v(out_p) v(out_n)} $analyses]
+}
+
+# A deck around dobber_quad's body: the sign-off's header and netlist, the
+# bench sources, an AC probe current on each probed node, and the analyses.
+# circuits names schematics of circuit/ that the body needs beside the
+# netlist.
+proc trim::deck_text {title header view body probed saved analyses {circuits {}}} {
     variable root
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -108,43 +117,22 @@ proc trim::deck {analyses {header {}}} {
     if {$header eq {}} {
         set header $env(SIGNOFF_HEADER)
     }
-    set circuit [file join $root circuit]
-    set bench [file join $root bench]
-    return [string map [list @HEADER@ $header @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @BENCH@ $bench @BODY@ [trim::top_body] @ANALYSES@ $analyses] {* dobber-quad trim runs
-.include @HEADER@
-.include @NETLIST@
-.include @BENCH@/lo_source.inc
-.include @BENCH@/baseband_input.inc
-.include @BENCH@/trim_code.inc
-.include @BENCH@/rf_source.inc
-
-* supply and bias reference
-Vdd   vdd  0  {vdd}
-Vss   vss  0  0
-Ibias 0    ibias_src  50u
-Rbias ibias_src ibias 50
-
-* dobber_quad, extracted core
-@BODY@
-
-* AC probe currents, zero in transients
-.param probe_p = 0
-.param probe_n = 0
-Iprobep 0 out_p dc 0 ac {probe_p}
-Iproben 0 out_n dc 0 ac {probe_n}
-
-Xloadp if_p vss baseband_input
-Xloadn if_n vss baseband_input
-
-.control
-save v(rf_p) v(rf_n) v(if_p) v(if_n) v(out_p) v(out_n)
-set wr_singlescale
-set wr_vecnames
-@ANALYSES@
-.endc
-.end
-}]
+    set lines [list "* $title" ".include $header" ".include $env(SIGNOFF_NETLIST)"]
+    foreach circuit $circuits {
+        lappend lines ".include [file join $root circuit $circuit]"
+    }
+    foreach include {lo_source.inc baseband_input.inc trim_code.inc rf_source.inc} {
+        lappend lines ".include [file join $root bench $include]"
+    }
+    lappend lines "" "* supply and bias reference" "Vdd   vdd  0  {vdd}" "Vss   vss  0  0" \
+        "Ibias 0    ibias_src  50u" "Rbias ibias_src ibias 50" "" "* dobber_quad, $view" $body "" \
+        "* AC probe currents, zero in transients"
+    foreach node $probed {
+        lappend lines ".param probe_$node = 0" "Iprobe_$node 0 $node dc 0 ac {probe_$node}"
+    }
+    lappend lines "" "Xloadp if_p vss baseband_input" "Xloadn if_n vss baseband_input" "" \
+        .control "save $saved" "set wr_singlescale" "set wr_vecnames" $analyses .endc .end
+    return [join $lines "\n"]
 }
 
 # ----------------------------------------------------------------------------
@@ -156,7 +144,7 @@ proc trim::settings {settings} {
 }
 
 # A temperature set after the reset holds for the next analysis only. The
-# IMD2 bins need a 20 ps step limit. The hot estimate takes 25 ps and the
+# IMD2 bins need a 20 ps step limit. The hot pair takes 25 ps and the
 # gain tones 30 ps, as the conversion bench does, to keep the sign-off
 # inside its CPU budget.
 proc trim::transient {file settings {temperature {}} {step 20p}} {
@@ -175,7 +163,7 @@ proc trim::transient {file settings {temperature {}} {step 20p}} {
 proc trim::impedance {file settings} {
     set lines [trim::settings $settings]
     foreach side {p n} other {n p} {
-        lappend lines "alterparam probe_$side = 1" "alterparam probe_$other = 0" reset \
+        lappend lines "alterparam probe_out_$side = 1" "alterparam probe_out_$other = 0" reset \
             "ac lin 7 5e6 35e6" "let z_re = real(v(out_$side))" "let z_im = imag(v(out_$side))" \
             "wrdata ${file}_$side.txt z_re z_im"
     }
@@ -202,7 +190,7 @@ proc trim::codes_of {settings} {
 }
 
 # A pair at one code: the 2.450 GHz tone upright, then turned by 180 deg
-proc trim::pair_analyses {name settings {dbm {}} {temperature {}}} {
+proc trim::pair_analyses {name settings {dbm {}} {temperature {}} {step 20p}} {
     variable imd2_dbm
     variable imd2_tones
     if {$dbm eq {}} {
@@ -210,7 +198,7 @@ proc trim::pair_analyses {name settings {dbm {}} {temperature {}}} {
     }
     set parts {}
     foreach phase {0 180} {
-        lappend parts [trim::transient ${name}_$phase.txt [concat $settings [trim::tones $imd2_tones $dbm [list $phase 0 0]]] $temperature]
+        lappend parts [trim::transient ${name}_$phase.txt [concat $settings [trim::tones $imd2_tones $dbm [list $phase 0 0]]] $temperature $step]
     }
     return [join $parts "\n\n"]
 }
@@ -243,14 +231,13 @@ proc trim::block_analyses {} {
     return [join $parts "\n\n"]
 }
 
-# The 125 C estimate at the shipped code, and the floor pair where asked
+# The 125 C pair at the shipped code, and the floor pair where asked
 proc trim::final_analyses {code floor} {
     variable imd2_dbm
-    variable imd2_tones
     variable hot_temp
     variable floor_drop_db
     set settings [trim::code_settings $code]
-    set parts [list [trim::transient hot.txt [concat $settings [trim::tones $imd2_tones $imd2_dbm]] $hot_temp 25p]]
+    set parts [list [trim::pair_analyses hot $settings {} $hot_temp 25p]]
     if {$floor} {
         lappend parts [trim::pair_analyses floor $settings [expr {$imd2_dbm - $floor_drop_db}]]
     }
@@ -482,9 +469,14 @@ proc trim::search {sample folder name} {
         model $model found $code]
 }
 
-proc trim::fit_figures {coefficients} {
+# The fit's residuals and currents; a later pass prints its residuals alone
+proc trim::fit_figures {coefficients {pass {}}} {
     dict for {frequency terms} [dict get $coefficients frequency] {
         set label [trim::label $frequency]
+        if {$pass ne {}} {
+            post::print fit_residual_${pass}_$label [dict get $terms residual]
+            continue
+        }
         post::print fit_residual_$label [dict get $terms residual]
         post::print fit_residual_${label}_uv [expr {[dict get $terms residual_v] * 1e6}]
         post::print icm_model_${label}_ua [expr {[spectrum::magnitude [dict get $terms i_cm]] * 1e6}]
@@ -514,8 +506,8 @@ proc trim::pair_iip2 {sample pair {dbm {}}} {
     return [trim::iip2 [dict get $sample gain] [dict get $pair input] [dict get $pair imd2] $dbm]
 }
 
-# Figures of the shipped code: the pair, the model beside it, the hot
-# estimate and, in the floor sample, the pair again at lower tones
+# Figures of the shipped code: the pair, the model beside it, the hot pair
+# and, in the floor sample, the pair again at lower tones
 proc trim::shipped_figures {sample found pair passes floor} {
     variable floor_drop_db
     variable imd2_dbm
@@ -544,14 +536,14 @@ proc trim::shipped_figures {sample found pair passes floor} {
     post::print model_error_db [expr {$model_worst - $worst}]
     post::print if_offset_mv [expr {[dict get $pair mean] * 1e3}]
 
-    # 125 C, an estimate: the gain at 5 and 35 MHz is scaled by how the first
-    # tone's own gain at 50 MHz moved from 27 C, and the single run's bins
-    # keep what a pair would take out
-    set hot [post::record hot.txt]
-    set hot_input [spectrum::magnitude [spectrum::tone $hot vrf [lindex $trim::imd2_tones 0]]]
-    set scale [expr {[trim::tone_gain $hot] / [trim::tone_gain [post::record [dict get $found run]_0.txt]]}]
+    # 125 C from a pair. The gain at 5 and 35 MHz is the 27 C gain scaled by
+    # how the first tone's own gain at 50 MHz moved, since the gain tones
+    # are not run hot.
+    set hot [trim::pair hot]
+    set scale [expr {[trim::tone_gain [post::record hot_0.txt]] / [trim::tone_gain [post::record [dict get $found run]_0.txt]]}]
     set hot_gain [dict map {frequency gain} [dict get $sample gain] {expr {$gain * $scale}}]
-    set hot_iip2 [trim::iip2 $hot_gain $hot_input [trim::bins $hot]]
+    set hot_iip2 [trim::iip2 $hot_gain [dict get $hot input] [dict get $hot imd2]]
+    post::print hot_gain_change_db [figures::db $scale]
     dict for {frequency value} $hot_iip2 {
         post::print iip2_hot_[trim::label $frequency]_dbm $value
     }
@@ -650,7 +642,7 @@ proc trim::run {folder} {
         dict lappend sample readings [dict create name trimmed codes [dict get $first code] \
             imd2 [dict get $first_pair imd2] weight $second_pass_weight]
         set second [trim::search $sample $folder second]
-        trim::fit_figures_second [dict get $second coefficients]
+        trim::fit_figures [dict get $second coefficients] second
         set passes 2
         if {[dict get $second code] ne [dict get $first code]} {
             trim::simulate second [trim::pair_analyses second [trim::code_settings [dict get $second code]]]
@@ -682,11 +674,6 @@ proc trim::at_mid {code} {
     return [expr {[dict get $code cp] == [dict get $codes cp] && [dict get $code cn] == [dict get $codes cn]}]
 }
 
-proc trim::fit_figures_second {coefficients} {
-    dict for {frequency terms} [dict get $coefficients frequency] {
-        post::print fit_residual_second_[trim::label $frequency] [dict get $terms residual]
-    }
-}
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     post::run {

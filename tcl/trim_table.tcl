@@ -16,7 +16,7 @@ namespace eval trim_table {
         "Trimmed 5 MHz (dBm)"     iip2_5mhz_dbm            %.1f
         "Trimmed 35 MHz (dBm)"    iip2_35mhz_dbm           %.1f
         "Model - pair (dB)"       model_error_db           %+.1f
-        "125 C estimate (dBm)"    iip2_hot_dbm             %.1f
+        "125 C (dBm)"             iip2_hot_dbm             %.1f
         "IF offset (mV)"          if_offset_mv             %.1f
         "Mid half-sum 5 MHz (uV)" stay_5mhz_uv             %.1f
     }

@@ -296,7 +296,7 @@ test trim-table {the synthetic run gives exactly the expected README table} -set
     set folder [fresh]
 } -body {
     trim_table::table [file join $folder dobber_quad]
-} -result {| Sample | Untrimmed 5 MHz (dBm) | Untrimmed 35 MHz (dBm) | g | r | cp | cn | Passes | Model (dBm) | Trimmed 5 MHz (dBm) | Trimmed 35 MHz (dBm) | Model - pair (dB) | 125 C estimate (dBm) | IF offset (mV) | Mid half-sum 5 MHz (uV) |
+} -result {| Sample | Untrimmed 5 MHz (dBm) | Untrimmed 35 MHz (dBm) | g | r | cp | cn | Passes | Model (dBm) | Trimmed 5 MHz (dBm) | Trimmed 35 MHz (dBm) | Model - pair (dB) | 125 C (dBm) | IF offset (mV) | Mid half-sum 5 MHz (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | 38.5 | 41.3 | 29 | 63 | 0 | 12 | 2 | 53.5 | 50.3 | 45.5 (floor) | +8.0 | 44.0 | -8.4 | 48.6 |
 | 2 | 60.0 | 57.1 | 32 | 54 | 0 | 1 | 2 | 66.0 | 63.5 (floor) | 61.3 | +4.7 | 50.6 | 5.7 | 51.2 |

@@ -324,8 +324,8 @@ test block-missing-impedance {a missing AC record fails} -setup {
 # ----------------------------------------------------------------------------
 
 # The shipped pair reads 5 uV at 5 MHz and 2 uV at 35 MHz, the model
-# 70 and 75 dBm there. The hot run carries the first tone at 50 MHz at half
-# its 27 C gain. The floor pair, 6 dB lower in each tone, reads the IMD2
+# 70 and 75 dBm there. The hot pair reads 40 and 25 uV and carries the
+# first tone at 50 MHz at half its 27 C gain. The floor pair, 6 dB lower in each tone, reads the IMD2
 # 12 dB lower plus 0.3 uV at 5 MHz.
 set shipped_sample [dict create gain {5e6 4.0 35e6 2.5}]
 set found [dict create code {g 36 r 50 cp 0 cn 2} model {5e6 70.0 35e6 75.0} found {beyond_gain_db 0.4} run trimmed]
@@ -336,7 +336,7 @@ proc write_shipped {folder {floor_extra 0.3e-6}} {
     file mkdir $folder
     set imd2 {5e6 {5e-6 20} 35e6 {2e-6 -70}}
     write_pair $folder trimmed $imd2
-    synthetic::write [file join $folder hot.txt] [imd2_record 0 $imd2 1.0 0.07]
+    write_pair $folder hot {5e6 {40e-6 -100} 35e6 {25e-6 10}} 1.0 0.07
 
     # imd2_record scales the IMD2 by the level itself
     set low [spectrum::add [synthetic::phasor 5e-6 20] [list [expr {$floor_extra / $::floor_level}] 0.0]]
@@ -370,12 +370,13 @@ test shipped-offset {the IF offset is the mean of the pair's windows, in mV} -bo
     synthetic::near [dict get $figures if_offset_mv] 25.0 0.01
 } -result 1
 
-test shipped-hot {the hot estimate scales the gain by its own tone and keeps the single run's bins} -body {
+test shipped-hot {the hot figure is the hot pair's, at the gain scaled by its own first tone} -body {
     set figures [shipped_of $shipped_folder 0]
-    set bins [trim::bins [imd2_record 0 {5e6 {5e-6 20} 35e6 {2e-6 -70}}]]
-    synthetic::near [dict get $figures iip2_hot_5mhz_dbm] \
-        [expr {-25.0 + 20.0 * log10(2.0 * 0.035 / [spectrum::magnitude [dict get $bins 5e6]])}] 1e-3
-} -result 1
+    list [synthetic::near [dict get $figures iip2_hot_5mhz_dbm] [iip2_of 2.0 40e-6] 1e-3] \
+        [synthetic::near [dict get $figures iip2_hot_35mhz_dbm] [iip2_of 1.25 25e-6] 1e-3] \
+        [synthetic::near [dict get $figures iip2_hot_dbm] [iip2_of 2.0 40e-6] 1e-3] \
+        [synthetic::near [dict get $figures hot_gain_change_db] [figures::db 0.5] 1e-3]
+} -result {1 1 1 1}
 
 test shipped-floor {the floor pair gives the departure from the second-order law} -body {
     set figures [shipped_of $shipped_folder 1]
@@ -393,13 +394,13 @@ test shipped-floor-missing {a floor check without its pair fails} -setup {
     write_shipped $shipped_folder
 } -returnCodes error -match glob -result {*floor_180.txt is missing*}
 
-test shipped-hot-missing {a missing hot record fails} -setup {
-    file delete [file join $shipped_folder hot.txt]
+test shipped-hot-missing {a hot pair without its turned run fails} -setup {
+    file delete [file join $shipped_folder hot_180.txt]
 } -body {
     shipped_of $shipped_folder 0
 } -cleanup {
     write_shipped $shipped_folder
-} -returnCodes error -match glob -result {*hot.txt*}
+} -returnCodes error -match glob -result {*hot_180.txt is missing*}
 
 test at-mid {codes that set what the mid code sets} -body {
     list [trim::at_mid {g 31 r 32 cp 0 cn 0}] [trim::at_mid {g 32 r 31 cp 0 cn 0}] \
@@ -562,5 +563,72 @@ test header-no-switch {a header without the switch fails} -setup {
 } -body {
     trim::nominal_header [file join $scratch header.spice]
 } -returnCodes error -match glob -result {*sets no MC_MM_SWITCH*}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. tcl core_probes.tcl]
+
+proc with_signoff_env {body} {
+    set ::env(SIGNOFF_HEADER) /run/header.spice
+    set ::env(SIGNOFF_NETLIST) /run/cells.spice
+    try {
+        return [uplevel 1 $body]
+    } finally {
+        unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    }
+}
+
+test deck-trim {the trim deck takes the extracted core from the netlist and probes both outputs} -body {
+    set deck [with_signoff_env {trim::deck "tran 10p 250n" /run/header_nominal.spice}]
+    list [regexp -line {^\.include /run/header_nominal\.spice$} $deck] [regexp -line {^\.include /run/cells\.spice$} $deck] \
+        [regexp -line {^Iprobe_out_p 0 out_p dc 0 ac \{probe_out_p\}$} $deck] [regexp -line {^Iprobe_out_n 0 out_n } $deck] \
+        [regexp -line {^Xcore\s} $deck] [regexp {transconductor\.spice} $deck] [regexp -line {^tran 10p 250n$} $deck]
+} -result {1 1 1 1 1 0 1}
+
+test deck-probes {the probe deck opens the core schematic with ammeters and a tail probe} -body {
+    set deck [with_signoff_env {probes::deck "op"}]
+    list [regexp -line {^\.include /run/header\.spice$} $deck] [regexp -line {^\.include \S+/circuit/transconductor\.spice$} $deck] \
+        [regexp -line {^Iprobe_tail 0 tail dc 0 ac \{probe_tail\}$} $deck] [regexp -line {^Vpairp gm_p d_p 0$} $deck] \
+        [regexp -line {^Xcore\s} $deck] [regexp -all -line {^Cwire_} $deck]
+} -result {1 1 1 1 0 5}
+
+# ----------------------------------------------------------------------------
+# Schematic probes
+# ----------------------------------------------------------------------------
+
+# The pair's common-mode IMD2 current is 2 uA at 5 MHz and 3 uA at 35 MHz
+# and turns with the 2.450 GHz tone, while 1 uA of settling stays in both
+# runs at 5 MHz
+proc write_probe_runs {folder} {
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder tail.txt] " frequency z_re z_im g_tail\n 1.0e+07 5.46e+01 -3.1e-01 1.28e-03\n"
+    foreach phase {0 180} {
+        set vrf [list [list 0.035 2.450e9 $phase]]
+        set icm [list [list 2e-6 5e6 [expr {20 + $phase}]] [list 3e-6 35e6 [expr {-70 + $phase}]] {1e-6 5e6 45}]
+        synthetic::write [file join $folder mid_$phase.txt] \
+            [synthetic::record 40e-12 250e-9 [dict create vrf $vrf vif {{0.01 5e6 0}} icm $icm]]
+    }
+}
+
+set probe_folder [file join $scratch probes]
+
+test probes-figures {the probes give the tail and the pair's common-mode IMD2 current} -setup {
+    write_probe_runs $probe_folder
+} -body {
+    set figures [in_folder $probe_folder {capture {probes::figures}}]
+    list [synthetic::near [dict get $figures tail_node_10mhz_ohm] [expr {hypot(54.6, 0.31)}] 1e-3] \
+        [synthetic::near [dict get $figures tail_rout_ohm] [expr {1.0 / 1.28e-3}] 1e-3] \
+        [synthetic::near [dict get $figures icm_imd2_5mhz_ua] 2.0 1e-6] [synthetic::near [dict get $figures icm_imd2_35mhz_ua] 3.0 1e-6]
+} -result {1 1 1 1}
+
+test probes-missing {a probe pair without its turned run fails} -setup {
+    write_probe_runs $probe_folder
+    file delete [file join $probe_folder mid_180.txt]
+} -body {
+    in_folder $probe_folder {capture {probes::figures}}
+} -returnCodes error -match glob -result {*mid_180.txt is missing*}
 
 cleanupTests
