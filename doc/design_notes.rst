@@ -1008,22 +1008,22 @@ the hand run of Section 12 (code g 35, r 63, cp 1) the IIP2 moved by
 check left 1.55 and 0.91 uV off the law, and the worse IIP2 fell by 9.9 dB
 at the lower tones, because the 35 MHz product of about 0.5 uV then lay
 below the floor. Readings of 1.5 to 3 uV are therefore at the simulator's
-floor on this core, about +70 dBm, and the datasheet and the results
+floor on this core at tt, about +70 dBm, and the datasheet and the results
 table mark such figures.
 
 12.6 Transient count and time
 -----------------------------
 
-A sample takes ten transients (gain, the mid pair, four steps, the trimmed
-pair and the 125 C estimate), twelve where the second pass finds a new
-code, and sample 1 two more for the floor check, so sample 1 can take
-fourteen. In the sign-off run of 9b55450 the trim bench ran 90
-transients, and all 113 transients of the run took 56.4 CPU minutes, 21 to
-44 s per 250 ns on the extracted core with four simulations at once. The
-plan priced an extracted trim transient at 72 s. ``make test`` took 70.6
-CPU minutes and 19.7 wall minutes on 8 cores, against 108.4 CPU minutes
-for the sign-off run of ae3646b with the trim on the core's schematic.
-These are benchmarks and gate nothing.
+A sample takes eleven transients (gain, the mid pair, four steps, the
+trimmed pair and the 125 C pair), thirteen where the second pass finds a
+new code, and sample 1 two more for the floor check, so sample 1 can take
+fifteen. In the sign-off run of 8a7e76a (ended 2026-12-21 19:35 UTC) the
+trim bench ran 98 transients, and all transients of the run took 64.1 CPU
+minutes, 21 to 44 s per 250 ns on the extracted core with four simulations
+at once. The plan priced an extracted trim transient at 72 s. ``make test``
+took 78.9 CPU minutes and 21.7 wall minutes on 8 cores, against 70.6 in the
+run of 9b55450 with a single 125 C run and 108.4 in the run of ae3646b with
+the trim on the core's schematic. These are benchmarks and gate nothing.
 
 12.7 Bench failures met on the way
 ----------------------------------
@@ -1036,3 +1036,17 @@ subtraction there. Each quantity is now named with ``let`` and printed by
 name. The fit refuses a second reading at the mid code, which a second pass
 would have added where the search returns the mid code, so the bench skips
 the second pass there (note 12.2).
+
+12.8 IIP2 at 125 C from one run
+-------------------------------
+
+The 125 C figure first came from one transient at the shipped code. Its
+5 MHz bin keeps what a pair takes out, about 54 uV of fifth-order product
+and drift at 27 C, so the figure read 47.9 to 51.0 dBm, at 5 MHz in every
+sample, and measured that product more than the IMD2 (sign-off run of
+9b55450). The 125 C reading is now a pair at 25 ps steps, one transient
+more a sample. In the run of 8a7e76a it read 54.9 to 65.4 dBm, worst at
+35 MHz in sample 7. The gain tones are not run hot, so the gain at 5 and
+35 MHz is the 27 C gain scaled by the 2.450 GHz tone's own gain at 50 MHz,
+which fell by 1.68 to 1.75 dB. That scale assumes the gain falls alike
+at 5, 35 and 50 MHz, and the row's label says that the gain is scaled.

@@ -193,9 +193,10 @@ The findings and their coverage are listed in the following table.
      - high
      - Transient times are printed as a benchmark and gate nothing. The
        sign-off uses every core, and ``.ci/run`` prints the CPU minutes of
-       the whole ``make test`` against a budget of 180, with ten transients
-       a trim sample, twelve where the second pass finds a new code and two
-       more for the floor check of sample 1 (design notes, 5.3 and 12.6).
+       the whole ``make test`` against a budget of 180, with eleven
+       transients a trim sample, thirteen where the second pass finds a new
+       code and two more for the floor check of sample 1 (design notes, 5.3
+       and 12.6).
      - ``.ci/run`` output: CPU and wall minutes of ``make test``, and the
        transient table of ``tcl/run_times.tcl``.
    * - T2
@@ -480,11 +481,13 @@ the other figures from the hand runs of the design notes, Section 12.
      - Pairs at every reading would take 14 transients a sample, about 188
        CPU-minutes for the sign-off.
      - medium
-     - Pairs at the mid and trimmed codes only, each step a single run less
-       the mid pair's half-sum: ten transients a sample, twelve where the
-       second pass finds a new code, and two more for the floor check in
-       sample 1. An extracted trim transient took 21 to 44 s of CPU in the
-       sign-off run (design notes, 12.6).
+     - Pairs at the mid, trimmed and 125 C readings only, each step a
+       single run less the mid pair's half-sum: eleven transients a sample,
+       thirteen where the second pass finds a new code, and two more for
+       the floor check in sample 1. The 125 C pair is the one transient
+       over the plan's ten, taken because a single run's 5 MHz bin carries
+       the 54 uV half-sum. An extracted trim transient took 21 to 44 s of
+       CPU in the sign-off run (design notes, 12.6).
      - ``.ci/run`` CPU figure of ``make test`` and the transient table of
        ``tcl/run_times.tcl``.
    * - X1
